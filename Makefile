@@ -1,0 +1,39 @@
+#-----------------------------------------------------------------------
+# Makefile   KADET library views and tests
+#-----------------------------------------------------------------------
+
+TCLSH   ?= tclsh
+SIGNOFF ?= signoff
+CONFIG  := signoff/kadet.toml
+
+export PDK := ihp-sg13g2
+
+.PHONY: all views unit heights signoff test drc install clean
+
+all: views
+
+# views
+views:
+	$(TCLSH) kadet.tcl draw all
+	$(TCLSH) kadet.tcl views all
+
+drc: views
+	$(TCLSH) kadet.tcl drc all
+
+install:
+	$(TCLSH) kadet.tcl install
+
+# tests
+unit:
+	$(TCLSH) tests/all.tcl
+
+heights: views
+	$(TCLSH) kadet.tcl heights
+
+signoff: views
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit heights signoff
+
+clean:
+	rm -rf build

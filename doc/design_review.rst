@@ -1,0 +1,261 @@
+.. ========================================================================
+.. design_review.rst   Findings of the KADET plan review
+.. ========================================================================
+
+=====================
+KADET design review
+=====================
+
+KADET's plan was reviewed before any design work, by reviewers who had only
+the requirements and the plan, and who worked concrete cases through it at the
+worst corners. The numbers in the failing cases below come from the review's
+own trials (schematic simulations, test rings in the kit's DRC deck, an
+extraction of the kit's flip-flop and run-time probes) and have not been
+repeated by this project.
+
+--------------------------
+1. Findings of the review
+--------------------------
+
+The eleven findings are listed in the table below with the fix made to the plan
+and the check that covers each one. "Built" means that the check runs in the
+project's sign-off run (``signoff run signoff/kadet.toml``) and passes. A check
+that is not built yet is held by the named rows of the pending list.
+
+.. list-table:: Findings of the review
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - detff_pe_x1 can't write a 0 with a short pulse. M18 is a PMOS and pulls
+       node B down only to about 0.5 to 0.57 V, while the M19/M20 inverter
+       trips near 0.62 V (typ) and 0.56 V (slow). In the review's schematic
+       trial the pulse of four minimum inverters (about 100 ps after a rising
+       CK edge and under 50 ps after a falling one, at typ) wrote no 0 at
+       10 fF, at typ or slow, for any sizing inside the template. A 0 was
+       written only with a pulse of about 300 ps (typ) and 800 ps (slow). The
+       retention bench alone would have passed the cell.
+     - high
+     - Every DETFF must pass a schematic capture bench (each value on each
+       edge, from the opposite stored value, at 10 fF and at the top of its
+       load grid, with its own pulse generator) and the retention bench at
+       typ, slow and fast before it is drawn. The pulse width and the sizes of
+       M18 to M20 are set from these benches, and the delay-chain inverters
+       may use L above 0.13 um. A corner at which nothing captures is recorded
+       here before layout and listed as a miss.
+     - Not built yet. No DETFF has been simulated, so no miss is recorded.
+       The capture and retention benches (capture_CELL, retain_CELL) and the
+       spec rows ``CELL_retention`` and the capture rows are held by
+       ``brief:cell:detff_pe_x1``, ``brief:cell:detff_jk_x1``,
+       ``kadet:spec:detff_pe_x1*`` and ``kadet:spec:detff_jk_x1*``.
+   * - 2
+     - detff_pe_x1 loses data under a heavy load on Q. M17 feeds node B from
+       Q, so when the pulse ends B shares charge with Q and takes Q's old
+       value if I17 has not yet moved Q past the trip point. In the review's
+       schematic trial, with a 350 ps pulse, a 1 was written up to 180 fF and
+       not at 220 fF or above, at typ and slow. A load grid scaled like the
+       kit's x1 grid runs to 300 fF, and OpenROAD would see no limit.
+       detff_jk_x1, whose Q is buffered from its latch, captured at 300 fF.
+     - high
+     - The largest load that captures at the slow corner, less a stated
+       margin, is written as ``max_capacitance`` on Q in every Liberty file
+       and datasheet, and is the top of the cell's load grid.
+     - Not built yet. The capture bench at ``max_capacitance`` and a test
+       just past it are held by ``brief:cell:detff_pe_x1``,
+       ``kadet:spec:detff_pe_x1*`` and ``brief:view:liberty_typ_slow``.
+   * - 3
+     - Ptap ring sides of 0.15 um break pSD.a on a lone cell. Magic grows pSD
+       by 0.03 um around a ptap, so such a side carries 0.21 um of pSD where
+       pSD.a of the SG13G2 Layout Rules needs 0.31 um. In the review's trial a
+       test ring with these numbers gave two pSD.a errors in the kit's deck. Two abutted sides
+       merge clean, but the sign-off checks each cell alone.
+     - high
+     - The ptap ring's vertical sides are 0.25 um inside each cell edge
+       (0.50 um merged), and the first NMOS gate is placed at x = 0.80 um.
+       The same test ring with 0.25 um sides was clean in the full deck.
+     - Built. The drc check (kit KLayout deck, each cell alone) and the
+       abutment check pass on inv_x2, buf_x4 and tiehilo. The routed block's
+       DRC will add to it and is held by ``kadet:routed``.
+   * - 4
+     - A pulse-triggered cell's hold comes out at about half its real value.
+       The cell is transparent for its whole pulse, so a late D change reaches
+       Q on time and is then stored wrong. In the review's schematic trial of
+       detff_jk_x1 with a 350 ps pulse at typ, D returning 250 to 400 ps after
+       the edge left Q switching on time (236 ps) and ending at 0. A push-out
+       criterion alone gives a hold near 0.19 ns against a real one near
+       0.37 ns (0.3 ns against 0.6 ns at slow). The arcs check would then
+       fail, and the demonstrator's counter (one gate from Q0 to D0) would be
+       timed with a false hold.
+     - high
+     - A setup or hold trial fails when clock-to-Q pushes out by 10%, when Q
+       crosses 50% more than once, or when Q is not within 10% of the captured
+       value's rail at the end of the half period.
+     - Not built yet. A case in ``tests/cases`` (detff_jk_x1 at typ, D
+       returning 300 ps after the edge, which must count as a failure) and
+       the arcs check come with the characteriser and are held by
+       ``kadet:liberty``, ``kadet:arcs`` and ``brief:view:liberty_typ_slow``.
+   * - 5
+     - Generated views overwrote their committed copies. As first planned,
+       Magic wrote ``lef/CELL.lef`` and the characteriser wrote ``lib/kadet_CORNER.lib``
+       in place, and CI rebuilds every view before the sign-off. A pin moved
+       in the .mag with the old LEF committed would be rewritten in CI and
+       pass, because the rebuilt check would compare each file with itself.
+     - medium
+     - Generators write only under ``build/``. ``kadet.tcl install`` copies
+       the views into the committed folders, and CI does not run it.
+       ``[[rebuilt]]`` entries pair each committed view with the built one.
+     - Built for LEF and layout. The rebuilt check compares the committed
+       LEF and .mag of each drawn cell with the freshly built ones, and a
+       planted fault that moves a pin in ``lef/inv_x2.lef`` is caught by it. The Liberty pair
+       comes with the characteriser and is held by ``kadet:liberty``.
+   * - 6
+     - The study read a report that another command had emptied.
+       ``kadet.tcl drc all`` and ``make block`` run the sign-off with
+       ``--only``, and each run empties its report folder first. The study
+       would then find no edges figures and print an empty table and an empty
+       list of misses, which reads as "no misses".
+     - medium
+     - Each command that calls the sign-off runs under its own name
+       (``-D run=drc`` for ``kadet.tcl drc all``), so it does not empty the
+       whole run's report. This is done in the build command. The study
+       accepts only a whole run's report that holds every expected figure of
+       every cell at every corner, and otherwise exits non-zero and names the
+       first missing figure.
+     - Not built yet. The study command and two reports in ``tests/cases``
+       that it must refuse (one from a drc-only run, one whole report with a
+       figure removed) are held by ``brief:study:table``.
+   * - 7
+     - The kit's flip-flop can't be measured by the DETFF edges bench.
+       sg13g2_dfrbpq_1 has only rising-edge arcs. At a 10 ns period the first
+       Q rise after a falling CK edge is launched by the next rising edge, so
+       the bench would report a mismatch near 5000 ps or fail its measure and
+       void the run.
+     - medium
+     - The kit flip-flop gets its own edges deck on its own extracted netlist.
+       It measures ``tcq_rr_ps`` and ``tcq_rf_ps`` and fits the supply slope
+       over those two arcs. The comparison table shows its mismatch as not
+       applicable.
+     - Not built yet. The reference's edges bench is held by
+       ``brief:study:reference_dff``.
+   * - 8
+     - Uncontacted inner ring sides break the latch-up rules on wide cells.
+       LU.d and LU.d1 of the SG13G2 Layout Rules allow no point of tie Activ
+       more than 6 um from a contact, measured inside the Activ. With contacts
+       only under the rails, the middle of an inner side is about 2 um up the
+       side plus half the cell width from one. In the review's trial a ptap test
+       ring in the kit's deck was clean at 8.64 um wide and broke LU.d1 at 9.60 um. Every DETFF
+       will be wider than that, and a row of fill cells has the same problem.
+     - high
+     - The inner ring sides carry tap islands (one contact under
+       0.30 x 0.30 um Metal1) at x positions that no crossing bar uses, so
+       that no point of an inner side is more than 4 um from one. Fill cells
+       carry them as well.
+     - Built for the drawn cells. The islands are drawn in inv_x2, buf_x4 and
+       tiehilo, which pass the drc and abutment checks. The fill cells are
+       held by ``brief:cell:fill_1`` and ``brief:cell:fill_2``, and the routed
+       block's DRC by ``kadet:routed``.
+   * - 9
+     - The CI budget broke the 60-minute limit on 2 cores. The first budget
+       summed to 49 minutes on 8 cores, which by its own factor is 123 minutes
+       on 2. A DETFF's eight constraint tables of 3 x 3 points at 12
+       bisection steps are 936 transients a corner. In the review's probe the
+       kit flip-flop took 0.25 s a transient at a 20 ps step (0.78 s at 5 ps)
+       on one core, so ten DETFF corners cost 50 to 150 core-minutes. The
+       demonstrator's ngspice run was not budgeted, and a 16-flop stand-in
+       took 5.8 minutes a corner at a 100 ps step and about 53 minutes at
+       10 ps.
+     - high
+     - The budget is written for 2 cores and 60 minutes. The characteriser
+       spreads its sessions (one for each cell and corner) over every core,
+       seeds each search from its neighbour (6 steps), uses a 20 ps maximum
+       step and measures the four clock-to-Q arcs in one transient. The
+       demonstrator runs in ngspice at typ with a 100 ps step.
+     - The measured time of ``.ci/run``, given in each issue's closing note.
+       The benchmark of the characteriser (cell-corners a core-minute) is not
+       built yet and is held by ``brief:view:liberty_typ_slow``.
+   * - 10
+     - The supply targets were tighter than the kit's own flip-flop. In the
+       review's trial, sg13g2_dfrbpq_1 extracted with Magic and run at 10 fF,
+       a 50 ps clock slew and VDD ±50 mV moved by 3.37 to 3.54 ps per 10 mV
+       at typ and 6.54 to 7.01 ps at slow, against first targets of 3.0 and
+       6.0. A DETFF no faster than that flip-flop would miss them, and the
+       targets would measure speed rather than supply sensitivity.
+     - medium
+     - The binding targets are the kit flip-flop's figures (3.5 ps per 10 mV
+       at typ, 7.0 at slow), so a DETFF meets them when it is no more
+       supply-sensitive than the flip-flop it would replace. Stretch rows at
+       2.8 and 5.6 show the ambition, and misses are listed.
+     - Not built yet. The spec rows ``CELL_supply_typ`` and
+       ``CELL_supply_slow`` are held by ``kadet:spec:detff_pe_x1*`` and
+       ``kadet:spec:detff_jk_x1*``, and the reference's edges bench by
+       ``brief:study:reference_dff``.
+   * - 11
+     - The template gives less device width than the kit's shorter cells. It
+       allows NMOS up to 0.80 um and PMOS up to 1.08 um, while the kit's
+       3.78 um cells already hold 0.74 and 1.12 um. The extra height goes to
+       the rings and the widened well gap, and the 0.25 um ptap sides add
+       0.20 um to each cell. inv_x2 comes out at 2.40 x 5.04 um (12.1 um²)
+       against the kit's 7.3 um², and the 1.4 times upsized M18 and M19 of
+       detff_pe_x1 need two fingers.
+     - medium
+     - None to the template, whose height and rings are fixed by the
+       requirements. Wide devices are split into fingers, each cell's width in
+       sites is listed in the template specification, and the area against
+       the kit is reported for each cell.
+     - Built for the drawn cells. The lvs check reports the area of inv_x2,
+       buf_x4 and tiehilo, and the template specification gives their widths
+       in sites and areas beside the kit's cells. The study table that sets
+       every cell beside the kit is held by ``brief:study:table``.
+
+----------------------------
+2. Cases of a second review
+----------------------------
+
+A second review of the plan found the two cases in the table below by reading
+it. Nothing was simulated for them, and both held for the plan as written.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No CK slew limit protects the pulse generators. The pulse comes from
+       comparing CK with CK delayed by four inverters (about 100 ps). With a
+       600 ps CK slew (20% to 80%, about 1000 ps full swing), CK is only about
+       10% of VDD past its midpoint when the delayed clock switches, so the
+       XOR gives a weak or missing pulse and D is not captured. The capture
+       bench named no CK slew and the edges bench uses 50 ps, and a load limit
+       was derived for Q but no ``max_transition`` for CK.
+     - high
+     - The slowest CK slew that captures at ``max_capacitance`` at every
+       corner, less a margin, is written as ``max_transition`` on CK, and the
+       capture bench runs at that slew. The rule goes into each DETFF's
+       description.
+     - Not built yet, because no DETFF exists. Held by
+       ``brief:cell:detff_pe_x1``, ``brief:cell:detff_jk_x1`` and the later
+       DETFF rows ``brief:cell:detff_pe_x2``, ``brief:cell:detff_up_x1`` and
+       ``brief:cell:detff_2l_x1``.
+   * - 2
+     - Stale committed Verilog models and datasheets pass the rebuilt check.
+       If detff_pe_x1 were resized and its new LEF and Liberty committed with
+       the old Verilog model and datasheet left in place, the rebuilt entries,
+       which pair only LEF and Liberty, would not catch it.
+     - medium
+     - A rebuilt pair for ``verilog/*.v``. In CI the study runs after the
+       whole sign-off run and fails if a committed datasheet differs from the
+       rebuilt one.
+     - Not built yet. The Verilog models are hand-written function models
+       without timing, and no datasheet exists. The generated Verilog with
+       specify values and the datasheets come with the characteriser, and the
+       fix lands with them. Held by ``brief:view:verilog_specify`` and
+       ``brief:view:datasheets``.

@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+#-----------------------------------------------------------------------
+# kadet.tcl   KADET library build commands
+#-----------------------------------------------------------------------
+
+namespace eval kadet {
+    variable root [file dirname [file normalize [info script]]]
+}
+
+source [file join $kadet::root tcl library.tcl]
+source [file join $kadet::root tcl views.tcl]
+source [file join $kadet::root tcl heights.tcl]
+
+proc kadet::usage {} {
+    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | install"
+}
+
+proc kadet::main {argv} {
+    variable kit
+
+    # options
+    set words {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        switch -glob -- $word {
+            --kit {
+                if {![llength $argv]} {
+                    fail "--kit needs a value"
+                }
+                set argv [lassign $argv value]
+                if {$value ne $kit} {
+                    fail "unknown kit '$value' (this library is drawn for $kit only)"
+                }
+            }
+            --help - -h {
+                puts [usage]
+                exit 0
+            }
+            -* {
+                fail "unknown option '$word'"
+            }
+            default {
+                lappend words $word
+            }
+        }
+    }
+    if {![llength $words]} {
+        fail [usage]
+    }
+    set words [lassign $words command]
+
+    switch -- $command {
+        draw - views {
+            if {[llength $words] != 1} {
+                fail "$command takes one cell name or 'all'"
+            }
+            foreach cell [cell_list [lindex $words 0]] {
+                $command $cell
+            }
+        }
+        drc {
+            if {$words ne "all"} {
+                fail "drc takes 'all'"
+            }
+            drc
+        }
+        heights {
+            if {[llength $words]} {
+                fail "heights takes no arguments"
+            }
+            variable cells
+            set lefs [lmap cell $cells {path lef $cell.lef}]
+            if {[check_heights [path signoff kadet.limits.toml] $lefs]} {
+                fail "a cell misses its template height or site width" 1
+            }
+        }
+        install {
+            if {[llength $words]} {
+                fail "install takes no arguments"
+            }
+            install
+        }
+        default {
+            fail "unknown command '$command'"
+        }
+    }
+}
+
+cd $kadet::root
+kadet::main $argv

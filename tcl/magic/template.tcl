@@ -1,0 +1,295 @@
+#-----------------------------------------------------------------------
+# template.tcl   KADET guard-ringed template painting procedures
+#-----------------------------------------------------------------------
+
+namespace eval kadet {
+    variable height 5.04
+    variable site   0.48
+
+    # rails and rings
+    variable rail_half     0.24
+    variable ptap_rail     {-0.18 0.18}
+    variable ptap_inner    {1.82 2.12}
+    variable ntap_inner    {2.64 2.94}
+    variable ntap_rail     {4.86 5.22}
+    variable ptap_side     0.25
+    variable ntap_side     0.15
+    variable nwell_bottom  2.40
+    variable nwell_top     5.46
+    variable nwell_overhang 0.24
+    variable tap_pitch     0.48
+
+    # devices
+    variable nmos_bottom   0.51
+    variable nmos_top      1.31
+    variable pmos_bottom   3.45
+    variable pmos_top      4.53
+    variable npad_y        1.53
+    variable ppad_y        3.16
+
+    # rules used by the painters
+    variable cut           0.16
+    variable cut_space     0.18
+    variable cut_enclosure 0.07
+    variable cut_to_gate   0.11
+    variable gate_length   0.13
+    variable endcap        0.18
+    variable pad_half      0.15
+    variable metal_endcap  0.05
+}
+
+proc kadet::um {value} {
+    return "[format %.3f $value]um"
+}
+
+proc kadet::rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc kadet::erase_rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    erase $layer
+}
+
+#-----------------------------------------------------------------------
+# Cell frame: boundary, rails, both tap rings and the well
+#-----------------------------------------------------------------------
+
+proc kadet::frame {name width} {
+    variable height
+    variable rail_half
+    variable ptap_rail
+    variable ptap_inner
+    variable ntap_inner
+    variable ntap_rail
+    variable ptap_side
+    variable ntap_side
+    variable nwell_bottom
+    variable nwell_top
+    variable nwell_overhang
+
+    # start from an empty cell even when a .mag of this name is on the path
+    load $name -force
+    box -100um -100um 100um 100um
+    erase *
+    erase labels
+    drc off
+    snap internal
+    box 0 0 0 0
+
+    box [um 0] [um 0] [um $width] [um $height]
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite kadet_core
+    property LEFsymmetry "X Y"
+
+    # nwell
+    rect nwell -$nwell_overhang $nwell_bottom [expr {$width + $nwell_overhang}] $nwell_top
+
+    # ptap ring
+    rect psd 0 [lindex $ptap_rail 0] $width [lindex $ptap_rail 1]
+    rect psd 0 [lindex $ptap_inner 0] $width [lindex $ptap_inner 1]
+    rect psd 0 [lindex $ptap_rail 0] $ptap_side [lindex $ptap_inner 1]
+    rect psd [expr {$width - $ptap_side}] [lindex $ptap_rail 0] $width [lindex $ptap_inner 1]
+
+    # ntap ring
+    rect nsd 0 [lindex $ntap_inner 0] $width [lindex $ntap_inner 1]
+    rect nsd 0 [lindex $ntap_rail 0] $width [lindex $ntap_rail 1]
+    rect nsd 0 [lindex $ntap_inner 0] $ntap_side [lindex $ntap_rail 1]
+    rect nsd [expr {$width - $ntap_side}] [lindex $ntap_inner 0] $width [lindex $ntap_rail 1]
+
+    # rail contact rows
+    kadet::tap_row psc $width 0.0
+    kadet::tap_row nsc $width $height
+
+    # rails
+    rect metal1 0 -$rail_half $width $rail_half
+    rect metal1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]
+}
+
+# Rail pins, numbered after the cell's signal pins.
+proc kadet::rail_pins {width vdd_index vss_index} {
+    variable height
+    variable rail_half
+    kadet::pin VDD 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}] $vdd_index inout power
+    kadet::pin VSS 0 -$rail_half $width $rail_half $vss_index inout ground
+}
+
+# Contacts sit at site centres, so that the rows above and below, flipped
+# or not, put theirs on exactly the same spots.  Any offset merges the
+# two rows' cuts into short contact bars (CntB.a1, CntB.b).
+proc kadet::tap_row {layer width y} {
+    variable tap_pitch
+    variable cut
+    set half [expr {$cut / 2.0}]
+    for {set x 0.24} {$x <= $width - 0.24 + 1e-6} {set x [expr {$x + $tap_pitch}]} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+#-----------------------------------------------------------------------
+# Tap island on an inner ring side
+#-----------------------------------------------------------------------
+
+proc kadet::island {kind x} {
+    variable ptap_inner
+    variable ntap_inner
+    variable cut
+    if {$kind eq "p"} {
+        set span $ptap_inner
+        set layer psc
+    } else {
+        set span $ntap_inner
+        set layer nsc
+    }
+    set y [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+    set half [expr {$cut / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+#-----------------------------------------------------------------------
+# Device rows
+#-----------------------------------------------------------------------
+
+# A row is a list of items from left to right: "c" a contact column,
+# "g" a gate.  Returns the x of each item's left edge.
+proc kadet::row_positions {x0 items} {
+    variable cut
+    variable cut_enclosure
+    variable cut_to_gate
+    variable gate_length
+    set positions {}
+    set x [expr {$x0 + $cut_enclosure}]
+    set previous ""
+    foreach item $items {
+        if {$previous eq "c" && $item eq "g"} {
+            set x [expr {$x + $cut + $cut_to_gate}]
+        } elseif {$previous eq "g" && $item eq "c"} {
+            set x [expr {$x + $gate_length + $cut_to_gate}]
+        } elseif {$previous eq "g" && $item eq "g"} {
+            set x [expr {$x + $gate_length + 0.18}]
+        } elseif {$previous eq "" && $item eq "g"} {
+            set x [expr {$x + 0.23 - $cut_enclosure}]
+        }
+        lappend positions $x
+        set previous $item
+    }
+    return $positions
+}
+
+# Diffusion under a row and its contact columns.  Columns are stacked
+# from the rail side, so that the inner end stays clear of the pad row.
+proc kadet::diffusion {type x0 items y0 y1} {
+    variable cut
+    variable cut_space
+    variable cut_enclosure
+    variable gate_length
+    variable endcap
+    variable npad_y
+    variable ppad_y
+    variable pad_half
+
+    set positions [row_positions $x0 $items]
+    set last [lindex $items end]
+    set xlast [lindex $positions end]
+    if {$last eq "c"} {
+        set x1 [expr {$xlast + $cut + $cut_enclosure}]
+    } else {
+        set x1 [expr {$xlast + $gate_length + 0.23}]
+    }
+    if {$type eq "n"} {
+        rect ndiff $x0 $y0 $x1 $y1
+        set contact ndc
+    } else {
+        rect pdiff $x0 $y0 $x1 $y1
+        set contact pdc
+    }
+
+    set count [expr {int(($y1 - $y0 - 2 * $cut_enclosure + $cut_space + 1e-6) / ($cut + $cut_space))}]
+    set columns {}
+    foreach item $items x $positions {
+        if {$item ne "c"} continue
+        set ys {}
+        for {set k 0} {$k < $count} {incr k} {
+            if {$type eq "n"} {
+                set yc [expr {$y0 + $cut_enclosure + $k * ($cut + $cut_space)}]
+            } else {
+                set yc [expr {$y1 - $cut_enclosure - $cut - $k * ($cut + $cut_space)}]
+            }
+            rect $contact $x $yc [expr {$x + $cut}] [expr {$yc + $cut}]
+            lappend ys $yc [expr {$yc + $cut}]
+        }
+        set ys [lsort -real $ys]
+        lappend columns [list $x [lindex $ys 0] [lindex $ys end]]
+    }
+    return $columns
+}
+
+# Vertical gate poly from the end cap to the pad row.
+proc kadet::gate {type x y0 y1} {
+    variable gate_length
+    variable endcap
+    variable npad_y
+    variable ppad_y
+    variable pad_half
+    if {$type eq "n"} {
+        rect poly $x [expr {$y0 - $endcap}] [expr {$x + $gate_length}] [expr {$npad_y + $pad_half}]
+    } else {
+        rect poly $x [expr {$ppad_y - $pad_half}] [expr {$x + $gate_length}] [expr {$y1 + $endcap}]
+    }
+}
+
+# Horizontal poly along the pad row.
+proc kadet::poly_strap {type x0 x1} {
+    variable npad_y
+    variable ppad_y
+    variable pad_half
+    set y [expr {$type eq "n" ? $npad_y : $ppad_y}]
+    rect poly $x0 [expr {$y - $pad_half}] $x1 [expr {$y + $pad_half}]
+}
+
+# Poly contact with its pad, centred at x on the pad row.
+proc kadet::pad {type x} {
+    variable npad_y
+    variable ppad_y
+    variable pad_half
+    variable cut
+    variable metal_endcap
+    set y [expr {$type eq "n" ? $npad_y : $ppad_y}]
+    set half [expr {$cut / 2.0}]
+    rect poly [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+    rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal1 [expr {$x - $half}] [expr {$y - $half - $metal_endcap}] [expr {$x + $half}] [expr {$y + $half + $metal_endcap}]
+}
+
+# Metal1 over a contact column, from y0 to y1 (either may reach past it).
+proc kadet::column_metal {column y0 y1} {
+    variable cut
+    lassign $column x ybottom ytop
+    rect metal1 $x $y0 [expr {$x + $cut}] $y1
+}
+
+# Vertical Metal1 bar of width 0.16 centred at x.
+proc kadet::bar {x y0 y1} {
+    rect metal1 [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1
+}
+
+#-----------------------------------------------------------------------
+# Pins
+#-----------------------------------------------------------------------
+
+proc kadet::pin {name x0 y0 x1 y1 index class {use signal}} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name FreeSans 0.1 0 0 0 c metal1
+    port make $index
+    port class $class
+    port use $use
+}
+
+proc kadet::finish {path} {
+    select top cell
+    box 0 0 0 0
+    save $path
+}

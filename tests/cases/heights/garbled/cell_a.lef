@@ -1,0 +1,3 @@
+MACRO cell_a
+  SIZE 2.400 BY five ;
+END cell_a

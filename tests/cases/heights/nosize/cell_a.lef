@@ -1,0 +1,3 @@
+MACRO cell_a
+  CLASS CORE ;
+END cell_a

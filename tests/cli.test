@@ -1,0 +1,63 @@
+#-----------------------------------------------------------------------
+# cli.test   kadet.tcl argument handling
+#-----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# refused commands
+test cli-1.1 {no command} -body {
+    lrange [kadet] 0 1
+} -result {2 1}
+
+test cli-1.2 {unknown command} -body {
+    kadet frobnicate all
+} -match glob -result {2 1 {kadet: unknown command 'frobnicate'}}
+
+test cli-1.3 {unknown cell} -body {
+    kadet views inv_x3
+} -match glob -result {2 1 {kadet: unknown cell 'inv_x3'*}}
+
+test cli-1.4 {unknown kit} -body {
+    kadet --kit nokit views all
+} -match glob -result {2 1 {kadet: unknown kit 'nokit'*}}
+
+test cli-1.5 {kit option without a value} -body {
+    lrange [kadet views all --kit] 0 1
+} -result {2 1}
+
+test cli-1.6 {unknown option} -body {
+    kadet --fast views all
+} -match glob -result {2 1 {kadet: unknown option '--fast'}}
+
+test cli-1.7 {drc takes only all} -body {
+    lrange [kadet drc inv_x2] 0 1
+} -result {2 1}
+
+test cli-1.8 {views takes one cell} -body {
+    lrange [kadet views inv_x2 buf_x4] 0 1
+} -result {2 1}
+
+test cli-1.9 {install takes no arguments} -body {
+    lrange [kadet install all] 0 1
+} -result {2 1}
+
+# the named kit is accepted
+test cli-2.1 {the drawn kit is accepted} -body {
+    lindex [kadet --kit ihp-sg13g2 --help] 0
+} -result 0
+
+# refused commands leave built files alone
+test cli-3.1 {unknown cell overwrites nothing} -setup {
+    set sentinel [file join $root build lef kadet_cli_test.lef]
+    write_file $sentinel "sentinel"
+    set before [file mtime $sentinel]
+} -body {
+    kadet views inv_x3
+    list [read_file $sentinel] [expr {[file mtime $sentinel] == $before}]
+} -cleanup {
+    file delete $sentinel
+} -result {sentinel 1}
+
+cleanupTests

@@ -1,0 +1,83 @@
+# KADET
+
+KADET is a small standard-cell library for IHP SG13G2 built to compare
+double-edge-triggered flip-flops (DETFFs). A DETFF samples D on both clock
+edges, so a design keeps its data rate at half the clock frequency. Every cell
+is drawn in Magic on one 5.04 um guard-ringed template (12 tracks of 0.42 um,
+site `kadet_core` of 0.48 x 5.04 um), with a ptap ring around its NMOS and an
+ntap ring around its PMOS. The library ships the schematic netlist, the Magic
+layout, LEF and a Verilog model of each cell. Liberty, datasheets, the DETFFs
+and the routed demonstrator block come in later releases, and `signoff/pending`
+lists every one of them.
+
+## 1. Tools
+
+The project needs the tools below on `PATH`, with the kit in `$PDK_ROOT`
+(`/opt/pdk` by default).
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults |
+| Magic 8.3 | layout painting, GDS, LEF and CDL output |
+| netgen, KLayout, ngspice | called by `signoff` |
+| tclsh 8.6 with tcllib | `kadet.tcl` and the unit tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadet.toml` means
+that the library is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list, and it is not a sign-off.
+
+## 2. Set-up and test
+
+On a fresh machine, from the project's root:
+
+    make views
+    make test
+
+`make views` paints every cell's `.mag` from its script into `build/mag/`,
+then writes GDS, LEF and CDL from the committed `.mag` and runs
+`signoff extract`, which matches the layout against the schematic and writes
+`build/extracted/CELL.spice`. `make test` runs the unit tests (closing line
+`N passed, N failed`), rebuilds every view, checks every cell's height and
+width against the specification, and runs `signoff run signoff/kadet.toml`.
+`.ci/run` does the same on a clean clone and prints the pending list.
+
+## 3. Commands
+
+The table below lists the subcommands of `kadet.tcl`. An unknown command, cell
+or option, or a kit other than `ihp-sg13g2`, stops it with one line on stderr
+and exit status 2, and nothing is written.
+
+| command | result |
+|---|---|
+| `tclsh kadet.tcl draw CELL` or `draw all` | `build/mag/CELL.mag`, painted by `mag/CELL.tcl` with the template procedures of `tcl/magic/template.tcl` |
+| `tclsh kadet.tcl views CELL` or `views all` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/cdl/CELL.cdl` from `mag/CELL.mag`, then `build/extracted/CELL.spice` from `signoff extract` |
+| `tclsh kadet.tcl drc all` | `build/gds/kadet.gds` with every cell, then `signoff run --only drc,abutment` under the run name `kadet-drc` |
+| `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row, and its width against the site |
+| `tclsh kadet.tcl install` | copies `build/mag` and `build/lef` into `mag/` and `lef/` |
+
+Every generator writes only under `build/`. CI never runs `install`, so the
+sign-off's rebuilt check compares each committed `.mag` and LEF with a fresh
+one and catches a stale view.
+
+## 4. Pending list
+
+`signoff/pending` holds one row for each item that is not met yet, with the
+reason. A key `kadet:CHECK` or `kadet:CHECK:ITEM` names a sign-off check or
+item whose failure is expected, and the sign-off still runs and prints it. A
+reason that starts with `tool:` marks a place where the sign-off command itself
+can't judge the design, and names the project's own check that stands in. A
+key `brief:...` stands for a cell, fault, view, block or study result of the
+statement of work that is not built and signed off yet. The list is copied from
+the specification's locked list and may only be narrowed, so no release is
+made while it holds a row.
+
+## 5. Layout
+
+| path | content |
+|---|---|
+| `kadet.tcl`, `Makefile` | entry points |
+| `tcl/` | build steps, checks and the Magic template procedures |
+| `spice/`, `mag/`, `lef/`, `verilog/` | schematic netlists, layouts with their painting scripts, LEF, Verilog models |
+| `signoff/` | sign-off configuration, the specification's limits, pending list |
+| `doc/` | template specification (`doc/template.rst`) and design review (`doc/design_review.rst`) |
+| `tests/` | unit tests, `cases/` written by the project, `faults/` planted faults |
