@@ -6,9 +6,9 @@
 KADET design review
 =====================
 
-KADET's plan was reviewed before any design work, by reviewers who had only
-the requirements and the plan, and who worked concrete cases through it at the
-worst corners. The numbers in the failing cases below come from the review's
+The findings below come from a review of KADET's plan made before any design
+work. It started from the requirements and the plan alone and worked concrete
+cases through the plan at the worst corners. The numbers in the failing cases below come from the review's
 own trials (schematic simulations, test rings in the kit's DRC deck, an
 extraction of the kit's flip-flop and run-time probes) and have not been
 repeated by this project.

@@ -26,18 +26,11 @@ foreach x $gates {
 }
 
 # input A
-kadet::poly_strap n 0.33 0.93
-kadet::poly_strap p 0.33 0.93
-kadet::pad n 0.48
-kadet::pad p 0.48
-kadet::bar 0.48 1.40 3.29
+kadet::crossing 0.48 0.33 0.93
 
 # internal node to the output gates
 set last [expr {[lindex $gates end] + 0.13}]
-kadet::poly_strap n 1.13 $last
-kadet::poly_strap p 1.13 $last
-kadet::pad n 1.28
-kadet::pad p 1.28
+kadet::pad_pair 1.28 1.13 $last
 kadet::bar 1.12 [expr {[lindex $n1 1 1] - 0.05}] [expr {[lindex $p1 1 2] + 0.05}]
 
 # sources to rails

@@ -16,11 +16,7 @@ foreach x $gates {
 }
 
 # input A
-kadet::poly_strap n 0.33 [expr {[lindex $gates end] + 0.13}]
-kadet::poly_strap p 0.33 [expr {[lindex $gates end] + 0.13}]
-kadet::pad n 0.48
-kadet::pad p 0.48
-kadet::bar 0.48 1.40 3.29
+kadet::crossing 0.48 0.33 [expr {[lindex $gates end] + 0.13}]
 
 # sources to rails
 foreach column [list [lindex $ncols 0] [lindex $ncols 2]] {

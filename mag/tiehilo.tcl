@@ -15,20 +15,12 @@ foreach x {0.80 1.31} {
 }
 
 # low node: diode N0 and the gate of P1
-kadet::poly_strap n 0.33 0.93
-kadet::poly_strap p 0.33 0.93
-kadet::pad n 0.48
-kadet::pad p 0.48
-kadet::bar 0.48 1.40 3.29
+kadet::crossing 0.48 0.33 0.93
 kadet::column_metal [lindex $ncols 0] [expr {[lindex $ncols 0 1] - 0.05}] 1.45
 kadet::rect metal1 0.40 1.29 0.69 1.66
 
 # high node: diode P0 and the gate of N1
-kadet::poly_strap n 1.31 1.78
-kadet::poly_strap p 1.31 1.78
-kadet::pad n 1.63
-kadet::pad p 1.63
-kadet::bar 1.63 1.40 3.29
+kadet::crossing 1.63 1.31 1.78
 kadet::column_metal [lindex $pcols 2] 3.24 [expr {[lindex $pcols 2 2] + 0.05}]
 
 # sources to rails

@@ -5,12 +5,7 @@
 # Height limits from the specification's [[spec]] rows whose figure is
 # CELL.height_um.  Returns a dict of cell -> {min max}.
 proc kadet::spec_heights {limits} {
-    if {![file exists $limits]} {
-        fail "limits file is missing: $limits" 1
-    }
-    set handle [open $limits]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [read_text $limits "limits file"] \n]
 
     set rows {}
     set row {}
@@ -50,12 +45,7 @@ proc kadet::spec_heights {limits} {
 
 # SIZE of the one MACRO in a LEF file, as {width height}.
 proc kadet::lef_size {lef} {
-    if {![file exists $lef]} {
-        fail "LEF is missing: $lef" 1
-    }
-    set handle [open $lef]
-    set text [read $handle]
-    close $handle
+    set text [read_text $lef "LEF"]
     set sizes [regexp -all -inline -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $text]
     if {[llength $sizes] != 3} {
         fail "expected one SIZE line in $lef" 1

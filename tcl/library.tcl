@@ -37,6 +37,17 @@ proc kadet::cell_list {name} {
     return [list $name]
 }
 
+# Whole text of a file that must exist.
+proc kadet::read_text {file what} {
+    if {![file exists $file]} {
+        fail "$what is missing: $file" 1
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc kadet::magicrc {} {
     global env
     if {![info exists env(PDK_ROOT)]} {

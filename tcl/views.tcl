@@ -27,12 +27,7 @@ proc kadet::draw {cell} {
 # Magic stamps each save with the time; a fixed stamp keeps the file
 # equal from one drawing to the next.
 proc kadet::normalise_mag {mag} {
-    if {![file exists $mag]} {
-        fail "no layout written: $mag" 1
-    }
-    set handle [open $mag]
-    set text [read $handle]
-    close $handle
+    set text [read_text $mag "layout"]
     if {![string match "magic\ntech ihp-sg13g2\n*" $text]} {
         fail "not an ihp-sg13g2 Magic layout: $mag" 1
     }

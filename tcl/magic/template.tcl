@@ -264,6 +264,25 @@ proc kadet::pad {type x} {
     rect metal1 [expr {$x - $half}] [expr {$y - $half - $metal_endcap}] [expr {$x + $half}] [expr {$y + $half + $metal_endcap}]
 }
 
+# Poly pads of one gate net in both rows, with poly along each pad row
+# from left to right.
+proc kadet::pad_pair {x left right} {
+    foreach type {n p} {
+        poly_strap $type $left $right
+        pad $type $x
+    }
+}
+
+# Gate net that crosses the rings: pads in both rows joined by a bar.
+proc kadet::crossing {x left right} {
+    variable npad_y
+    variable ppad_y
+    variable pad_half
+    variable metal_endcap
+    pad_pair $x $left $right
+    bar $x [expr {$npad_y - 0.08 - $metal_endcap}] [expr {$ppad_y + 0.08 + $metal_endcap}]
+}
+
 # Metal1 over a contact column, from y0 to y1 (either may reach past it).
 proc kadet::column_metal {column y0 y1} {
     variable cut
