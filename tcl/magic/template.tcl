@@ -186,10 +186,6 @@ proc kadet::diffusion {type x0 items y0 y1} {
     variable cut_space
     variable cut_enclosure
     variable gate_length
-    variable endcap
-    variable npad_y
-    variable ppad_y
-    variable pad_half
 
     set positions [row_positions $x0 $items]
     set last [lindex $items end]
@@ -277,16 +273,17 @@ proc kadet::pad_pair {x left right} {
 proc kadet::crossing {x left right} {
     variable npad_y
     variable ppad_y
-    variable pad_half
+    variable cut
     variable metal_endcap
     pad_pair $x $left $right
-    bar $x [expr {$npad_y - 0.08 - $metal_endcap}] [expr {$ppad_y + 0.08 + $metal_endcap}]
+    set reach [expr {$cut / 2.0 + $metal_endcap}]
+    bar $x [expr {$npad_y - $reach}] [expr {$ppad_y + $reach}]
 }
 
 # Metal1 over a contact column, from y0 to y1 (either may reach past it).
 proc kadet::column_metal {column y0 y1} {
     variable cut
-    lassign $column x ybottom ytop
+    set x [lindex $column 0]
     rect metal1 $x $y0 [expr {$x + $cut}] $y1
 }
 
