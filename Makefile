@@ -8,7 +8,7 @@ CONFIG  := signoff/kadet.toml
 
 export PDK := ihp-sg13g2
 
-.PHONY: all views unit heights signoff test drc install clean
+.PHONY: all views unit heights pins signoff test drc install clean
 
 all: views
 
@@ -30,10 +30,13 @@ unit:
 heights: views
 	$(TCLSH) kadet.tcl heights
 
+pins: views
+	$(TCLSH) kadet.tcl pins
+
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit heights signoff
+test: unit heights pins signoff
 
 clean:
 	rm -rf build

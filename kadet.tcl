@@ -10,9 +10,10 @@ namespace eval kadet {
 source [file join $kadet::root tcl library.tcl]
 source [file join $kadet::root tcl views.tcl]
 source [file join $kadet::root tcl heights.tcl]
+source [file join $kadet::root tcl pins.tcl]
 
 proc kadet::usage {} {
-    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | install"
+    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | install"
 }
 
 proc kadet::main {argv} {
@@ -72,6 +73,15 @@ proc kadet::main {argv} {
             set lefs [lmap cell $cells {path lef $cell.lef}]
             if {[check_heights [path signoff kadet.limits.toml] $lefs]} {
                 fail "a cell misses its template height or site width" 1
+            }
+        }
+        pins {
+            if {[llength $words]} {
+                fail "pins takes no arguments"
+            }
+            variable cells
+            if {[check_pins [lmap cell $cells {path lef $cell.lef}]]} {
+                fail "a pin misses its Via1 landing or touches an obstruction" 1
             }
         }
         install {

@@ -259,3 +259,37 @@ it. Nothing was simulated for them, and both held for the plan as written.
        specify values and the datasheets come with the characteriser, and the
        fix lands with them. Held by ``brief:view:verilog_specify`` and
        ``brief:view:datasheets``.
+
+------------------------------------
+3. Findings of the review of repairs
+------------------------------------
+
+A later review read the plan, the first three cells as drawn and the repair
+items before they were handed out. Its findings are numbered on from the
+first review, and the one below is entered with the repair of the pins and
+of ``buf_x4``. Findings 12 to 15 belong to the repairs of the fill cells and
+of the build steps, and are entered with them.
+
+.. list-table:: Findings of the review of repairs
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The buffer's reference came from two sources. The kit's typical
+       Liberty tabulates the fall delay of ``sg13g2_buf_4`` only at 1 fF and
+       93.6 fF. Interpolated to 20 fF it gives 81 ps at a 30 ps input slew and
+       91 ps at 50 ps, against 97.9 ps from the review's extracted bench, 8%
+       to 21% apart, more than the 5% that the repair allows.
+     - medium
+     - One bench, ``benches/buf_x4_kit.sp``, holds both ``buf_x4`` and
+       ``sg13g2_buf_4``, each on the netlist that ``signoff extract`` writes,
+       and prints every figure as a ratio. Spec rows bound the delay and slew
+       ratios at 1.05. The kit's Liberty is quoted only as a cross-check.
+     - Built. The eight ``buf_x4_kit_*`` rows of ``signoff/kadet.toml`` are
+       met at typ and slow in the whole sign-off run. The cross-check against
+       the kit's Liberty is in the template specification, section 8.

@@ -60,6 +60,8 @@ NMOS Activ               0.51 to 1.31      pSD.j 0.30 to the ptap pSD at 0.21, m
 NMOS cuts, bottom edges  0.58, 0.92        Cnt.c 0.07, Cnt.b 0.18
 NMOS pad, poly           1.38 to 1.68      Cnt.e 0.14 from its cut to the NMOS Activ
 ptap inner side, Activ   1.82 to 2.12      Gat.d 0.07 to the pad (0.14), Cnt.c around an island cut
+Via1 landing band        2.235 to 2.525    V1.c1 0.05 around a 0.19 Via1, M1.b 0.18
+                                           to the pad rows (0.575 and 0.505)
 ntap inner side, Activ   2.64 to 2.94      NW.e 0.24 inside the NWell
 PMOS pad, poly           3.01 to 3.31      Gat.d 0.07 to the ntap, Cnt.e 0.14 (0.21)
 PMOS Activ               3.45 to 4.53      pSD.i 0.30 plus pSD.d1 0.03 to the ntap
@@ -156,44 +158,59 @@ Every cell, fill cells included, must place its islands so that no point of an
 inner side is more than 4 from an island or from the rail contacts at the
 cell's own edges. Abutment only adds contacts, so every placement stays inside
 the rule. The drawn cells carry one island on each inner side, at x 1.84 in
-``inv_x2``, 1.70 in ``buf_x4`` and 1.055 in ``tiehilo``.
+``inv_x2``, 3.60 in ``buf_x4`` and 1.055 in ``tiehilo``. An island is also kept
+at least 0.18 in x from every landing (section 5.2) and from the pad metal of
+both rows, which lies only 0.16 from it in y.
 
 -------
 5. Pins
 -------
 
-Pins are vertical Metal1 bars 0.16 wide. An input bar runs from y 1.40 to 3.29
-and joins the NMOS and PMOS pads across both inner ring sides, so it spans the
-Metal1 tracks at y 1.68, 2.10, 2.52 and 2.94. Inputs are placed on Metal2
-tracks. An output bar runs over the drain contact columns of both rows. The
-LEF port of a pin is its labelled part, and the rest of the bar is written as
-obstruction.
+5.1 Ports
+~~~~~~~~~
 
-The signal pins of the drawn cells are given in the following table, with x
-at the bar centre and y the extent of the LEF port.
+A LEF port holds all the Metal1 of its net: the bars, pads, drain columns and
+landings of a signal, and the rail, source columns and tap islands of VDD
+and VSS. Only the Metal1 of internal nets is written as obstruction, and no
+obstruction touches a port. Magic's ``lef write`` gives this when it is run
+without ``-pinonly``. It also writes the GatPoly of a gate net into the port,
+and the build step drops every GatPoly shape, as the kit's own LEF has none.
+``tclsh kadet.tcl pins`` holds every committed LEF to these rules.
 
-=========  ===  =========  ====  =============  =============
-Cell       Pin  Direction  x     y              Metal2 track
-=========  ===  =========  ====  =============  =============
-inv_x2     A    input      0.48  1.40 to 3.29   yes
-inv_x2     Y    output     1.12  1.40 to 3.29   no
-buf_x4     A    input      0.48  1.40 to 3.29   yes
-buf_x4     X    output     2.14  1.40 to 3.29   no
-tiehilo    HI   output     0.61  3.57 to 4.51   no
-tiehilo    LO   output     1.63  0.53 to 1.13   no
-=========  ===  =========  ====  =============  =============
+5.2 Via1 landings
+~~~~~~~~~~~~~~~~~
 
-The drawn output bars run from y 0.53 to 4.51. The two X bars of ``buf_x4``
-(x 2.14 and 3.16) are joined by a Metal1 strap at y 2.30 to 2.46. The outputs
-of ``tiehilo`` are its drain columns and reach only the Metal1 tracks at
-y 3.78 and 4.20 (HI) and 0.84 (LO), which is fewer than the two free tracks
-between y 1.26 and 3.78 that the other pins reach.
+A Via1 is a 0.19 cut with Metal1 around it of 0.01 on two opposite sides and
+0.05 on the other two (the kit's technology LEF), so it needs a Metal1 area of
+at least 0.21 x 0.29 in either orientation. Every signal pin carries a landing
+of 0.26 x 0.29 or larger, centred on a Metal2 track (x = k x 0.48). The
+landings of crossing and output bars lie in the band from y 2.235 to 2.525
+between the inner ring sides, which every such bar passes. The band is 0.115
+from the islands above and below it, so an island is placed at least 0.18 in
+x from every landing.
 
-Note that the output bars are not on 0.48 tracks, because the contacted pitch
-of 0.51 places the drain columns off that grid. A via1 landing (0.21 x 0.29)
-is wider than a 0.16 bar, so the router must extend the bar's Metal1 at the
-via. Router access to every pin is proved only by a routed block, and none has
-been built yet.
+The signal pins of the drawn cells are given in the following table, with the
+landing's extent and the Metal2 track at its centre.
+
+=========  ===  =========  ===========  =============  =====
+Cell       Pin  Direction  Landing x    Landing y      Track
+=========  ===  =========  ===========  =============  =====
+inv_x2     A    input      0.35 - 0.61  2.235 - 2.525  0.48
+inv_x2     Y    output     0.83 - 1.20  2.235 - 2.525  0.96
+buf_x4     A    input      0.35 - 0.61  2.235 - 2.525  0.48
+buf_x4     X    output     2.06 - 3.24  2.235 - 2.525  2.40 and 2.88
+tiehilo    HI   output     0.35 - 0.69  3.900 - 4.190  0.48
+tiehilo    LO   output     1.55 - 2.05  0.600 - 0.890  1.92
+=========  ===  =========  ===========  =============  =====
+
+Every pin of the drawn cells reaches the track grid. The contacted pitch of
+0.51 puts the drain columns off the 0.48 grid, so an output landing is widened
+from its bar to the nearest free track (``inv_x2`` Y from the bar at x 1.12 to
+the track at 0.96). In ``buf_x4`` the landing band also joins the two X bars
+(x 2.14 and 3.16). The outputs of ``tiehilo`` do not cross the rings, so their
+landings sit on their drain columns, HI in the PMOS row and LO in the NMOS
+row. The LO landing takes the track at 1.92 because the VSS column at x 1.12
+leaves only 0.11 of space on the side of the track at 1.44.
 
 --------------
 6. Cell widths
@@ -254,3 +271,87 @@ place, ``tclsh kadet.tcl heights`` compares each committed LEF's SIZE with the
 specification's height row and its width with the site, and the sign-off's lef
 check holds the LEF SIZE to the layout's outline. Both pass for the three
 drawn cells.
+
+The pin rules of section 5 are held by ``tclsh kadet.tcl pins``, which
+``make test`` runs on every committed LEF. It fails a signal pin that has no
+single Metal1 rectangle holding a Via1 with its enclosures on a Metal2 track,
+and any Metal1 obstruction that touches a port. All six signal pins pass.
+
+-----------------------------
+8. buf_x4 beside sg13g2_buf_4
+-----------------------------
+
+The bench ``benches/buf_x4_kit.sp`` drives ``buf_x4`` and the kit's
+``sg13g2_buf_4`` from the same waveform, each on the netlist that
+``signoff extract`` writes from its layout (C only). The input rises and
+falls rail to rail in 50 ps, which is 30 ps from 20% to 80%. Delays are taken
+from 50% to 50% and output slews from 20% to 80%. Each instance has its own
+supply and input source. The input capacitance is the charge that the input
+source delivers over the rising edge divided by VDD. The energy is the supply
+energy of one rise and one fall less C V squared of the 5 fF load. The
+leakage is the mean of the static supply power with the input low and high.
+
+The first stage of ``buf_x4`` had one 1.08 PMOS, and its fall delay was 1.28
+times the kit's at 5 fF (typ). It now has two PMOS fingers (2 x 1.08), which
+fill the gap that the NMOS row keeps between its stages, so the cell is still
+9 sites wide. The output stage is unchanged.
+
+The figures below come from the whole sign-off run
+(``signoff run signoff/kadet.toml``), whose spec check runs the bench at both
+corners. Times are in ps, capacitance in fF, energy in fJ and leakage in pW.
+
+==================  ======  ======  =====  ======  ======  =====
+Figure              typ                    slow
+------------------  ---------------------  ---------------------
+                    KADET   kit     ratio  KADET   kit     ratio
+==================  ======  ======  =====  ======  ======  =====
+rise delay, 5 fF    69.0    69.5    0.993  104.9   105.8   0.992
+fall delay, 5 fF    54.6    61.9    0.883  79.4    90.6    0.876
+rise delay, 20 fF   82.9    83.3    0.996  126.6   127.3   0.995
+fall delay, 20 fF   65.4    74.0    0.884  96.6    110.0   0.878
+rise slew, 5 fF     20.4    20.6    0.992  32.3    32.6    0.990
+fall slew, 5 fF     15.2    17.7    0.860  24.1    28.0    0.861
+rise slew, 20 fF    34.2    33.8    1.011  53.4    52.9    1.010
+fall slew, 20 fF    25.0    28.3    0.882  40.1    45.4    0.883
+input capacitance   4.99    4.13    1.207  4.81    3.99    1.207
+energy, 5 fF        33.1    31.8    1.042  26.7    25.5    1.044
+leakage             317     298     1.065  1739    1634    1.064
+==================  ======  ======  =====  ======  ======  =====
+
+The eight delay and slew ratios are bounded at 1.05 by the ``buf_x4_kit_*``
+rows of ``signoff/kadet.toml`` at typ and slow, and all are met. The second
+input finger costs 21% more input capacitance than the kit's buffer. The area
+is 21.773 um2 against 14.515 um2 (1.50).
+
+The kit's Liberty was read as a cross-check only. Its tables of
+``sg13g2_buf_4`` were interpolated linearly at a 30 ps input slew (its index
+is the 20% to 80% time, with ``slew_derate_from_library`` 1) and at 5 and
+20 fF, between its load points of 1 and 93.6 fF. The pin capacitance and
+leakage are its ``capacitance`` of A and its ``cell_leakage_power``, and the
+energy is the sum of its ``rise_power`` and ``fall_power`` at 5 fF. These
+values are compared with the bench's figures for the kit cell in the
+following table.
+
+==================  ===========  =====  ===========  =====
+Figure              typ                 slow
+------------------  ------------------  ------------------
+                    kit Liberty  bench  kit Liberty  bench
+==================  ===========  =====  ===========  =====
+rise delay, 5 fF    80.2         69.5   120.1        105.8
+fall delay, 5 fF    70.7         61.9   102.4        90.6
+rise delay, 20 fF   92.5         83.3   139.2        127.3
+fall delay, 20 fF   81.1         74.0   119.2        110.0
+rise slew, 5 fF     23.4         20.6   36.5         32.6
+fall slew, 5 fF     19.7         17.7   30.5         28.0
+rise slew, 20 fF    37.6         33.8   58.3         52.9
+fall slew, 20 fF    30.6         28.3   48.4         45.4
+input capacitance   3.70         4.13   3.46         3.99
+energy, 5 fF        36.0         31.8   28.3         25.5
+leakage             337          298    1653         1634
+==================  ===========  =====  ===========  =====
+
+Every Liberty figure lies within 15% of the bench's, and each keeps the
+bench's order of rise and fall, so the bench has no edge swapped and no
+factor of 2 in its delays, slews, capacitance, energy or leakage. The
+interpolated delays are 9% to 15% above the bench, which is why the spec rows
+use the bench alone and never the kit's tables.

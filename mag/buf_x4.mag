@@ -1,386 +1,392 @@
 magic
 tech ihp-sg13g2
+magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -11000 -11000 11000 11000
+rect -22000 -22000 22000 22000
 << nwell >>
-rect -24 240 456 546
+rect -48 480 912 1092
 << nmos >>
-rect 80 51 93 131
-rect 182 51 195 131
-rect 233 51 246 131
-rect 284 51 297 131
-rect 335 51 348 131
+rect 160 102 186 262
+rect 364 102 390 262
+rect 466 102 492 262
+rect 568 102 594 262
+rect 670 102 696 262
 << pmos >>
-rect 80 345 93 453
-rect 182 345 195 453
-rect 233 345 246 453
-rect 284 345 297 453
-rect 335 345 348 453
+rect 160 690 186 906
+rect 262 690 288 906
+rect 364 690 390 906
+rect 466 690 492 906
+rect 568 690 594 906
+rect 670 690 696 906
 << ndiff >>
-rect 46 108 80 131
-rect 46 92 53 108
-rect 69 92 80 108
-rect 46 74 80 92
-rect 46 58 53 74
-rect 69 58 80 74
-rect 46 51 80 58
-rect 93 108 127 131
-rect 93 92 104 108
-rect 120 92 127 108
-rect 93 74 127 92
-rect 93 58 104 74
-rect 120 58 127 74
-rect 93 51 127 58
-rect 148 108 182 131
-rect 148 92 155 108
-rect 171 92 182 108
-rect 148 74 182 92
-rect 148 58 155 74
-rect 171 58 182 74
-rect 148 51 182 58
-rect 195 108 233 131
-rect 195 92 206 108
-rect 222 92 233 108
-rect 195 74 233 92
-rect 195 58 206 74
-rect 222 58 233 74
-rect 195 51 233 58
-rect 246 108 284 131
-rect 246 92 257 108
-rect 273 92 284 108
-rect 246 74 284 92
-rect 246 58 257 74
-rect 273 58 284 74
-rect 246 51 284 58
-rect 297 108 335 131
-rect 297 92 308 108
-rect 324 92 335 108
-rect 297 74 335 92
-rect 297 58 308 74
-rect 324 58 335 74
-rect 297 51 335 58
-rect 348 108 382 131
-rect 348 92 359 108
-rect 375 92 382 108
-rect 348 74 382 92
-rect 348 58 359 74
-rect 375 58 382 74
-rect 348 51 382 58
+rect 92 216 160 262
+rect 92 184 106 216
+rect 138 184 160 216
+rect 92 148 160 184
+rect 92 116 106 148
+rect 138 116 160 148
+rect 92 102 160 116
+rect 186 216 254 262
+rect 186 184 208 216
+rect 240 184 254 216
+rect 186 148 254 184
+rect 186 116 208 148
+rect 240 116 254 148
+rect 186 102 254 116
+rect 296 216 364 262
+rect 296 184 310 216
+rect 342 184 364 216
+rect 296 148 364 184
+rect 296 116 310 148
+rect 342 116 364 148
+rect 296 102 364 116
+rect 390 216 466 262
+rect 390 184 412 216
+rect 444 184 466 216
+rect 390 148 466 184
+rect 390 116 412 148
+rect 444 116 466 148
+rect 390 102 466 116
+rect 492 216 568 262
+rect 492 184 514 216
+rect 546 184 568 216
+rect 492 148 568 184
+rect 492 116 514 148
+rect 546 116 568 148
+rect 492 102 568 116
+rect 594 216 670 262
+rect 594 184 616 216
+rect 648 184 670 216
+rect 594 148 670 184
+rect 594 116 616 148
+rect 648 116 670 148
+rect 594 102 670 116
+rect 696 216 764 262
+rect 696 184 718 216
+rect 750 184 764 216
+rect 696 148 764 184
+rect 696 116 718 148
+rect 750 116 764 148
+rect 696 102 764 116
 << pdiff >>
-rect 46 446 80 453
-rect 46 430 53 446
-rect 69 430 80 446
-rect 46 412 80 430
-rect 46 396 53 412
-rect 69 396 80 412
-rect 46 378 80 396
-rect 46 362 53 378
-rect 69 362 80 378
-rect 46 345 80 362
-rect 93 446 127 453
-rect 93 430 104 446
-rect 120 430 127 446
-rect 93 412 127 430
-rect 93 396 104 412
-rect 120 396 127 412
-rect 93 378 127 396
-rect 93 362 104 378
-rect 120 362 127 378
-rect 93 345 127 362
-rect 148 446 182 453
-rect 148 430 155 446
-rect 171 430 182 446
-rect 148 412 182 430
-rect 148 396 155 412
-rect 171 396 182 412
-rect 148 378 182 396
-rect 148 362 155 378
-rect 171 362 182 378
-rect 148 345 182 362
-rect 195 446 233 453
-rect 195 430 206 446
-rect 222 430 233 446
-rect 195 412 233 430
-rect 195 396 206 412
-rect 222 396 233 412
-rect 195 378 233 396
-rect 195 362 206 378
-rect 222 362 233 378
-rect 195 345 233 362
-rect 246 446 284 453
-rect 246 430 257 446
-rect 273 430 284 446
-rect 246 412 284 430
-rect 246 396 257 412
-rect 273 396 284 412
-rect 246 378 284 396
-rect 246 362 257 378
-rect 273 362 284 378
-rect 246 345 284 362
-rect 297 446 335 453
-rect 297 430 308 446
-rect 324 430 335 446
-rect 297 412 335 430
-rect 297 396 308 412
-rect 324 396 335 412
-rect 297 378 335 396
-rect 297 362 308 378
-rect 324 362 335 378
-rect 297 345 335 362
-rect 348 446 382 453
-rect 348 430 359 446
-rect 375 430 382 446
-rect 348 412 382 430
-rect 348 396 359 412
-rect 375 396 382 412
-rect 348 378 382 396
-rect 348 362 359 378
-rect 375 362 382 378
-rect 348 345 382 362
+rect 92 892 160 906
+rect 92 860 106 892
+rect 138 860 160 892
+rect 92 824 160 860
+rect 92 792 106 824
+rect 138 792 160 824
+rect 92 756 160 792
+rect 92 724 106 756
+rect 138 724 160 756
+rect 92 690 160 724
+rect 186 892 262 906
+rect 186 860 208 892
+rect 240 860 262 892
+rect 186 824 262 860
+rect 186 792 208 824
+rect 240 792 262 824
+rect 186 756 262 792
+rect 186 724 208 756
+rect 240 724 262 756
+rect 186 690 262 724
+rect 288 892 364 906
+rect 288 860 310 892
+rect 342 860 364 892
+rect 288 824 364 860
+rect 288 792 310 824
+rect 342 792 364 824
+rect 288 756 364 792
+rect 288 724 310 756
+rect 342 724 364 756
+rect 288 690 364 724
+rect 390 892 466 906
+rect 390 860 412 892
+rect 444 860 466 892
+rect 390 824 466 860
+rect 390 792 412 824
+rect 444 792 466 824
+rect 390 756 466 792
+rect 390 724 412 756
+rect 444 724 466 756
+rect 390 690 466 724
+rect 492 892 568 906
+rect 492 860 514 892
+rect 546 860 568 892
+rect 492 824 568 860
+rect 492 792 514 824
+rect 546 792 568 824
+rect 492 756 568 792
+rect 492 724 514 756
+rect 546 724 568 756
+rect 492 690 568 724
+rect 594 892 670 906
+rect 594 860 616 892
+rect 648 860 670 892
+rect 594 824 670 860
+rect 594 792 616 824
+rect 648 792 670 824
+rect 594 756 670 792
+rect 594 724 616 756
+rect 648 724 670 756
+rect 594 690 670 724
+rect 696 892 764 906
+rect 696 860 718 892
+rect 750 860 764 892
+rect 696 824 764 860
+rect 696 792 718 824
+rect 750 792 764 824
+rect 696 756 764 792
+rect 696 724 718 756
+rect 750 724 764 756
+rect 696 690 764 724
 << ndiffc >>
-rect 53 92 69 108
-rect 53 58 69 74
-rect 104 92 120 108
-rect 104 58 120 74
-rect 155 92 171 108
-rect 155 58 171 74
-rect 206 92 222 108
-rect 206 58 222 74
-rect 257 92 273 108
-rect 257 58 273 74
-rect 308 92 324 108
-rect 308 58 324 74
-rect 359 92 375 108
-rect 359 58 375 74
+rect 106 184 138 216
+rect 106 116 138 148
+rect 208 184 240 216
+rect 208 116 240 148
+rect 310 184 342 216
+rect 310 116 342 148
+rect 412 184 444 216
+rect 412 116 444 148
+rect 514 184 546 216
+rect 514 116 546 148
+rect 616 184 648 216
+rect 616 116 648 148
+rect 718 184 750 216
+rect 718 116 750 148
 << pdiffc >>
-rect 53 430 69 446
-rect 53 396 69 412
-rect 53 362 69 378
-rect 104 430 120 446
-rect 104 396 120 412
-rect 104 362 120 378
-rect 155 430 171 446
-rect 155 396 171 412
-rect 155 362 171 378
-rect 206 430 222 446
-rect 206 396 222 412
-rect 206 362 222 378
-rect 257 430 273 446
-rect 257 396 273 412
-rect 257 362 273 378
-rect 308 430 324 446
-rect 308 396 324 412
-rect 308 362 324 378
-rect 359 430 375 446
-rect 359 396 375 412
-rect 359 362 375 378
+rect 106 860 138 892
+rect 106 792 138 824
+rect 106 724 138 756
+rect 208 860 240 892
+rect 208 792 240 824
+rect 208 724 240 756
+rect 310 860 342 892
+rect 310 792 342 824
+rect 310 724 342 756
+rect 412 860 444 892
+rect 412 792 444 824
+rect 412 724 444 756
+rect 514 860 546 892
+rect 514 792 546 824
+rect 514 724 546 756
+rect 616 860 648 892
+rect 616 792 648 824
+rect 616 724 648 756
+rect 718 860 750 892
+rect 718 792 750 824
+rect 718 724 750 756
 << psubdiff >>
-rect 0 205 432 212
-rect 0 189 162 205
-rect 178 189 432 205
-rect 0 182 432 189
-rect 0 18 25 182
-rect 407 18 432 182
-rect 0 8 432 18
-rect 0 -8 16 8
-rect 32 -8 64 8
-rect 80 -8 112 8
-rect 128 -8 160 8
-rect 176 -8 208 8
-rect 224 -8 256 8
-rect 272 -8 304 8
-rect 320 -8 352 8
-rect 368 -8 400 8
-rect 416 -8 432 8
-rect 0 -18 432 -8
+rect 0 410 864 424
+rect 0 378 704 410
+rect 736 378 864 410
+rect 0 364 864 378
+rect 0 36 50 364
+rect 814 36 864 364
+rect 0 16 864 36
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 864 16
+rect 0 -36 864 -16
 << nsubdiff >>
-rect 0 512 432 522
-rect 0 496 16 512
-rect 32 496 64 512
-rect 80 496 112 512
-rect 128 496 160 512
-rect 176 496 208 512
-rect 224 496 256 512
-rect 272 496 304 512
-rect 320 496 352 512
-rect 368 496 400 512
-rect 416 496 432 512
-rect 0 486 432 496
-rect 0 294 15 486
-rect 417 294 432 486
-rect 0 287 432 294
-rect 0 271 162 287
-rect 178 271 432 287
-rect 0 264 432 271
+rect 0 1024 864 1044
+rect 0 992 32 1024
+rect 64 992 128 1024
+rect 160 992 224 1024
+rect 256 992 320 1024
+rect 352 992 416 1024
+rect 448 992 512 1024
+rect 544 992 608 1024
+rect 640 992 704 1024
+rect 736 992 800 1024
+rect 832 992 864 1024
+rect 0 972 864 992
+rect 0 588 30 972
+rect 834 588 864 972
+rect 0 574 864 588
+rect 0 542 704 574
+rect 736 542 864 574
+rect 0 528 864 542
 << psubdiffcont >>
-rect 162 189 178 205
-rect 16 -8 32 8
-rect 64 -8 80 8
-rect 112 -8 128 8
-rect 160 -8 176 8
-rect 208 -8 224 8
-rect 256 -8 272 8
-rect 304 -8 320 8
-rect 352 -8 368 8
-rect 400 -8 416 8
+rect 704 378 736 410
+rect 32 -16 64 16
+rect 128 -16 160 16
+rect 224 -16 256 16
+rect 320 -16 352 16
+rect 416 -16 448 16
+rect 512 -16 544 16
+rect 608 -16 640 16
+rect 704 -16 736 16
+rect 800 -16 832 16
 << nsubdiffcont >>
-rect 16 496 32 512
-rect 64 496 80 512
-rect 112 496 128 512
-rect 160 496 176 512
-rect 208 496 224 512
-rect 256 496 272 512
-rect 304 496 320 512
-rect 352 496 368 512
-rect 400 496 416 512
-rect 162 271 178 287
+rect 32 992 64 1024
+rect 128 992 160 1024
+rect 224 992 256 1024
+rect 320 992 352 1024
+rect 416 992 448 1024
+rect 512 992 544 1024
+rect 608 992 640 1024
+rect 704 992 736 1024
+rect 800 992 832 1024
+rect 704 542 736 574
 << poly >>
-rect 80 453 93 471
-rect 182 453 195 471
-rect 233 453 246 471
-rect 284 453 297 471
-rect 335 453 348 471
-rect 80 331 93 345
-rect 182 331 195 345
-rect 233 331 246 345
-rect 284 331 297 345
-rect 335 331 348 345
-rect 33 324 93 331
-rect 33 308 40 324
-rect 56 308 93 324
-rect 33 301 93 308
-rect 113 324 348 331
-rect 113 308 120 324
-rect 136 308 348 324
-rect 113 301 348 308
-rect 33 161 93 168
-rect 33 145 40 161
-rect 56 145 93 161
-rect 33 138 93 145
-rect 113 161 348 168
-rect 113 145 120 161
-rect 136 145 348 161
-rect 113 138 348 145
-rect 80 131 93 138
-rect 182 131 195 138
-rect 233 131 246 138
-rect 284 131 297 138
-rect 335 131 348 138
-rect 80 33 93 51
-rect 182 33 195 51
-rect 233 33 246 51
-rect 284 33 297 51
-rect 335 33 348 51
+rect 160 906 186 942
+rect 262 906 288 942
+rect 364 906 390 942
+rect 466 906 492 942
+rect 568 906 594 942
+rect 670 906 696 942
+rect 160 662 186 690
+rect 262 662 288 690
+rect 364 662 390 690
+rect 466 662 492 690
+rect 568 662 594 690
+rect 670 662 696 690
+rect 66 648 288 662
+rect 66 616 80 648
+rect 112 616 288 648
+rect 66 602 288 616
+rect 324 648 696 662
+rect 324 616 338 648
+rect 370 616 696 648
+rect 324 602 696 616
+rect 66 322 186 336
+rect 66 290 80 322
+rect 112 290 186 322
+rect 66 276 186 290
+rect 324 322 696 336
+rect 324 290 338 322
+rect 370 290 696 322
+rect 324 276 696 290
+rect 160 262 186 276
+rect 364 262 390 276
+rect 466 262 492 276
+rect 568 262 594 276
+rect 670 262 696 276
+rect 160 66 186 102
+rect 364 66 390 102
+rect 466 66 492 102
+rect 568 66 594 102
+rect 670 66 696 102
 << polycont >>
-rect 40 308 56 324
-rect 120 308 136 324
-rect 40 145 56 161
-rect 120 145 136 161
+rect 80 616 112 648
+rect 338 616 370 648
+rect 80 290 112 322
+rect 338 290 370 322
 << metal1 >>
-rect 0 512 432 528
-rect 0 496 16 512
-rect 32 496 64 512
-rect 80 496 112 512
-rect 128 496 160 512
-rect 176 496 208 512
-rect 224 496 256 512
-rect 272 496 304 512
-rect 320 496 352 512
-rect 368 496 400 512
-rect 416 496 432 512
-rect 0 480 432 496
-rect 53 446 69 480
-rect 53 412 69 430
-rect 53 378 69 396
-rect 53 357 69 362
-rect 104 446 120 451
-rect 104 412 120 430
-rect 104 378 120 396
-rect 104 329 120 362
-rect 155 446 171 480
-rect 155 412 171 430
-rect 155 378 171 396
-rect 155 357 171 362
-rect 206 446 222 451
-rect 206 412 222 430
-rect 206 378 222 396
-rect 40 324 56 329
-rect 40 161 56 308
-rect 40 140 56 145
-rect 104 324 136 329
-rect 104 308 120 324
-rect 104 303 136 308
-rect 104 166 120 303
-rect 155 287 185 294
-rect 155 271 162 287
-rect 178 271 185 287
-rect 155 264 185 271
-rect 206 246 222 362
-rect 257 446 273 480
-rect 257 412 273 430
-rect 257 378 273 396
-rect 257 357 273 362
-rect 308 446 324 451
-rect 308 412 324 430
-rect 308 378 324 396
-rect 308 246 324 362
-rect 359 446 375 480
-rect 359 412 375 430
-rect 359 378 375 396
-rect 359 357 375 362
-rect 206 230 324 246
-rect 155 205 185 212
-rect 155 189 162 205
-rect 178 189 185 205
-rect 155 182 185 189
-rect 104 161 136 166
-rect 104 145 120 161
-rect 104 140 136 145
-rect 53 108 69 113
-rect 53 74 69 92
-rect 53 24 69 58
-rect 104 108 120 140
-rect 104 74 120 92
-rect 104 53 120 58
-rect 155 108 171 113
-rect 155 74 171 92
-rect 155 24 171 58
-rect 206 108 222 230
-rect 206 74 222 92
-rect 206 53 222 58
-rect 257 108 273 113
-rect 257 74 273 92
-rect 257 24 273 58
-rect 308 108 324 230
-rect 308 74 324 92
-rect 308 53 324 58
-rect 359 108 375 113
-rect 359 74 375 92
-rect 359 24 375 58
-rect 0 8 432 24
-rect 0 -8 16 8
-rect 32 -8 64 8
-rect 80 -8 112 8
-rect 128 -8 160 8
-rect 176 -8 208 8
-rect 224 -8 256 8
-rect 272 -8 304 8
-rect 320 -8 352 8
-rect 368 -8 400 8
-rect 416 -8 432 8
-rect 0 -24 432 -8
+rect 0 1024 864 1056
+rect 0 992 32 1024
+rect 64 992 128 1024
+rect 160 992 224 1024
+rect 256 992 320 1024
+rect 352 992 416 1024
+rect 448 992 512 1024
+rect 544 992 608 1024
+rect 640 992 704 1024
+rect 736 992 800 1024
+rect 832 992 864 1024
+rect 0 960 864 992
+rect 106 892 138 960
+rect 106 824 138 860
+rect 106 756 138 792
+rect 106 714 138 724
+rect 208 892 240 902
+rect 208 824 240 860
+rect 208 756 240 792
+rect 208 658 240 724
+rect 310 892 342 960
+rect 310 824 342 860
+rect 310 756 342 792
+rect 310 714 342 724
+rect 412 892 444 902
+rect 412 824 444 860
+rect 412 756 444 792
+rect 80 648 112 658
+rect 80 505 112 616
+rect 208 648 370 658
+rect 208 616 338 648
+rect 208 606 370 616
+rect 70 447 122 505
+rect 80 322 112 447
+rect 80 280 112 290
+rect 208 332 240 606
+rect 412 505 444 724
+rect 514 892 546 960
+rect 514 824 546 860
+rect 514 756 546 792
+rect 514 714 546 724
+rect 616 892 648 902
+rect 616 824 648 860
+rect 616 756 648 792
+rect 616 505 648 724
+rect 718 892 750 960
+rect 718 824 750 860
+rect 718 756 750 792
+rect 718 714 750 724
+rect 690 574 750 588
+rect 690 542 704 574
+rect 736 542 750 574
+rect 690 528 750 542
+rect 412 447 648 505
+rect 208 322 370 332
+rect 208 290 338 322
+rect 208 280 370 290
+rect 106 216 138 226
+rect 106 148 138 184
+rect 106 48 138 116
+rect 208 216 240 280
+rect 208 148 240 184
+rect 208 106 240 116
+rect 310 216 342 226
+rect 310 148 342 184
+rect 310 48 342 116
+rect 412 216 444 447
+rect 412 148 444 184
+rect 412 106 444 116
+rect 514 216 546 226
+rect 514 148 546 184
+rect 514 48 546 116
+rect 616 216 648 447
+rect 690 410 750 424
+rect 690 378 704 410
+rect 736 378 750 410
+rect 690 364 750 378
+rect 616 148 648 184
+rect 616 106 648 116
+rect 718 216 750 226
+rect 718 148 750 184
+rect 718 48 750 116
+rect 0 16 864 48
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 864 16
+rect 0 -48 864 -16
 << labels >>
-flabel metal1 40 140 56 329 0 FreeSans 80 0 0 0 A
+flabel metal1 70 447 122 505 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 206 140 222 329 0 FreeSans 80 0 0 0 X
+flabel metal1 412 447 648 505 0 FreeSans 160 0 0 0 X
 port 2 nsew signal output
-flabel metal1 0 480 432 528 0 FreeSans 80 0 0 0 VDD
+flabel metal1 0 960 864 1056 0 FreeSans 160 0 0 0 VDD
 port 3 nsew power bidirectional
-flabel metal1 0 -24 432 24 0 FreeSans 80 0 0 0 VSS
+flabel metal1 0 -48 864 48 0 FreeSans 160 0 0 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 432 504
+string FIXED_BBOX 0 0 864 1008
 string LEFclass CORE
 string LEFsite kadet_core
 string LEFsymmetry X Y

@@ -166,8 +166,11 @@ rect 352 992 416 1024
 rect 448 992 480 1024
 rect 0 960 480 992
 rect 106 892 138 902
-rect 106 824 138 860
-rect 106 756 138 792
+rect 106 838 138 860
+rect 70 824 138 838
+rect 70 792 106 824
+rect 70 780 138 792
+rect 106 756 138 780
 rect 106 714 138 724
 rect 208 892 240 960
 rect 208 824 240 860
@@ -189,17 +192,19 @@ rect 227 378 241 410
 rect 181 364 241 378
 rect 80 322 138 332
 rect 112 290 138 322
-rect 80 258 138 290
+rect 80 280 138 290
 rect 310 322 342 616
 rect 310 280 342 290
-rect 106 216 138 258
+rect 106 216 138 280
 rect 106 148 138 184
 rect 106 106 138 116
 rect 208 216 240 226
 rect 208 148 240 184
 rect 208 48 240 116
 rect 310 216 342 226
-rect 310 148 342 184
+rect 310 178 342 184
+rect 310 148 410 178
+rect 342 120 410 148
 rect 310 106 342 116
 rect 0 16 480 48
 rect 0 -16 32 16
@@ -210,9 +215,9 @@ rect 352 -16 416 16
 rect 448 -16 480 16
 rect 0 -48 480 -16
 << labels >>
-flabel metal1 106 714 138 902 0 FreeSans 160 0 0 0 HI
+flabel metal1 70 780 138 838 0 FreeSans 160 0 0 0 HI
 port 1 nsew signal output
-flabel metal1 310 106 342 226 0 FreeSans 160 0 0 0 LO
+flabel metal1 310 120 410 178 0 FreeSans 160 0 0 0 LO
 port 2 nsew signal output
 flabel metal1 0 960 480 1056 0 FreeSans 160 0 0 0 VDD
 port 3 nsew power bidirectional

@@ -54,11 +54,12 @@ proc kadet::views {cell} {
         load [list $mag]
         select top cell
         gds write $cell.gds
-        lef write $cell.lef -pinonly
+        lef write $cell.lef
         extract all
         ext2spice lvs
         ext2spice -o $cell.cdl
     "
+    normalise_lef [file join $folder $cell.lef]
     commit [list \
         [file join $folder $cell.gds] [path build gds $cell.gds] \
         [file join $folder $cell.lef] [path build lef $cell.lef] \
@@ -72,6 +73,38 @@ proc kadet::views {cell} {
         fail "signoff extract wrote no netlist for $cell" 1
     }
     puts "views $cell: build/gds/$cell.gds build/lef/$cell.lef build/cdl/$cell.cdl build/extracted/$cell.spice"
+}
+
+# Magic writes every layer of a pin's net into its port, GatPoly too,
+# and the NOWIREEXTENSIONATPIN statement, which LEF 5.6 made obsolete
+# and OpenROAD warns about.  No router uses GatPoly, so its shapes are
+# dropped as in the kit's own LEF, and so is the statement.
+proc kadet::normalise_lef {lef} {
+    set text [read_text $lef "LEF"]
+    if {![regexp -line {^\s*SIZE\s} $text]} {
+        fail "no SIZE line in $lef" 1
+    }
+    set lines {}
+    set poly 0
+    foreach line [split $text \n] {
+        set word [lindex [string trim $line] 0]
+        if {$word eq "NOWIREEXTENSIONATPIN"} {
+            continue
+        }
+        if {$word eq "LAYER"} {
+            set poly [string match "*LAYER GatPoly ;*" $line]
+        } elseif {$word ni {RECT POLYGON}} {
+            set poly 0
+        }
+        if {!$poly} {
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+    regsub -all {\n\s*OBS\n\s*END\n} $text "\n" text
+    set handle [open $lef w]
+    puts -nonewline $handle $text
+    close $handle
 }
 
 #-----------------------------------------------------------------------

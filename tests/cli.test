@@ -43,6 +43,10 @@ test cli-1.9 {install takes no arguments} -body {
     lrange [kadet install all] 0 1
 } -result {2 1}
 
+test cli-1.10 {pins takes no arguments} -body {
+    kadet pins inv_x2
+} -result {2 1 {kadet: pins takes no arguments}}
+
 # the named kit is accepted
 test cli-2.1 {the drawn kit is accepted} -body {
     lindex [kadet --kit ihp-sg13g2 --help] 0

@@ -57,6 +57,7 @@ proc in_scratch {scratch body} {
         source [list [file join $root tcl library.tcl]]
         source [list [file join $root tcl views.tcl]]
         source [list [file join $root tcl heights.tcl]]
+        source [list [file join $root tcl pins.tcl]]
         $body
     "
     return [child $script]

@@ -17,15 +17,19 @@ namespace eval kadet {
     variable nwell_bottom  2.40
     variable nwell_top     5.46
     variable nwell_overhang 0.24
-    variable tap_pitch     0.48
 
-    # devices
+    # device and pad rows
     variable nmos_bottom   0.51
     variable nmos_top      1.31
     variable pmos_bottom   3.45
     variable pmos_top      4.53
     variable npad_y        1.53
     variable ppad_y        3.16
+
+    # Via1 landings between the inner ring sides
+    variable landing_bottom 2.235
+    variable landing_top    2.525
+    variable landing_half   0.13
 
     # rules used by the painters
     variable cut           0.16
@@ -120,10 +124,10 @@ proc kadet::rail_pins {width vdd_index vss_index} {
 # or not, put theirs on exactly the same spots.  Any offset merges the
 # two rows' cuts into short contact bars (CntB.a1, CntB.b).
 proc kadet::tap_row {layer width y} {
-    variable tap_pitch
+    variable site
     variable cut
     set half [expr {$cut / 2.0}]
-    for {set x 0.24} {$x <= $width - 0.24 + 1e-6} {set x [expr {$x + $tap_pitch}]} {
+    for {set x [expr {$site / 2.0}]} {$x <= $width - $site / 2.0 + 1e-6} {set x [expr {$x + $site}]} {
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
@@ -153,6 +157,24 @@ proc kadet::island {kind x} {
 # Device rows
 #-----------------------------------------------------------------------
 
+# Bottom and top of the device Activ of row n or p.
+proc kadet::row {type} {
+    variable nmos_bottom
+    variable nmos_top
+    variable pmos_bottom
+    variable pmos_top
+    if {$type eq "n"} {
+        return [list $nmos_bottom $nmos_top]
+    }
+    return [list $pmos_bottom $pmos_top]
+}
+
+proc kadet::pad_y {type} {
+    variable npad_y
+    variable ppad_y
+    return [expr {$type eq "n" ? $npad_y : $ppad_y}]
+}
+
 # A row is a list of items from left to right: "c" a contact column,
 # "g" a gate.  Returns the x of each item's left edge.
 proc kadet::row_positions {x0 items} {
@@ -179,14 +201,16 @@ proc kadet::row_positions {x0 items} {
     return $positions
 }
 
-# Diffusion under a row and its contact columns.  Columns are stacked
-# from the rail side, so that the inner end stays clear of the pad row.
-proc kadet::diffusion {type x0 items y0 y1} {
+# Diffusion of one row with its contact columns and gates.  Columns are
+# stacked from the rail side, so that the inner end stays clear of the
+# pad row.  Returns the columns as {x bottom top} from left to right.
+proc kadet::diffusion {type x0 items} {
     variable cut
     variable cut_space
     variable cut_enclosure
     variable gate_length
 
+    lassign [row $type] y0 y1
     set positions [row_positions $x0 $items]
     set last [lindex $items end]
     set xlast [lindex $positions end]
@@ -206,7 +230,10 @@ proc kadet::diffusion {type x0 items y0 y1} {
     set count [expr {int(($y1 - $y0 - 2 * $cut_enclosure + $cut_space + 1e-6) / ($cut + $cut_space))}]
     set columns {}
     foreach item $items x $positions {
-        if {$item ne "c"} continue
+        if {$item eq "g"} {
+            gate $type $x
+            continue
+        }
         set ys {}
         for {set k 0} {$k < $count} {incr k} {
             if {$type eq "n"} {
@@ -223,41 +250,57 @@ proc kadet::diffusion {type x0 items y0 y1} {
     return $columns
 }
 
+# Left edges of the gates of a row.
+proc kadet::gate_positions {x0 items} {
+    set gates {}
+    foreach x [row_positions $x0 $items] item $items {
+        if {$item eq "g"} {
+            lappend gates $x
+        }
+    }
+    return $gates
+}
+
 # Vertical gate poly from the end cap to the pad row.
-proc kadet::gate {type x y0 y1} {
+proc kadet::gate {type x} {
     variable gate_length
     variable endcap
-    variable npad_y
-    variable ppad_y
     variable pad_half
+    lassign [row $type] y0 y1
+    set y [pad_y $type]
     if {$type eq "n"} {
-        rect poly $x [expr {$y0 - $endcap}] [expr {$x + $gate_length}] [expr {$npad_y + $pad_half}]
+        rect poly $x [expr {$y0 - $endcap}] [expr {$x + $gate_length}] [expr {$y + $pad_half}]
     } else {
-        rect poly $x [expr {$ppad_y - $pad_half}] [expr {$x + $gate_length}] [expr {$y1 + $endcap}]
+        rect poly $x [expr {$y - $pad_half}] [expr {$x + $gate_length}] [expr {$y1 + $endcap}]
     }
 }
 
 # Horizontal poly along the pad row.
 proc kadet::poly_strap {type x0 x1} {
-    variable npad_y
-    variable ppad_y
     variable pad_half
-    set y [expr {$type eq "n" ? $npad_y : $ppad_y}]
+    set y [pad_y $type]
     rect poly $x0 [expr {$y - $pad_half}] $x1 [expr {$y + $pad_half}]
 }
 
 # Poly contact with its pad, centred at x on the pad row.
 proc kadet::pad {type x} {
-    variable npad_y
-    variable ppad_y
     variable pad_half
     variable cut
     variable metal_endcap
-    set y [expr {$type eq "n" ? $npad_y : $ppad_y}]
+    set y [pad_y $type]
     set half [expr {$cut / 2.0}]
     rect poly [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
     rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect metal1 [expr {$x - $half}] [expr {$y - $half - $metal_endcap}] [expr {$x + $half}] [expr {$y + $half + $metal_endcap}]
+}
+
+# Metal1 along the pad row from x0 to x1, over a pad's metal height.
+proc kadet::pad_link {type x0 x1} {
+    variable cut
+    variable metal_endcap
+    set y [pad_y $type]
+    set reach [expr {$cut / 2.0 + $metal_endcap}]
+    rect metal1 $x0 [expr {$y - $reach}] $x1 [expr {$y + $reach}]
 }
 
 # Poly pads of one gate net in both rows, with poly along each pad row
@@ -271,14 +314,16 @@ proc kadet::pad_pair {x left right} {
 
 # Gate net that crosses the rings: pads in both rows joined by a bar.
 proc kadet::crossing {x left right} {
-    variable npad_y
-    variable ppad_y
     variable cut
     variable metal_endcap
     pad_pair $x $left $right
     set reach [expr {$cut / 2.0 + $metal_endcap}]
-    bar $x [expr {$npad_y - $reach}] [expr {$ppad_y + $reach}]
+    bar $x [expr {[pad_y n] - $reach}] [expr {[pad_y p] + $reach}]
 }
+
+#-----------------------------------------------------------------------
+# Column metal
+#-----------------------------------------------------------------------
 
 # Metal1 over a contact column, from y0 to y1 (either may reach past it).
 proc kadet::column_metal {column y0 y1} {
@@ -287,9 +332,66 @@ proc kadet::column_metal {column y0 y1} {
     rect metal1 $x $y0 [expr {$x + $cut}] $y1
 }
 
+# Metal1 over a contact column and on to its row's rail.
+proc kadet::to_rail {type column} {
+    variable height
+    variable metal_endcap
+    lassign $column x bottom top
+    if {$type eq "n"} {
+        column_metal $column 0.0 [expr {$top + $metal_endcap}]
+    } else {
+        column_metal $column [expr {$bottom - $metal_endcap}] $height
+    }
+}
+
+# Metal1 over one contact column only.
+proc kadet::cover {column} {
+    variable metal_endcap
+    lassign $column x bottom top
+    column_metal $column [expr {$bottom - $metal_endcap}] [expr {$top + $metal_endcap}]
+}
+
+# Bar over a drain column of each row, across both inner ring sides.
+# Returns the bar's centre x.
+proc kadet::drain_bar {ncolumn pcolumn} {
+    variable cut
+    variable metal_endcap
+    set x [expr {[lindex $ncolumn 0] + $cut / 2.0}]
+    bar $x [expr {[lindex $ncolumn 1] - $metal_endcap}] [expr {[lindex $pcolumn 2] + $metal_endcap}]
+    return $x
+}
+
 # Vertical Metal1 bar of width 0.16 centred at x.
 proc kadet::bar {x y0 y1} {
     rect metal1 [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1
+}
+
+#-----------------------------------------------------------------------
+# Via1 landings
+#-----------------------------------------------------------------------
+
+# Landing on the Metal2 track at x, widened to reach the bars centred at
+# the x positions in reach.  It holds a 0.19 Via1 with 0.035 and 0.05 of Metal1 around it.
+# The default place is the band between the inner ring sides.  Returns
+# the landing's box.
+proc kadet::landing {x {reach ""} {bottom ""}} {
+    variable landing_bottom
+    variable landing_top
+    variable landing_half
+    set x0 [expr {$x - $landing_half}]
+    set x1 [expr {$x + $landing_half}]
+    foreach bar $reach {
+        set x0 [expr {min($x0, $bar - 0.08)}]
+        set x1 [expr {max($x1, $bar + 0.08)}]
+    }
+    set y0 $landing_bottom
+    set y1 $landing_top
+    if {$bottom ne ""} {
+        set y1 [expr {$bottom + $y1 - $y0}]
+        set y0 $bottom
+    }
+    rect metal1 $x0 $y0 $x1 $y1
+    return [list $x0 $y0 $x1 $y1]
 }
 
 #-----------------------------------------------------------------------

@@ -1,0 +1,36 @@
+VERSION 5.7 ;
+MACRO cell_p
+  CLASS CORE ;
+  SIZE 1.440 BY 5.040 ;
+  SITE kadet_core ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.400 1.400 0.560 3.290 ;
+        RECT 0.375 2.000 0.585 2.290 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 2.000 1.105 2.210 ;
+    END
+  END Y
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 1.105 2.210 1.265 2.600 ;
+  END
+END cell_p
+END LIBRARY

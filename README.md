@@ -38,7 +38,8 @@ then writes GDS, LEF and CDL from the committed `.mag` and runs
 `signoff extract`, which matches the layout against the schematic and writes
 `build/extracted/CELL.spice`. `make test` runs the unit tests (closing line
 `N passed, N failed`), rebuilds every view, checks every cell's height and
-width against the specification, and runs `signoff run signoff/kadet.toml`.
+width against the specification and every LEF pin for its Via1 landing, and
+runs `signoff run signoff/kadet.toml`.
 `.ci/run` does the same on a clean clone and prints the pending list.
 
 ## 3. Commands
@@ -53,6 +54,7 @@ and exit status 2, and nothing is written.
 | `tclsh kadet.tcl views CELL` or `views all` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/cdl/CELL.cdl` from `mag/CELL.mag`, then `build/extracted/CELL.spice` from `signoff extract` |
 | `tclsh kadet.tcl drc all` | `build/gds/kadet.gds` with every cell, then `signoff run --only drc,abutment` under the run name `kadet-drc` |
 | `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row, and its width against the site |
+| `tclsh kadet.tcl pins` | each committed LEF: every signal pin has a Metal1 rectangle that holds a Via1 on a Metal2 track, and no Metal1 obstruction touches a port |
 | `tclsh kadet.tcl install` | copies `build/mag` and `build/lef` into `mag/` and `lef/` |
 
 Every generator writes only under `build/`. CI never runs `install`, so the
@@ -78,6 +80,7 @@ made while it holds a row.
 | `kadet.tcl`, `Makefile` | entry points |
 | `tcl/` | build steps, checks and the Magic template procedures |
 | `spice/`, `mag/`, `lef/`, `verilog/` | schematic netlists, layouts with their painting scripts, LEF, Verilog models |
+| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4) |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
 | `doc/` | template specification (`doc/template.rst`) and design review (`doc/design_review.rst`) |
-| `tests/` | unit tests, `cases/` written by the project, `faults/` planted faults |
+| `tests/` | unit tests, `cases/` written by the project, `faults/` planted faults, `pin_access/` the OpenROAD pin-access trial |
