@@ -277,28 +277,55 @@ The pin rules of section 5 are held by ``tclsh kadet.tcl pins``, which
 single Metal1 rectangle holding a Via1 with its enclosures on a Metal2 track,
 and any Metal1 obstruction that touches a port. All six signal pins pass.
 
------------------------------
-8. buf_x4 beside sg13g2_buf_4
------------------------------
+---------------------------
+8. Cells beside the kit's
+---------------------------
 
-The bench ``benches/buf_x4_kit.sp`` drives ``buf_x4`` and the kit's
-``sg13g2_buf_4`` from the same waveform, each on the netlist that
-``signoff extract`` writes from its layout (C only). The input rises and
-falls rail to rail in 50 ps, which is 30 ps from 20% to 80%. Delays are taken
-from 50% to 50% and output slews from 20% to 80%. Each instance has its own
-supply and input source. The input capacitance is the charge that the input
-source delivers over the rising edge divided by VDD. The energy is the supply
-energy of one rise and one fall less C V squared of the 5 fF load. The
-leakage is the mean of the static supply power with the input low and high.
+8.1 Benches
+~~~~~~~~~~~
 
-The first stage of ``buf_x4`` had one 1.08 PMOS, and its fall delay was 1.28
-times the kit's at 5 fF (typ). It now has two PMOS fingers (2 x 1.08), which
-fill the gap that the NMOS row keeps between its stages, so the cell is still
-9 sites wide. The output stage is unchanged.
+Each drawn cell is simulated beside its counterpart in the kit on one bench,
+both on the netlists that ``signoff extract`` writes from their layouts
+(C only). The benches are ``benches/buf_x4_kit.sp``,
+``benches/inv_x2_kit.sp`` and ``benches/tiehilo_kit.sp``, and the sign-off's
+spec check runs them at typ and slow. Each instance has its own supply and
+input source. The input rises at 1 ns and falls at 3 ns, rail to rail in
+50 ps, which is 30 ps from 20% to 80%. The figures are defined in the
+following table.
 
-The figures below come from the whole sign-off run
-(``signoff run signoff/kadet.toml``), whose spec check runs the bench at both
-corners. Times are in ps, capacitance in fF, energy in fJ and leakage in pW.
+=================  ==========================================================
+Figure             Definition
+=================  ==========================================================
+delay              input 50% to output 50%, named by the output edge
+slew               output 20% to 80%
+input capacitance  charge from the input source over the rising edge, over VDD
+energy             supply energy of one rise and one fall, less C V squared
+                   of the 5 fF load
+leakage            mean static supply power with the input low and high, read
+                   in the transient 50 ps before each input edge
+tie leakage        static supply power at the operating point
+=================  ==========================================================
+
+The tie cells are read at the operating point because a transient read at
+2 ns gave 19 nW for a kit tie cell whose Liberty leakage is 58 pW. Its
+diode-connected gate node settles in subthreshold over microseconds.
+
+The spec rows ``buf_x4_kit_*`` and ``inv_x2_kit_*`` in ``signoff/kadet.toml``
+bound every delay and slew ratio (KADET over kit) at 1.05, at typ and slow,
+and ``tiehilo_kit_leakage`` bounds the tie cell's leakage ratio at 1.05. All
+are met. The figures below come from the whole sign-off run
+(``signoff run signoff/kadet.toml``, which ``make test`` starts), read from
+the bench logs in ``build/signoff/kadet-whole/spec``. Times are in ps,
+capacitance in fF, energy in fJ, leakage in pW and area in um2.
+
+8.2 buf_x4 and sg13g2_buf_4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first stage of ``buf_x4`` had one 1.08 PMOS, and on this bench its fall
+delay was 1.28 times the kit's at 5 fF (typ). It now has two PMOS fingers
+(2 x 1.08), which fill the gap that the NMOS row keeps between its stages, so
+the cell is still 9 sites wide. The output stage is unchanged. The figures
+are given in the following table.
 
 ==================  ======  ======  =====  ======  ======  =====
 Figure              typ                    slow
@@ -316,42 +343,127 @@ fall slew, 20 fF    25.0    28.3    0.882  40.1    45.4    0.883
 input capacitance   4.99    4.13    1.207  4.81    3.99    1.207
 energy, 5 fF        33.1    31.8    1.042  26.7    25.5    1.044
 leakage             317     298     1.065  1739    1634    1.064
+area                21.773  14.515  1.500  21.773  14.515  1.500
 ==================  ======  ======  =====  ======  ======  =====
 
-The eight delay and slew ratios are bounded at 1.05 by the ``buf_x4_kit_*``
-rows of ``signoff/kadet.toml`` at typ and slow, and all are met. The second
-input finger costs 21% more input capacitance than the kit's buffer. The area
-is 21.773 um2 against 14.515 um2 (1.50).
+The second input finger costs 21% more input capacitance than the kit's
+buffer, and makes the fall 12% faster.
 
-The kit's Liberty was read as a cross-check only. Its tables of
-``sg13g2_buf_4`` were interpolated linearly at a 30 ps input slew (its index
-is the 20% to 80% time, with ``slew_derate_from_library`` 1) and at 5 and
-20 fF, between its load points of 1 and 93.6 fF. The pin capacitance and
-leakage are its ``capacitance`` of A and its ``cell_leakage_power``, and the
-energy is the sum of its ``rise_power`` and ``fall_power`` at 5 fF. These
-values are compared with the bench's figures for the kit cell in the
-following table.
+8.3 inv_x2 and sg13g2_inv_2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==================  ===========  =====  ===========  =====
-Figure              typ                 slow
-------------------  ------------------  ------------------
-                    kit Liberty  bench  kit Liberty  bench
-==================  ===========  =====  ===========  =====
-rise delay, 5 fF    80.2         69.5   120.1        105.8
-fall delay, 5 fF    70.7         61.9   102.4        90.6
-rise delay, 20 fF   92.5         83.3   139.2        127.3
-fall delay, 20 fF   81.1         74.0   119.2        110.0
-rise slew, 5 fF     23.4         20.6   36.5         32.6
-fall slew, 5 fF     19.7         17.7   30.5         28.0
-rise slew, 20 fF    37.6         33.8   58.3         52.9
-fall slew, 20 fF    30.6         28.3   48.4         45.4
-input capacitance   3.70         4.13   3.46         3.99
-energy, 5 fF        36.0         31.8   28.3         25.5
-leakage             337          298    1653         1634
-==================  ===========  =====  ===========  =====
+The figures of the inverter are given in the following table.
 
-Every Liberty figure lies within 15% of the bench's, and each keeps the
-bench's order of rise and fall, so the bench has no edge swapped and no
-factor of 2 in its delays, slews, capacitance, energy or leakage. The
-interpolated delays are 9% to 15% above the bench, which is why the spec rows
-use the bench alone and never the kit's tables.
+==================  ======  ======  =====  ======  ======  =====
+Figure              typ                    slow
+------------------  ---------------------  ---------------------
+                    KADET   kit     ratio  KADET   kit     ratio
+==================  ======  ======  =====  ======  ======  =====
+rise delay, 5 fF    28.1    27.3    1.029  37.5    36.2    1.035
+fall delay, 5 fF    24.7    25.5    0.972  32.6    33.7    0.965
+rise delay, 20 fF   50.1    48.5    1.033  72.1    69.5    1.037
+fall delay, 20 fF   40.4    42.4    0.952  58.5    62.0    0.944
+rise slew, 5 fF     17.9    17.5    1.024  25.8    24.8    1.040
+fall slew, 5 fF     13.0    13.6    0.950  18.4    19.8    0.928
+rise slew, 20 fF    47.7    46.0    1.037  73.8    71.2    1.037
+fall slew, 20 fF    31.4    34.1    0.920  52.1    56.7    0.919
+input capacitance   6.48    5.98    1.084  6.24    5.74    1.087
+energy, 5 fF        5.51    5.39    1.022  4.74    4.62    1.025
+leakage             91.3    91.5    0.997  600     603     0.996
+area                12.096  7.258   1.667  12.096  7.258   1.667
+==================  ======  ======  =====  ======  ======  =====
+
+The rise is 3% to 4% slower than the kit's, because two 1.08 PMOS fingers
+give 2.16 of width against the kit's 2.24.
+
+8.4 tiehilo and the kit's two tie cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tiehilo`` replaces ``sg13g2_tiehi`` and ``sg13g2_tielo`` together. Its
+figures beside the pair are given in the following table. Both sides hold
+their outputs within 0.01 mV of the rails.
+
+==================  ======  ======  =====  ======  ======  =====
+Figure              typ                    slow
+------------------  ---------------------  ---------------------
+                    KADET   kit     ratio  KADET   kit     ratio
+==================  ======  ======  =====  ======  ======  =====
+leakage             37.5    107.5   0.349  9.39    24.1    0.389
+area                12.096  14.515  0.833  12.096  14.515  0.833
+==================  ======  ======  =====  ======  ======  =====
+
+8.5 Cross-check against the kit's Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's Liberty was read as a cross-check of the bench only, never as a
+reference for the spec rows. Its tables of ``sg13g2_buf_4`` were
+interpolated linearly at a 30 ps input slew (its index is the 20% to 80%
+time, with ``slew_derate_from_library`` 1) and at 5 and 20 fF, between its
+load points of 1 and 93.6 fF. The input capacitance is its ``capacitance``
+of A, the energy the sum of its ``rise_power`` and ``fall_power`` at 5 fF,
+and the leakage its ``cell_leakage_power``. These values are set beside the
+bench's figures for the kit's buffer, and the tie cells' Liberty leakage
+beside the bench's, in the following table.
+
+=======================  ===========  =====  ===========  =====
+Figure                   typ                 slow
+-----------------------  ------------------  ------------------
+                         kit Liberty  bench  kit Liberty  bench
+=======================  ===========  =====  ===========  =====
+rise delay, 5 fF         80.2         69.5   120.1        105.8
+fall delay, 5 fF         70.7         61.9   102.4        90.6
+rise delay, 20 fF        92.5         83.3   139.2        127.3
+fall delay, 20 fF        81.1         74.0   119.2        110.0
+rise slew, 5 fF          23.4         20.6   36.5         32.6
+fall slew, 5 fF          19.7         17.7   30.5         28.0
+rise slew, 20 fF         37.6         33.8   58.3         52.9
+fall slew, 20 fF         30.6         28.3   48.4         45.4
+input capacitance        3.70         4.13   3.46         3.99
+energy, 5 fF             36.0         31.8   28.3         25.5
+leakage                  337          298    1653         1634
+tie leakage, both cells  115.9        107.5  26.9         24.1
+=======================  ===========  =====  ===========  =====
+
+Every Liberty figure lies within 16% of the bench's, and each keeps the
+bench's order of rise and fall and of typ and slow, so the bench has no edge
+swapped and no factor of 2 in any of its kinds of figure. The interpolated
+delays are 9% to 15% above the bench, which is why the spec rows compare
+both cells on one bench and never with the kit's tables.
+
+--------------
+9. Pin access
+--------------
+
+The pin-access trial places one netlist of about 40 instances (inverter
+chains, a buffer tree and tie cells) once on KADET cells and once on the
+kit's cells, at a utilisation of 0.50, and routes both in OpenROAD on Metal2
+to Metal5 with one thread and no Liberty. It is started by
+``bash tests/pin_access/run.sh``, which runs each side twice, stops if the
+figures differ, and writes ``build/pin_access/summary.txt``. The access points
+are those that the detailed router found for the pins of its unique
+instances (6 on each side). The trial is not a sign-off check and is not run
+in CI.
+
+The figures of the committed LEFs, and of the LEFs before the repair (the
+same command with ``KADET_LEF_DIR`` set to a folder of those files), are given
+in the following table.
+
+========================================  ============  ============  ======
+Figure                                    KADET before  KADET now     kit
+========================================  ============  ============  ======
+signal pins                               80            80            80
+pins of the unique instances              12            12            10
+access points on those pins               46            104           134
+access points per pin                     3.83          8.67          13.40
+pins without an access point              0             0             0
+violations after the first route pass     12            6             1
+violations after the last pass            0             0             0
+========================================  ============  ============  ======
+
+Every first-pass violation on KADET cells is a same-net Metal2 spacing
+fault, and on the kit's cells one Metal2 short. All were cleared by the
+second pass. The whole-net ports and the landings more than doubled the
+access points and halved the first-pass violations. KADET still has about two
+thirds of the kit's access points per pin. Its landings are single spots on a
+Metal2 track, while the kit's pins are 0.26 bars with pads, but the cause was
+not probed further.
