@@ -4,16 +4,33 @@
 
 set sides {kadet kit}
 
+proc fail {message} {
+    puts stderr "summary: $message"
+    exit 1
+}
+
 proc read_text {path} {
+    if {![file exists $path]} {
+        fail "missing file $path"
+    }
     set in [open $path]
     set text [read $in]
     close $in
     return $text
 }
 
-proc router_counter {log name} {
+# Figure written by place.tcl or route.tcl, as a whole number.
+proc figure {path name} {
+    set figures [read_text $path]
+    if {[catch {dict get $figures $name} value] || ![string is double -strict $value]} {
+        fail "no figure $name in $path"
+    }
+    return $value
+}
+
+proc router_counter {log name path} {
     if {![regexp -line "^#$name\\s*=\\s*(\\d+)" $log -> value]} {
-        return ?
+        fail "no #$name line in $path"
     }
     return $value
 }
@@ -35,27 +52,41 @@ proc violation_types {report} {
 }
 
 proc side_figures {folder} {
-    set figures [read_text $folder/place.figures]
+    set figures {}
+    foreach name {instances signal_pins pins_without_preference classes class_pins access_points cell_area core_area} {
+        dict set figures $name [figure $folder/place.figures $name]
+    }
     set log [read_text $folder/place.log]
-    dict set figures generated [router_counter $log stdCellGenAp]
-    dict set figures valid_via [router_counter $log stdCellValidViaAp]
-    dict set figures valid_planar [router_counter $log stdCellValidPlanarAp]
-    dict set figures no_access [router_counter $log stdCellPinNoAp]
-    dict set figures router_pins [router_counter $log stdCellPinCnt]
-    dict set figures first [dict get [read_text $folder/first.figures] violations]
+    foreach {name counter} {generated stdCellGenAp valid_via stdCellValidViaAp
+            valid_planar stdCellValidPlanarAp no_access stdCellPinNoAp router_pins stdCellPinCnt} {
+        dict set figures $name [router_counter $log $counter $folder/place.log]
+    }
+    dict set figures first [figure $folder/first.figures violations]
     dict set figures first_types [violation_types [read_text $folder/first.drc]]
-    dict set figures final [dict get [read_text $folder/full.figures] violations]
+    dict set figures final [figure $folder/full.figures violations]
     set per_iteration [regexp -all -inline {Number of violations = (\d+)} \
         [read_text $folder/full.log]]
     set counts {}
     foreach {-> count} $per_iteration {
         lappend counts $count
     }
+    if {![llength $counts]} {
+        fail "no iteration in $folder/full.log"
+    }
+    if {[dict get $figures first] != [lindex $counts 0]} {
+        fail "$folder: the first-iteration run and the full run disagree on iteration 0"
+    }
+    if {[dict get $figures signal_pins] != [dict get $figures router_pins]} {
+        fail "$folder: the router counted [dict get $figures router_pins] signal pins"
+    }
     dict set figures per_iteration $counts
-    dict set figures iterations [llength $counts]
     return $figures
 }
 
+if {$argc != 1} {
+    puts stderr "usage: summary.tcl BUILD"
+    exit 2
+}
 set build [lindex $argv 0]
 foreach side $sides {
     set figures($side) [side_figures $build/$side]
@@ -96,13 +127,4 @@ foreach row $rows {
 puts ""
 foreach side $sides {
     puts "first-iteration violations, $side: [dict get $figures($side) first_types]"
-}
-foreach side $sides {
-    set f $figures($side)
-    if {[dict get $f first] != [lindex [dict get $f per_iteration] 0]} {
-        puts "warning, $side: the first-iteration run and the full run disagree on iteration 0"
-    }
-    if {[dict get $f signal_pins] != [dict get $f router_pins]} {
-        puts "warning, $side: the router counted [dict get $f router_pins] signal pins"
-    }
 }
