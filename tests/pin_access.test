@@ -6,16 +6,28 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set good [file join $root tests cases pin_access good]
+set case [file join $root tests cases pin_access good]
 set scratch_root [file join $root build test pin_access-[pid]]
 
-# Copy of the good case with one file replaced; returns its folder.
-proc variant {name file text} {
-    global good scratch_root
+# Copy of the case with its logs under their run names.  The case keeps
+# them as .log.txt, because built logs are never tracked.
+proc copy_case {name} {
+    global case scratch_root
     set folder [file join $scratch_root $name]
     file delete -force $folder
     file mkdir $scratch_root
-    file copy $good $folder
+    file copy $case $folder
+    foreach text [glob $folder/*/*.log.txt] {
+        file rename $text [file rootname $text]
+    }
+    return $folder
+}
+
+set good [copy_case good]
+
+# Copy of the good case with one file replaced; returns its folder.
+proc variant {name file text} {
+    set folder [copy_case $name]
     if {$text eq "-"} {
         file delete [file join $folder $file]
     } else {
