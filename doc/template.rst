@@ -160,7 +160,7 @@ cell's own edges. Abutment only adds contacts, so every placement stays inside
 the rule. The drawn cells carry one island on each inner side, at x 1.84 in
 ``inv_x2``, 3.60 in ``buf_x4`` and 1.055 in ``tiehilo``. An island is also kept
 at least 0.18 in x from every landing (section 5.2) and from the pad metal of
-both rows, which lies only 0.16 from it in y.
+both rows, which lies 0.16 (NMOS) and 0.09 (PMOS) from it in y.
 
 -------
 5. Pins

@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# buf_x4.tcl   buf_x4 layout, x2 input stage and x4 output stage
+# buf_x4.tcl   buf_x4 layout, two-finger input PMOS, x4 output
 #-----------------------------------------------------------------------
 
 set width 4.32
