@@ -21,6 +21,7 @@ The project needs the tools below on `PATH`, with the kit in `$PDK_ROOT`
 | Magic 8.3 | layout painting, GDS, LEF and CDL output |
 | netgen, KLayout, ngspice | called by `signoff` |
 | tclsh 8.6 with tcllib | `kadet.tcl` and the unit tests |
+| OpenROAD | the pin-access trial, `bash tests/pin_access/run.sh`, which CI does not run |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadet.toml` means
 that the library is signed off. `SIGNOFF OPEN` means that everything that
