@@ -87,7 +87,7 @@ proc kadet::normalise_lef {lef} {
     set lines {}
     set poly 0
     foreach line [split $text \n] {
-        set word [lindex [string trim $line] 0]
+        set word [lindex [regexp -inline {\S+} $line] 0]
         if {$word eq "NOWIREEXTENSIONATPIN"} {
             continue
         }
