@@ -6,6 +6,9 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 CONFIG  := signoff/kadet.toml
 
+# kit: PDK_ROOT defaults to the folder that the README names
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export PDK := ihp-sg13g2
 
 .PHONY: all views unit heights pins signoff test drc install clean

@@ -55,14 +55,15 @@ proc kadet::main {argv} {
             if {[llength $words] != 1} {
                 fail "$command takes one cell name or 'all'"
             }
-            foreach cell [cell_list [lindex $words 0]] {
-                $command $cell
-            }
+            set list [cell_list [lindex $words 0]]
+            take_lock
+            each_cell $command $list
         }
         drc {
             if {$words ne "all"} {
                 fail "drc takes 'all'"
             }
+            take_lock
             drc
         }
         heights {
@@ -88,6 +89,7 @@ proc kadet::main {argv} {
             if {[llength $words]} {
                 fail "install takes no arguments"
             }
+            take_lock
             install
         }
         default {
@@ -96,5 +98,22 @@ proc kadet::main {argv} {
     }
 }
 
+# Runs a step for each cell.  A cell that fails prints its one line and
+# the others are still built; the command then fails with status 1.
+proc kadet::each_cell {command list} {
+    set failed 0
+    foreach cell $list {
+        if {[catch {$command $cell} message options]} {
+            lassign [failure $message $options] status text
+            puts stderr "kadet: $text"
+            incr failed
+        }
+    }
+    if {$failed} {
+        release_lock
+        exit 1
+    }
+}
+
 cd $kadet::root
-kadet::main $argv
+kadet::guard {kadet::main $argv}

@@ -266,9 +266,9 @@ it. Nothing was simulated for them, and both held for the plan as written.
 
 A later review read the plan, the first three cells as drawn and the repair
 items before they were handed out. Its findings are numbered on from the
-first review, and the one below is entered with the repair of the pins and
-of ``buf_x4``. Findings 12 to 15 belong to the repairs of the fill cells and
-of the build steps, and are entered with them.
+first review. Findings 14 and 15 are entered with the repair of the build
+steps, and finding 16 with the repair of the pins and of ``buf_x4``.
+Findings 12 and 13 belong to the fill cells and are entered with them.
 
 .. list-table:: Findings of the review of repairs
    :header-rows: 1
@@ -279,6 +279,31 @@ of the build steps, and are entered with them.
      - Severity
      - Fix
      - Covered by
+   * - 14
+     - A failed extraction removes the last good netlist. ``signoff
+       extract`` removes its target netlist before it extracts and empties
+       its own run folder, so a failed extraction left no netlist in
+       ``build/extracted``, whatever the build step did around it.
+     - medium
+     - ``kadet.tcl views`` points the extraction's ``--to`` and ``--out`` at
+       the cell's run folder, ``build/run/views-CELL/``, and moves the
+       netlist into ``build/extracted`` with the GDS, LEF and CDL only when
+       every step has worked.
+     - Built. Tests views-5.1 to views-5.5 of ``tests/views.test`` (layout
+       cut to half, format error, unknown layer, schematic that does not
+       match, missing schematic) each check the one-line message and that
+       the earlier LEF and netlist in ``build/`` are kept. They pass in
+       ``make test``.
+   * - 15
+     - An unwritable build folder can't be tested by file modes. Git stores
+       no folder modes, and CI runs as root, which ignores mode 555, so a
+       test that makes ``build/`` read-only never sees a failure.
+     - low
+     - The test makes ``build`` an ordinary file in a scratch copy of the
+       project, which stops every write, for root too.
+     - Built. Test views-5.6 of ``tests/views.test`` checks the one-line
+       message and that the file is left as it was. It passes in
+       ``make test``.
    * - 16
      - The buffer's reference came from two sources. The kit's typical
        Liberty tabulates the fall delay of ``sg13g2_buf_4`` only at 1 fF and

@@ -60,25 +60,33 @@ proc kadet::lef_size {lef} {
 # Compares each cell's LEF height with its row and its width with the
 # site.  Prints a line per cell and returns the number of failures.
 proc kadet::check_heights {limits lefs} {
+    variable site_width
     set heights [spec_heights $limits]
     set failures 0
     foreach lef $lefs {
         set cell [file rootname [file tail $lef]]
         if {![dict exists $heights $cell]} {
-            fail "no height row for $cell in $limits" 1
+            fail "no height row for $cell in [relative $limits]" 1
         }
         lassign [dict get $heights $cell] low high
         lassign [lef_size $lef] width height
-        set sites [expr {$width / 0.48}]
-        set verdict pass
+        set sites [expr {$width / $site_width}]
+        set reasons {}
         if {$height < $low - 1e-6 || $height > $high + 1e-6} {
-            set verdict fail
+            lappend reasons "height off its row"
         }
-        if {abs($sites - round($sites)) > 1e-6} {
-            set verdict fail
+        if {$width < $site_width - 1e-6} {
+            lappend reasons "narrower than one site"
+        } elseif {abs($sites - round($sites)) > 1e-6} {
+            lappend reasons "width off the site grid"
         }
-        puts [format "%-5s %-12s height %.3f um (%s to %s), width %.3f um = %s sites" \
-                  $verdict $cell $height $low $high $width [format %.2f $sites]]
+        set verdict [expr {[llength $reasons] ? "fail" : "pass"}]
+        set line [format "%-5s %-12s height %.3f um (%s to %s), width %.3f um = %s sites" \
+                      $verdict $cell $height $low $high $width [format %.2f $sites]]
+        if {[llength $reasons]} {
+            append line ": " [join $reasons ", "]
+        }
+        puts $line
         if {$verdict eq "fail"} {
             incr failures
         }

@@ -1,21 +1,63 @@
 #-----------------------------------------------------------------------
-# library.tcl   KADET cell list, kit and paths
+# library.tcl   KADET cell list, kit, paths, failures and the build lock
 #-----------------------------------------------------------------------
 
 namespace eval kadet {
     variable kit    ihp-sg13g2
     variable config signoff/kadet.toml
 
+    # kit folder when PDK_ROOT is not set, as the README names it
+    variable pdk_root_default /opt/pdk
+
     # drawn cells, in the order that views and the batched GDS use
     variable cells {inv_x2 buf_x4 tiehilo}
 
     variable corners {typ slow}
+
+    # width of the site kadet_core, um
+    variable site_width 0.48
+
+    # build lock file while this process holds it
+    variable lock ""
 }
 
+#-----------------------------------------------------------------------
+# failures
+#-----------------------------------------------------------------------
+
+# Stops the current step.  guard prints the message as one line and
+# exits with the status; a caller that goes on (views all) catches it.
 proc kadet::fail {message {status 2}} {
-    puts stderr "kadet: $message"
-    exit $status
+    return -code error -errorcode [list KADET $status] $message
 }
+
+# Status and one-line text of a caught failure.  A Tcl error that is
+# not a KADET failure counts as status 1, first line only.
+proc kadet::failure {message options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "KADET"} {
+        set status [lindex $code 1]
+    } else {
+        set status 1
+    }
+    return [list $status [lindex [split $message \n] 0]]
+}
+
+# Runs body at the caller's level.  A failure prints one line on stderr,
+# releases the build lock and exits with its status.
+proc kadet::guard {body} {
+    if {[catch {uplevel 1 $body} message options]} {
+        lassign [failure $message $options] status text
+        release_lock
+        puts stderr "kadet: $text"
+        exit $status
+    }
+    release_lock
+}
+
+#-----------------------------------------------------------------------
+# paths
+#-----------------------------------------------------------------------
 
 proc kadet::root {} {
     variable root
@@ -24,6 +66,15 @@ proc kadet::root {} {
 
 proc kadet::path {args} {
     return [file join [root] {*}$args]
+}
+
+# Path relative to the project's root, for messages.
+proc kadet::relative {file} {
+    set prefix [root]/
+    if {[string first $prefix $file] == 0} {
+        return [string range $file [string length $prefix] end]
+    }
+    return $file
 }
 
 proc kadet::cell_list {name} {
@@ -39,8 +90,8 @@ proc kadet::cell_list {name} {
 
 # Whole text of a file that must exist.
 proc kadet::read_text {file what} {
-    if {![file exists $file]} {
-        fail "$what is missing: $file" 1
+    if {![file isfile $file]} {
+        fail "$what is missing: [relative $file]" 1
     }
     set handle [open $file]
     set text [read $handle]
@@ -48,52 +99,145 @@ proc kadet::read_text {file what} {
     return $text
 }
 
-proc kadet::magicrc {} {
+proc kadet::write_text {file text} {
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+#-----------------------------------------------------------------------
+# kit
+#-----------------------------------------------------------------------
+
+# Kit folder: PDK_ROOT, or the default when it is unset or empty.  The
+# value is put back into the environment for signoff and Magic.
+proc kadet::pdk_root {} {
     global env
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set" 1
+    variable pdk_root_default
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        set env(PDK_ROOT) $pdk_root_default
     }
-    set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    return $env(PDK_ROOT)
+}
+
+proc kadet::magicrc {} {
+    variable kit
+    set rc [file join [pdk_root] $kit libs.tech magic $kit.magicrc]
     if {![file exists $rc]} {
-        fail "the kit's Magic start-up file is missing: $rc" 1
+        fail "the kit's Magic start-up file is missing: $rc (PDK_ROOT is [pdk_root])" 1
     }
     return $rc
 }
 
-# Fresh run folder under build/run; an old one is removed first.
-proc kadet::run_folder {name} {
-    set folder [path build run $name]
-    file delete -force $folder
-    file mkdir $folder
+#-----------------------------------------------------------------------
+# build folder and lock
+#-----------------------------------------------------------------------
+
+# The build folder, made if needed.  Anything else at its path (a file,
+# a folder that can't be written) stops the step with one line.
+proc kadet::build_folder {} {
+    set folder [path build]
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        fail "can't write the build folder: [relative $folder] is a file" 1
+    }
+    if {[catch {file mkdir $folder} message]} {
+        fail "can't write the build folder: $message" 1
+    }
     return $folder
 }
 
+# Takes build/lock for this process.  A lock held by a running process
+# stops the step with one line; a lock left by a process that has ended
+# is taken over.  Two processes that find the same stale lock at the
+# same moment could both take it; that needs a crash first.
+proc kadet::take_lock {} {
+    variable lock
+    set file [file join [build_folder] lock]
+    foreach try {1 2} {
+        if {![catch {open $file {WRONLY CREAT EXCL}} handle]} {
+            puts $handle [pid]
+            close $handle
+            set lock $file
+            return
+        }
+        if {[catch {set text [string trim [read_text $file "build lock"]]}]} {
+            continue
+        }
+        if {![string is integer -strict $text] || $text <= 0} {
+            fail "unreadable build lock [relative $file]; remove it if no build runs" 1
+        }
+        if {[file exists /proc/$text]} {
+            fail "another build (process $text) holds [relative $file]; wait for it to end" 1
+        }
+        file delete $file
+    }
+    fail "can't take the build lock [relative $file]" 1
+}
+
+proc kadet::release_lock {} {
+    variable lock
+    if {$lock ne ""} {
+        file delete $lock
+        set lock ""
+    }
+}
+
+# Fresh run folder under build/run; an old one is removed first.
+proc kadet::run_folder {name} {
+    build_folder
+    set folder [path build run $name]
+    if {[catch {
+        file delete -force $folder
+        file mkdir $folder
+    } message]} {
+        fail "can't make the run folder [relative $folder]: $message" 1
+    }
+    return $folder
+}
+
+#-----------------------------------------------------------------------
+# Magic
+#-----------------------------------------------------------------------
+
 # Runs a Magic script in batch mode inside a run folder.  Magic exits 0
 # after most script errors, so the script ends by writing a marker file
-# and its absence counts as a failure.
+# and its absence counts as a failure; a script error is kept in the
+# file 'error' and named in the message.
 proc kadet::magic {folder body} {
     set script [file join $folder run.tcl]
     set marker [file join $folder done]
+    set error  [file join $folder error]
     set handle [open $script w]
     puts $handle "cd [list $folder]"
-    puts $handle "if {\[catch {\n$body\n} message\]} {puts stderr \"kadet: \$message\"; quit -noprompt}"
+    puts $handle "if {\[catch {\n$body\n} message\]} {"
+    puts $handle "    set handle \[open [list $error] w\]"
+    puts $handle "    puts \$handle \$message"
+    puts $handle "    close \$handle"
+    puts $handle "    quit -noprompt"
+    puts $handle "}"
     puts $handle "close \[open [list $marker] w\]"
     puts $handle "quit -noprompt"
     close $handle
+    set rc [magicrc]
     set log [file join $folder magic.log]
-    if {[catch {exec magic -dnull -noconsole -rcfile [magicrc] $script >& $log} message]} {
-        fail "Magic failed in $folder: $message" 1
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log} message]} {
+        fail "Magic failed in [relative $folder]: [lindex [split $message \n] 0]" 1
+    }
+    if {[file exists $error]} {
+        set text [string trim [read_text $error "Magic error"]]
+        fail "Magic stopped: [lindex [split $text \n] 0] (log: [relative $log])" 1
     }
     if {![file exists $marker]} {
-        fail "Magic stopped early, see $log" 1
+        fail "Magic stopped early (log: [relative $log])" 1
     }
+    return $log
 }
 
 # Moves finished files into place only after every step has worked.
 proc kadet::commit {pairs} {
     foreach {from to} $pairs {
         if {![file exists $from]} {
-            fail "expected output is missing: $from" 1
+            fail "expected output is missing: [relative $from]" 1
         }
     }
     foreach {from to} $pairs {

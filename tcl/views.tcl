@@ -7,12 +7,12 @@
 #-----------------------------------------------------------------------
 
 proc kadet::draw {cell} {
-    set folder [run_folder draw-$cell]
-    set template [path tcl magic template.tcl]
     set script [path mag $cell.tcl]
     if {![file exists $script]} {
-        fail "no layout script for $cell: $script" 1
+        fail "no layout script for $cell: [relative $script]" 1
     }
+    set folder [run_folder draw-$cell]
+    set template [path tcl magic template.tcl]
     magic $folder "
         source [list $template]
         source [list $script]
@@ -27,62 +27,127 @@ proc kadet::draw {cell} {
 # Magic stamps each save with the time; a fixed stamp keeps the file
 # equal from one drawing to the next.
 proc kadet::normalise_mag {mag} {
-    set text [read_text $mag "layout"]
-    if {![string match "magic\ntech ihp-sg13g2\n*" $text]} {
-        fail "not an ihp-sg13g2 Magic layout: $mag" 1
-    }
+    set text [read_layout $mag]
     if {![regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text]} {
-        fail "no timestamp line in $mag" 1
+        fail "no timestamp line in [relative $mag]" 1
     }
-    set handle [open $mag w]
-    puts -nonewline $handle $text
-    close $handle
+    write_text $mag $text
+}
+
+# Text of a Magic layout of this kit, read whole: it opens with the
+# magic and tech lines and closes with '<< end >>'.
+proc kadet::read_layout {mag} {
+    variable kit
+    set text [read_text $mag "layout"]
+    if {![string match "magic\ntech $kit\n*" $text]} {
+        fail "not an $kit Magic layout: [relative $mag]" 1
+    }
+    if {[lindex [split [string trimright $text] \n] end] ne "<< end >>"} {
+        fail "layout is cut short, it has no closing '<< end >>' line: [relative $mag]" 1
+    }
+    return $text
+}
+
+# First line of a Magic log that tells of a read or write problem, or
+# "".  A clean run of every cell has none of these words; the kit's
+# start-up warning about open files is not one of them.
+proc kadet::magic_problem {log} {
+    foreach line [split [read_text $log "Magic log"] \n] {
+        if {[string match "WARNING: RLIMIT_NOFILE*" $line]} continue
+        if {[regexp -nocase {error|unrecognized|unknown|can't|cannot|couldn't} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
 }
 
 #-----------------------------------------------------------------------
 # views: GDS, LEF and CDL from the .mag, then the sign-off extraction
 #-----------------------------------------------------------------------
 
+# Every file is made in the run folder, the extraction included, and
+# moved into build/ together only when all steps have worked, with a
+# copy of the layout they were made from in build/views.
 proc kadet::views {cell} {
     variable config
     set mag [path mag $cell.mag]
-    if {![file exists $mag]} {
-        fail "no layout for $cell: $mag" 1
+    set schematic [path spice $cell.spice]
+    read_layout $mag
+    if {![file isfile $schematic]} {
+        fail "no schematic for $cell: [relative $schematic]" 1
     }
     set folder [run_folder views-$cell]
-    magic $folder "
+    file copy $mag [file join $folder source.mag]
+
+    # Magic: GDS, LEF, CDL; .ext files stay in the run folder
+    set log [magic $folder "
         load [list $mag]
         select top cell
         gds write $cell.gds
         lef write $cell.lef
+        extract path .
         extract all
         ext2spice lvs
         ext2spice -o $cell.cdl
-    "
+    "]
+    set problem [magic_problem $log]
+    if {$problem ne ""} {
+        fail "Magic could not read or write [relative $mag] cleanly: $problem (log: [relative $log])" 1
+    }
     normalise_lef [file join $folder $cell.lef]
+
+    # sign-off extraction into the run folder
+    set extract [file join $folder extract.log]
+    set staged  [file join $folder extracted]
+    if {[catch {exec -ignorestderr signoff extract [path $config] $cell \
+                    --to $staged --out [file join $folder signoff] >& $extract}]} {
+        fail "signoff extract failed for $cell: [extract_problem $extract] (log: [relative $extract])" 1
+    }
     commit [list \
         [file join $folder $cell.gds] [path build gds $cell.gds] \
         [file join $folder $cell.lef] [path build lef $cell.lef] \
-        [file join $folder $cell.cdl] [path build cdl $cell.cdl]]
-
-    set log [file join $folder extract.log]
-    if {[catch {exec -ignorestderr signoff extract [path $config] $cell >& $log} message]} {
-        fail "signoff extract failed for $cell, see $log" 1
-    }
-    if {![file exists [path build extracted $cell.spice]]} {
-        fail "signoff extract wrote no netlist for $cell" 1
-    }
+        [file join $folder $cell.cdl] [path build cdl $cell.cdl] \
+        [file join $staged $cell.spice] [path build extracted $cell.spice] \
+        [file join $folder source.mag] [path build views $cell.mag]]
     puts "views $cell: build/gds/$cell.gds build/lef/$cell.lef build/cdl/$cell.cdl build/extracted/$cell.spice"
+}
+
+# Cause of a failed extraction: the first FAIL or error line of its
+# output, without the cell's prefix.
+proc kadet::extract_problem {log} {
+    if {[catch {set text [read_text $log "extraction log"]}]} {
+        return "no output"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^FAIL\s+[^:]+:\s*(.*)$} $line -> cause]} {
+            return $cause
+        }
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error} $line]} {
+            return [string trim $line]
+        }
+    }
+    set last [lindex [split [string trim $text] \n] end]
+    if {$last eq ""} {
+        return "no output"
+    }
+    return [string trim $last]
 }
 
 # Magic writes every layer of a pin's net into its port, GatPoly too,
 # and the NOWIREEXTENSIONATPIN statement, which LEF 5.6 made obsolete
 # and OpenROAD warns about.  No router uses GatPoly, so its shapes are
-# dropped as in the kit's own LEF, and so is the statement.
+# dropped as in the kit's own LEF, and so is the statement.  A SIZE of
+# zero or less is refused.
 proc kadet::normalise_lef {lef} {
     set text [read_text $lef "LEF"]
-    if {![regexp -line {^\s*SIZE\s} $text]} {
-        fail "no SIZE line in $lef" 1
+    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
+        fail "no SIZE line in [relative $lef]" 1
+    }
+    if {![string is double -strict $width] || ![string is double -strict $height]
+            || $width <= 0 || $height <= 0} {
+        fail "SIZE $width BY $height is no cell outline in [relative $lef]" 1
     }
     set lines {}
     set poly 0
@@ -102,9 +167,7 @@ proc kadet::normalise_lef {lef} {
     }
     set text [join $lines \n]
     regsub -all {\n\s*OBS\n\s*END\n} $text "\n" text
-    set handle [open $lef w]
-    puts -nonewline $handle $text
-    close $handle
+    write_text $lef $text
 }
 
 #-----------------------------------------------------------------------
@@ -123,7 +186,11 @@ proc kadet::library_gds {} {
         set x [expr {$x + 20}]
     }
     append body "gds write kadet.gds\n"
-    magic $folder $body
+    set log [magic $folder $body]
+    set problem [magic_problem $log]
+    if {$problem ne ""} {
+        fail "Magic could not read or write the library cleanly: $problem (log: [relative $log])" 1
+    }
     commit [list [file join $folder kadet.gds] [path build gds kadet.gds]]
     puts "drc: build/gds/kadet.gds"
 }
@@ -141,19 +208,42 @@ proc kadet::drc {} {
 # install: copy generated views into their committed folders
 #-----------------------------------------------------------------------
 
+# A cell's views are complete when views has moved its GDS, LEF, CDL,
+# extracted netlist and source layout into build/ together.  install
+# refuses the whole library if one cell lacks them, and copies nothing.
+# A drawn layout (build/mag) is copied into mag/; the LEF is copied
+# into lef/ only when it was made from the layout that mag/ then holds,
+# otherwise lef/ is kept and a line says to run views and install again.
 proc kadet::install {} {
     variable cells
-    set copied 0
+    set copies {}
+    set kept {}
     foreach cell $cells {
-        foreach {from to} [list build/mag/$cell.mag mag/$cell.mag build/lef/$cell.lef lef/$cell.lef] {
-            if {[file exists [path $from]]} {
-                file copy -force [path $from] [path $to]
-                puts "install $from -> $to"
-                incr copied
+        set source [path build views $cell.mag]
+        foreach view [list $source [path build gds $cell.gds] [path build lef $cell.lef] \
+                          [path build cdl $cell.cdl] [path build extracted $cell.spice]] {
+            if {![file isfile $view]} {
+                fail "no complete views of $cell in build/ ([relative $view] is missing); run 'views $cell' first" 1
             }
         }
+        set drawn [path build mag $cell.mag]
+        if {[file isfile $drawn]} {
+            lappend copies $drawn [path mag $cell.mag]
+            set layout $drawn
+        } else {
+            set layout [path mag $cell.mag]
+        }
+        if {[file isfile $layout] && [read_text $layout "layout"] eq [read_text $source "layout"]} {
+            lappend copies [path build lef $cell.lef] [path lef $cell.lef]
+        } else {
+            lappend kept $cell
+        }
     }
-    if {$copied == 0} {
-        fail "nothing to install, run 'views all' first" 1
+    foreach {from to} $copies {
+        file copy -force $from $to
+        puts "install [relative $from] -> [relative $to]"
+    }
+    foreach cell $kept {
+        puts "install: lef/$cell.lef kept, build/lef/$cell.lef was made from another layout; run 'views $cell' and 'install' again"
     }
 }

@@ -52,16 +52,22 @@ test cli-2.1 {the drawn kit is accepted} -body {
     lindex [kadet --kit ihp-sg13g2 --help] 0
 } -result 0
 
-# refused commands leave built files alone
-test cli-3.1 {unknown cell overwrites nothing} -setup {
-    set sentinel [file join $root build lef kadet_cli_test.lef]
-    write_file $sentinel "sentinel"
-    set before [file mtime $sentinel]
-} -body {
-    kadet views inv_x3
-    list [read_file $sentinel] [expr {[file mtime $sentinel] == $before}]
-} -cleanup {
-    file delete $sentinel
-} -result {sentinel 1}
+# refused commands leave built files alone: a project copy whose build
+# holds an inv_x2 LEF that 'views inv_x2' would overwrite
+foreach {number words} {
+    3.1 {views inv_x2 --kit nokit}
+    3.2 {views inv_x2 buf_x4}
+    3.3 {--fast views inv_x2}
+} {
+    test cli-$number "'$words' is refused and overwrites nothing" -setup {
+        set folder [project_copy]
+        write_file $folder/build/lef/inv_x2.lef "sentinel"
+    } -body {
+        lassign [kadet_in $folder {*}$words] status
+        list $status [read_file $folder/build/lef/inv_x2.lef] \
+            [lsort [glob -tails -directory $folder/build *]]
+    } -result {2 sentinel lef}
+}
 
+remove_scratch
 cleanupTests

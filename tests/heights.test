@@ -10,12 +10,10 @@ set cases [file join $root tests cases heights]
 
 proc heights {limits lef} {
     global root
-    set scratch [file join $root build test heights-[pid]]
-    file mkdir $scratch
+    set scratch [scratch]
     lassign [in_scratch $scratch "
         exit \[kadet::check_heights [list $limits] [list [list $lef]]\]
     "] status stdout stderr
-    file delete -force $scratch
     return [list $status [string trim "$stdout$stderr"]]
 }
 
@@ -36,6 +34,22 @@ test heights-1.4 {a width off the site grid fails} -body {
     heights $cases/limits.toml $cases/width/cell_a.lef
 } -match glob -result {1 {fail  cell_a*}}
 
+test heights-1.5 {a width of zero fails} -body {
+    heights $cases/limits.toml $cases/width_zero/cell_a.lef
+} -match glob -result {1 {fail  cell_a*width 0.000 um = 0.00 sites: narrower than one site}}
+
+test heights-1.6 {a negative width fails} -body {
+    heights $cases/limits.toml $cases/width_negative/cell_a.lef
+} -match glob -result {1 {fail  cell_a*width -0.480 um = -1.00 sites: narrower than one site}}
+
+test heights-1.7 {a width one Magic grid step over five sites fails} -body {
+    heights $cases/limits.toml $cases/width_step/cell_a.lef
+} -match glob -result {1 {fail  cell_a*width 2.405 um = 5.01 sites: width off the site grid}}
+
+test heights-1.8 {a width one Magic grid step under one site fails} -body {
+    heights $cases/limits.toml $cases/width_short/cell_a.lef
+} -match glob -result {1 {fail  cell_a*width 0.475 um = 0.99 sites: narrower than one site}}
+
 # garbled or missing input
 test heights-2.1 {an unreadable SIZE fails} -body {
     heights $cases/limits.toml $cases/garbled/cell_a.lef
@@ -50,17 +64,14 @@ test heights-2.3 {a LEF with two SIZE lines fails} -body {
 } -match glob -result {1 {*one SIZE line*}}
 
 test heights-2.4 {a missing LEF fails} -body {
-    heights $cases/limits.toml $cases/pass/no_such_cell.lef
-} -match glob -result {1 {*}}
+    heights $cases/limits.toml $cases/no_such_folder/cell_a.lef
+} -match glob -result {1 {kadet: LEF is missing: */tests/cases/heights/no_such_folder/cell_a.lef}}
 
 test heights-2.5 {a cell with no height row fails} -setup {
-    set scratch [file join $root build test heights-row-[pid]]
-    file mkdir $scratch
+    set scratch [scratch]
     file copy -force $cases/pass/cell_a.lef $scratch/cell_c.lef
 } -body {
     heights $cases/limits.toml $scratch/cell_c.lef
-} -cleanup {
-    file delete -force $scratch
 } -match glob -result {1 {*no height row for cell_c*}}
 
 test heights-2.6 {a height row without max fails} -body {
@@ -77,13 +88,12 @@ test heights-2.8 {a missing limits file fails} -body {
 
 # the library's own limits
 test heights-3.1 {the locked limits give 5.04 for every listed cell} -body {
-    set scratch [file join $root build test heights-lock-[pid]]
-    file mkdir $scratch
+    set scratch [scratch]
     lassign [in_scratch $scratch "
         puts \[lsort -unique \[dict values \[kadet::spec_heights [list [file join $root signoff kadet.limits.toml]]\]\]\]
     "] status stdout
-    file delete -force $scratch
     list $status [string trim $stdout]
 } -result {0 {{5.04 5.04}}}
 
+remove_scratch
 cleanupTests

@@ -4,6 +4,37 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+# Scratch folders live outside the project, one tree a test process,
+# so that the tests leave nothing in build/.  Each test file removes
+# its tree at the end with remove_scratch.
+set scratch_tree [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+                      kadet-test-[pid]]
+set scratch_count 0
+
+proc scratch {} {
+    global scratch_tree scratch_count
+    set folder [file join $scratch_tree [incr scratch_count]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc remove_scratch {} {
+    global scratch_tree
+    file delete -force $scratch_tree
+}
+
+# Copy of the project's sources (no build/, no .git) in a scratch folder,
+# for tests that run kadet.tcl on changed or broken input.
+proc project_copy {} {
+    global root
+    set folder [scratch]
+    foreach item {kadet.tcl Makefile tcl mag spice lef verilog signoff benches} {
+        file copy [file join $root $item] [file join $folder $item]
+    }
+    return $folder
+}
+
 # Runs a Tcl script in a child tclsh and returns {status stdout stderr}.
 proc child {args} {
     set out [file tempfile out_path]
@@ -42,7 +73,12 @@ proc write_file {path text} {
 # Runs kadet.tcl and returns {status stderr-line-count stderr}.
 proc kadet {args} {
     global root
-    lassign [child [file join $root kadet.tcl] {*}$args] status stdout stderr
+    kadet_in $root {*}$args
+}
+
+# Runs kadet.tcl of a project copy, the same way.
+proc kadet_in {folder args} {
+    lassign [child [file join $folder kadet.tcl] {*}$args] status stdout stderr
     set lines [llength [split [string trim $stderr] \n]]
     return [list $status $lines [string trim $stderr]]
 }
@@ -58,7 +94,9 @@ proc in_scratch {scratch body} {
         source [list [file join $root tcl views.tcl]]
         source [list [file join $root tcl heights.tcl]]
         source [list [file join $root tcl pins.tcl]]
-        $body
+        kadet::guard {
+            $body
+        }
     "
     return [child $script]
 }

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set case [file join $root tests cases pin_access good]
-set scratch_root [file join $root build test pin_access-[pid]]
+set scratch_root [scratch]
 
 # Copy of the case with its logs under their run names.  The case keeps
 # them as .log.txt, because built logs are never tracked.
@@ -75,5 +75,5 @@ test pin_access-2.5 {a missing file fails} -body {
     summary [variant missing kit/place.figures -]
 } -match glob -result {1 {summary: missing file */kit/place.figures}}
 
-file delete -force $scratch_root
+remove_scratch
 cleanupTests

@@ -11,13 +11,11 @@ set cases [file join $root tests cases pins]
 # Runs check_pins on the named cases; returns {status output}.
 proc pins {args} {
     global root cases
-    set scratch [file join $root build test pins-[pid]]
-    file mkdir $scratch
+    set scratch [scratch]
     set lefs [lmap name $args {file join $cases $name.lef}]
     lassign [in_scratch $scratch "
         exit \[kadet::check_pins [list $lefs]\]
     "] status stdout stderr
-    file delete -force $scratch
     return [list $status [string trim "$stdout$stderr"]]
 }
 
@@ -90,4 +88,5 @@ test pins-4.4 {a missing LEF fails} -body {
     pins no_such_cell
 } -match glob -result {1 {kadet: LEF is missing: *no_such_cell.lef}}
 
+remove_scratch
 cleanupTests

@@ -12,8 +12,9 @@ lists every one of them.
 
 ## 1. Tools
 
-The project needs the tools below on `PATH`, with the kit in `$PDK_ROOT`
-(`/opt/pdk` by default).
+The project needs the tools below on `PATH`, with the kit in `$PDK_ROOT`.
+When `PDK_ROOT` is unset or empty, the Makefile and `kadet.tcl` take
+`/opt/pdk`.
 
 | tool | used for |
 |---|---|
@@ -41,13 +42,29 @@ then writes GDS, LEF and CDL from the committed `.mag` and runs
 `N passed, N failed`), rebuilds every view, checks every cell's height and
 width against the specification and every LEF pin for its Via1 landing, and
 runs `signoff run signoff/kadet.toml`.
-`.ci/run` does the same on a clean clone and prints the pending list.
+`.ci/run` runs both commands on a clean clone, each in an empty environment
+with an empty home, and prints the pending list.
+
+A view reaches `build/` only when every step that makes it has worked. Each
+cell is built in its own run folder, `build/run/views-CELL/`, the sign-off
+extraction included, and its GDS, LEF, CDL and extracted netlist are moved
+into `build/` together, with a copy of the layout they were made from in
+`build/views/`. A layout that is cut short or that Magic can't read cleanly,
+a missing schematic or a failed extraction stops that cell with one line on
+stderr that names the cause and the file, and leaves its earlier views in
+place; `views all` goes on with the other cells and then exits 1.
+
+The commands that write (`draw`, `views`, `drc`, `install`) hold the file
+`build/lock` while they run. A second build in the same clone stops with one
+line that names the process holding it. A lock left by a process that has
+ended is taken over.
 
 ## 3. Commands
 
 The table below lists the subcommands of `kadet.tcl`. An unknown command, cell
 or option, or a kit other than `ihp-sg13g2`, stops it with one line on stderr
-and exit status 2, and nothing is written.
+and exit status 2, and nothing is written. A failed step stops it with one
+line and exit status 1.
 
 | command | result |
 |---|---|
@@ -56,7 +73,7 @@ and exit status 2, and nothing is written.
 | `tclsh kadet.tcl drc all` | `build/gds/kadet.gds` with every cell, then `signoff run --only drc,abutment` under the run name `kadet-drc` |
 | `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row, and its width against the site |
 | `tclsh kadet.tcl pins` | each committed LEF: every signal pin has a Metal1 rectangle that holds a Via1 on a Metal2 track, and no Metal1 obstruction touches a port |
-| `tclsh kadet.tcl install` | copies `build/mag` and `build/lef` into `mag/` and `lef/` |
+| `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds; it copies nothing unless every cell has complete views in `build/` |
 
 Every generator writes only under `build/`. CI never runs `install`, so the
 sign-off's rebuilt check compares each committed `.mag` and LEF with a fresh
