@@ -178,7 +178,8 @@ proc kadet::library_gds {} {
     variable cells
     set folder [run_folder library-gds]
     set body "addpath [list [path mag]]\n"
-    append body "load kadet_library -force\n"
+    append body "cellname create kadet_library\n"
+    append body "load kadet_library\n"
     set x 0
     foreach cell $cells {
         append body "box [set x]um 0um [set x]um 0um\n"

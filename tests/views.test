@@ -385,5 +385,16 @@ test views-7.4 {a newly drawn layout is installed, and the LEF of the old one is
         [lindex [split [string trim [lindex $child 1]] \n] end]
 } -result {0 {committed lef} 1 {install: lef/inv_x2.lef kept, build/lef/inv_x2.lef was made from another layout; run 'views inv_x2' and 'install' again}}
 
+#-----------------------------------------------------------------------
+# library GDS for the drc command
+#-----------------------------------------------------------------------
+
+test views-8.1 {the library GDS is written from the committed layouts} -setup {
+    set folder [project_copy]
+} -body {
+    lassign [in_scratch $folder {kadet::library_gds}] status stdout stderr
+    list $status [string trim $stdout] [string trim $stderr] [file size $folder/build/gds/kadet.gds]
+} -match glob -result {0 {drc: build/gds/kadet.gds} {} [1-9]*}
+
 remove_scratch
 cleanupTests
