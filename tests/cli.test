@@ -8,8 +8,8 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # refused commands
 test cli-1.1 {no command} -body {
-    lrange [kadet] 0 1
-} -result {2 1}
+    kadet
+} -result {2 1 {kadet: usage: tclsh kadet.tcl [--kit ihp-sg13g2] draw|views CELL|all | drc all | heights | pins | install}}
 
 test cli-1.2 {unknown command} -body {
     kadet frobnicate all
@@ -24,24 +24,24 @@ test cli-1.4 {unknown kit} -body {
 } -match glob -result {2 1 {kadet: unknown kit 'nokit'*}}
 
 test cli-1.5 {kit option without a value} -body {
-    lrange [kadet views all --kit] 0 1
-} -result {2 1}
+    kadet views all --kit
+} -result {2 1 {kadet: --kit needs a value}}
 
 test cli-1.6 {unknown option} -body {
     kadet --fast views all
 } -match glob -result {2 1 {kadet: unknown option '--fast'}}
 
 test cli-1.7 {drc takes only all} -body {
-    lrange [kadet drc inv_x2] 0 1
-} -result {2 1}
+    kadet drc inv_x2
+} -result {2 1 {kadet: drc takes 'all'}}
 
 test cli-1.8 {views takes one cell} -body {
-    lrange [kadet views inv_x2 buf_x4] 0 1
-} -result {2 1}
+    kadet views inv_x2 buf_x4
+} -result {2 1 {kadet: views takes one cell name or 'all'}}
 
 test cli-1.9 {install takes no arguments} -body {
-    lrange [kadet install all] 0 1
-} -result {2 1}
+    kadet install all
+} -result {2 1 {kadet: install takes no arguments}}
 
 test cli-1.10 {pins takes no arguments} -body {
     kadet pins inv_x2

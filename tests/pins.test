@@ -64,12 +64,16 @@ test pins-2.3 {an obstruction 5 nm from a port passes} -body {
 
 # failures counted over files in either order
 test pins-3.1 {a failing file after a passing one fails} -body {
-    lindex [pins pass narrow] 0
-} -result 1
+    pins pass narrow
+} -match glob -result {1 {pass  pass *
+pass  pass *
+fail  narrow       A    no Via1 landing on a Metal2 track*}}
 
 test pins-3.2 {a failing file before a passing one fails} -body {
-    lindex [pins narrow pass] 0
-} -result 1
+    pins narrow pass
+} -match glob -result {1 {fail  narrow       A    no Via1 landing on a Metal2 track*
+pass  pass *
+pass  pass *}}
 
 # garbled or missing input
 test pins-4.1 {an unreadable RECT fails} -body {
