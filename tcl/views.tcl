@@ -61,6 +61,16 @@ proc kadet::magic_problem {log} {
     return ""
 }
 
+# Magic run that reads committed layouts: a problem in its log stops the
+# step with one line that names what was read.
+proc kadet::magic_read {folder body what} {
+    set log [magic $folder $body]
+    set problem [magic_problem $log]
+    if {$problem ne ""} {
+        fail "Magic could not read or write $what cleanly: $problem (log: [relative $log])" 1
+    }
+}
+
 #-----------------------------------------------------------------------
 # views: GDS, LEF and CDL from the .mag, then the sign-off extraction
 #-----------------------------------------------------------------------
@@ -80,7 +90,7 @@ proc kadet::views {cell} {
     file copy $mag [file join $folder source.mag]
 
     # Magic: GDS, LEF, CDL; .ext files stay in the run folder
-    set log [magic $folder "
+    magic_read $folder "
         load [list $mag]
         select top cell
         gds write $cell.gds
@@ -89,11 +99,7 @@ proc kadet::views {cell} {
         extract all
         ext2spice lvs
         ext2spice -o $cell.cdl
-    "]
-    set problem [magic_problem $log]
-    if {$problem ne ""} {
-        fail "Magic could not read or write [relative $mag] cleanly: $problem (log: [relative $log])" 1
-    }
+    " [relative $mag]
     normalise_lef [file join $folder $cell.lef]
 
     # sign-off extraction into the run folder
@@ -187,11 +193,7 @@ proc kadet::library_gds {} {
         set x [expr {$x + 20}]
     }
     append body "gds write kadet.gds\n"
-    set log [magic $folder $body]
-    set problem [magic_problem $log]
-    if {$problem ne ""} {
-        fail "Magic could not read or write the library cleanly: $problem (log: [relative $log])" 1
-    }
+    magic_read $folder $body "the library"
     commit [list [file join $folder kadet.gds] [path build gds kadet.gds]]
     puts "drc: build/gds/kadet.gds"
 }
