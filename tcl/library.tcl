@@ -10,7 +10,12 @@ namespace eval kadet {
     variable pdk_root_default /opt/pdk
 
     # drawn cells, in the order that views and the batched GDS use
-    variable cells {inv_x2 buf_x4 tiehilo}
+    variable cells {inv_x2 buf_x4 tiehilo fill_1 fill_2 antenna_3}
+
+    # cells that the specification has no height row for, held to the
+    # template height
+    variable unlisted {antenna_3}
+    variable template_height 5.04
 
     variable corners {typ slow}
 
