@@ -71,8 +71,9 @@ proc kadet::main {argv} {
                 fail "heights takes no arguments"
             }
             variable cells
+            variable unlisted
             set lefs [lmap cell $cells {path lef $cell.lef}]
-            if {[check_heights [path signoff kadet.limits.toml] $lefs]} {
+            if {[check_heights [path signoff kadet.limits.toml] $lefs $unlisted]} {
                 fail "a cell misses its template height or site width" 1
             }
         }

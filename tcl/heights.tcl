@@ -58,15 +58,22 @@ proc kadet::lef_size {lef} {
 }
 
 # Compares each cell's LEF height with its row and its width with the
-# site.  Prints a line per cell and returns the number of failures.
-proc kadet::check_heights {limits lefs} {
+# site.  A cell in unlisted that has no row is held to the template
+# height.  Prints a line per cell and returns the number of failures.
+proc kadet::check_heights {limits lefs {unlisted {}}} {
     variable site_width
+    variable template_height
     set heights [spec_heights $limits]
     set failures 0
     foreach lef $lefs {
         set cell [file rootname [file tail $lef]]
+        set source ""
         if {![dict exists $heights $cell]} {
-            fail "no height row for $cell in [relative $limits]" 1
+            if {$cell ni $unlisted} {
+                fail "no height row for $cell in [relative $limits]" 1
+            }
+            dict set heights $cell [list $template_height $template_height]
+            set source ", template"
         }
         lassign [dict get $heights $cell] low high
         lassign [lef_size $lef] width height
@@ -81,8 +88,8 @@ proc kadet::check_heights {limits lefs} {
             lappend reasons "width off the site grid"
         }
         set verdict [expr {[llength $reasons] ? "fail" : "pass"}]
-        set line [format "%-5s %-12s height %.3f um (%s to %s), width %.3f um = %s sites" \
-                      $verdict $cell $height $low $high $width [format %.2f $sites]]
+        set line [format "%-5s %-12s height %.3f um (%s to %s%s), width %.3f um = %s sites" \
+                      $verdict $cell $height $low $high $source $width [format %.2f $sites]]
         if {[llength $reasons]} {
             append line ": " [join $reasons ", "]
         }

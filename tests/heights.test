@@ -8,11 +8,11 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set cases [file join $root tests cases heights]
 
-proc heights {limits lef} {
+proc heights {limits lef {unlisted {}}} {
     global root
     set scratch [scratch]
     lassign [in_scratch $scratch "
-        exit \[kadet::check_heights [list $limits] [list [list $lef]]\]
+        exit \[kadet::check_heights [list $limits] [list [list $lef]] [list $unlisted]\]
     "] status stdout stderr
     return [list $status [string trim "$stdout$stderr"]]
 }
@@ -85,6 +85,40 @@ test heights-2.7 {a garbled limits line fails} -body {
 test heights-2.8 {a missing limits file fails} -body {
     heights $cases/no_such_limits.toml $cases/pass/cell_a.lef
 } -match glob -result {1 {*limits file is missing*}}
+
+# cells with no height row
+test heights-4.1 {an unlisted cell of exactly 5.04 passes on the template height} -setup {
+    set scratch [scratch]
+    file copy -force $cases/pass/cell_a.lef $scratch/cell_c.lef
+} -body {
+    heights $cases/limits.toml $scratch/cell_c.lef {cell_c}
+} -match glob -result {0 {pass  cell_c*height 5.040 um (5.04 to 5.04, template)*}}
+
+test heights-4.2 {an unlisted cell 5 nm too tall fails} -setup {
+    set scratch [scratch]
+    file copy -force $cases/fail_high/cell_a.lef $scratch/cell_c.lef
+} -body {
+    heights $cases/limits.toml $scratch/cell_c.lef {cell_c}
+} -match glob -result {1 {fail  cell_c*height 5.045 um (5.04 to 5.04, template)*height off its row}}
+
+test heights-4.3 {a cell missing from both the rows and the unlisted cells fails} -setup {
+    set scratch [scratch]
+    file copy -force $cases/pass/cell_a.lef $scratch/cell_c.lef
+} -body {
+    heights $cases/limits.toml $scratch/cell_c.lef {cell_d}
+} -match glob -result {1 {*no height row for cell_c*}}
+
+test heights-4.4 {a cell with a row keeps its row when it is also unlisted} -body {
+    heights $cases/limits_wide.toml $cases/fail_high/cell_a.lef {cell_a}
+} -match glob -result {0 {pass  cell_a*height 5.045 um (5.00 to 5.10), width*}}
+
+test heights-4.5 {the library holds every unlisted cell to 5.04} -body {
+    set scratch [scratch]
+    lassign [in_scratch $scratch {
+        puts [list $kadet::unlisted $kadet::template_height]
+    }] status stdout
+    list $status [string trim $stdout]
+} -result {0 {antenna_3 5.04}}
 
 # the library's own limits
 test heights-3.1 {the locked limits give 5.04 for every listed cell} -body {
