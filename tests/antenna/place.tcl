@@ -3,6 +3,7 @@
 #-----------------------------------------------------------------------
 
 source config.tcl
+source [file join [file dirname [file normalize [info script]]] .. site.tcl]
 
 set_thread_count 1
 
@@ -46,14 +47,7 @@ read_verilog trial.v
 link_design antenna_trial
 
 # floorplan
-foreach lib [[ord::get_db] getLibs] {
-    set site_master [$lib findSite $site]
-    if {$site_master ne "NULL"} {
-        break
-    }
-}
-set site_width [ord::dbu_to_microns [$site_master getWidth]]
-set row_height [ord::dbu_to_microns [$site_master getHeight]]
+lassign [site_size $site] site_width row_height
 set margin_x [expr {$margin_sites * $site_width}]
 set margin_y [expr {$margin_rows * $row_height}]
 set core_x [expr {$margin_x + $core_sites * $site_width}]

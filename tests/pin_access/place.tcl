@@ -3,6 +3,7 @@
 #-----------------------------------------------------------------------
 
 source config.tcl
+source [file join [file dirname [file normalize [info script]]] .. site.tcl]
 
 set_thread_count 1
 
@@ -16,14 +17,7 @@ link_design pin_access_trial
 
 # floorplan
 set block [ord::get_db_block]
-foreach lib [[ord::get_db] getLibs] {
-    set site_master [$lib findSite $site]
-    if {$site_master ne "NULL"} {
-        break
-    }
-}
-set site_width [ord::dbu_to_microns [$site_master getWidth]]
-set row_height [ord::dbu_to_microns [$site_master getHeight]]
+lassign [site_size $site] site_width row_height
 
 set cell_area 0.0
 foreach inst [$block getInsts] {
