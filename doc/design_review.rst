@@ -266,9 +266,9 @@ it. Nothing was simulated for them, and both held for the plan as written.
 
 A later review read the plan, the first three cells as drawn and the repair
 items before they were handed out. Its findings are numbered on from the
-first review. Findings 14 and 15 are entered with the repair of the build
-steps, and finding 16 with the repair of the pins and of ``buf_x4``.
-Findings 12 and 13 belong to the fill cells and are entered with them.
+first review. Findings 12 and 13 are entered with the fill cells, findings
+14 and 15 with the repair of the build steps, and finding 16 with the repair
+of the pins and of ``buf_x4``.
 
 .. list-table:: Findings of the review of repairs
    :header-rows: 1
@@ -279,6 +279,33 @@ Findings 12 and 13 belong to the fill cells and are entered with them.
      - Severity
      - Fix
      - Covered by
+   * - 12
+     - ``fill_1`` breaks Act.b with two ntap sides. In a 0.48 cell the ntap
+       sides, 0.15 each inside the edges, leave an Activ gap of 0.18 from
+       y 2.94 to 4.86, under Act.b (0.21), which the kit's deck checks as
+       space or notch. The ptap sides (0.25 + 0.25) merge into one block and
+       are clean.
+     - high
+     - ``fill_1`` draws its ntap ring as one solid block from y 2.64 to
+       5.22, like its ptap sides.
+     - Built. The sign-off's drc check passes on ``fill_1``, and its
+       abutment check on ``fill_1`` beside every drawn cell. The planted
+       fault ``fill_1_ntap_sides`` (``tests/faults/fill_1_ntap_sides.patch``)
+       draws the two sides and is caught by the drc check as Act.b at
+       (0.24, 3.95) in the whole sign-off run.
+   * - 13
+     - The fill cells' height rows can't pass. The sign-off's spec check
+       takes a cell's height from the box around every drawn shape, rail at
+       -0.24 to NWell top at 5.46, so a fill cell gives 5.70 against the 5.04
+       row, as the three logic cells do.
+     - medium
+     - The rows ``kadet:spec:fill_1_height`` and ``kadet:spec:fill_2_height``
+       stay on the pending list with reasons that start with 'tool:', and
+       ``tclsh kadet.tcl heights`` checks the LEF SIZE of both fill cells
+       against their rows.
+     - Built. ``kadet.tcl heights`` passes on ``fill_1`` and ``fill_2`` in
+       ``make test``, and the sign-off's lef check holds each LEF SIZE to the
+       layout's outline. The tests of ``tests/heights.test`` cover the check.
    * - 14
      - A failed extraction removes the last good netlist. ``signoff
        extract`` removes its target netlist before it extracts and empties

@@ -157,8 +157,10 @@ where no crossing bar passes.
 Every cell, fill cells included, must place its islands so that no point of an
 inner side is more than 4 from an island or from the rail contacts at the
 cell's own edges. Abutment only adds contacts, so every placement stays inside
-the rule. The drawn cells carry one island on each inner side, at x 1.84 in
-``inv_x2``, 3.60 in ``buf_x4`` and 1.055 in ``tiehilo``. An island is also kept
+the rule. The logic cells carry one island on each inner side, at x 1.84 in
+``inv_x2``, 3.60 in ``buf_x4`` and 1.055 in ``tiehilo``. The fill cells and
+``antenna_3`` carry none, because no point of their ring Activ is farther
+than 2.6 from a rail contact. An island is also kept
 at least 0.18 in x from every landing (section 5.2) and from the pad metal of
 both rows, which lies 0.16 (NMOS) and 0.09 (PMOS) from it in y.
 
@@ -201,6 +203,7 @@ buf_x4     A    input      0.35 - 0.61  2.235 - 2.525  0.48
 buf_x4     X    output     2.06 - 3.24  2.235 - 2.525  2.40 and 2.88
 tiehilo    HI   output     0.35 - 0.69  3.900 - 4.190  0.48
 tiehilo    LO   output     1.55 - 2.05  0.600 - 0.890  1.92
+antenna_3  A    input      0.35 - 0.80  2.235 - 2.525  0.48
 =========  ===  =========  ===========  =============  =====
 
 Every pin of the drawn cells reaches the track grid. The contacted pitch of
@@ -226,14 +229,15 @@ Cell         Sites      Size         Area    Kit cell                       Area
 inv_x2       5          2.40 x 5.04  12.096  sg13g2_inv_2                   7.2576
 buf_x4       9          4.32 x 5.04  21.773  sg13g2_buf_4                   14.5152
 tiehilo      5          2.40 x 5.04  12.096  sg13g2_tiehi and sg13g2_tielo  14.515
+fill_1       1          0.48 x 5.04  2.4192  sg13g2_fill_1                  1.8144
+fill_2       2          0.96 x 5.04  4.8384  sg13g2_fill_2                  3.6288
+antenna_3    3          1.44 x 5.04  7.2576  sg13g2_antennanp               5.4432
 detff_jk_x1  not drawn
 detff_pe_x1  not drawn
 detff_pe_x2  not drawn
 detff_up_x1  not drawn
 detff_2l_x1  not drawn
 clkbuf_x4    not drawn
-fill_1       not drawn
-fill_2       not drawn
 nand2_x1     not drawn
 nor2_x1      not drawn
 xor2_x1      not drawn
@@ -248,7 +252,7 @@ each, and ``tiehilo`` replaces the pair.
 ---------------
 
 The template was proved by the sign-off command
-``signoff run signoff/kadet.toml`` on the three drawn cells. The layout checks
+``signoff run signoff/kadet.toml`` on the six drawn cells. The layout checks
 it ran, both in the kit's KLayout deck, are given in the following table.
 
 =========  ==================================================  ======
@@ -261,7 +265,9 @@ abutment   the drawn cells side by side in pairs, in every     0
 
 In the abutment check, each cell meets itself and a sample of the others above
 and below. The density rules were not run on single cells, and antenna rules
-are not run by the drc check.
+are not run by the drc check. The planted fault ``fill_1_ntap_sides`` draws
+the ntap ring of ``fill_1`` with two 0.15 sides, as in the wider cells, and
+the drc check catches it as Act.b (section 10.1).
 
 The specification fixes every cell's height at exactly 5.04. The sign-off's
 spec check takes the height from the bounding box of all drawn shapes, which
@@ -269,13 +275,14 @@ is 5.70 here because the rails and the NWell reach past the cell edge, so that
 row stays on the pending list with a reason that starts with 'tool:'. In its
 place, ``tclsh kadet.tcl heights`` compares each committed LEF's SIZE with the
 specification's height row and its width with the site, and the sign-off's lef
-check holds the LEF SIZE to the layout's outline. Both pass for the three
-drawn cells.
+check holds the LEF SIZE to the layout's outline. The specification has no
+height row for ``antenna_3``, which is held to the template height of 5.04.
+Both checks pass for the six drawn cells.
 
 The pin rules of section 5 are held by ``tclsh kadet.tcl pins``, which
 ``make test`` runs on every committed LEF. It fails a signal pin that has no
 single Metal1 rectangle holding a Via1 with its enclosures on a Metal2 track,
-and any Metal1 obstruction that touches a port. All six signal pins pass.
+and any Metal1 obstruction that touches a port. All seven signal pins pass.
 
 ---------------------------
 8. Cells beside the kit's
@@ -284,11 +291,12 @@ and any Metal1 obstruction that touches a port. All six signal pins pass.
 8.1 Benches
 ~~~~~~~~~~~
 
-Each drawn cell is simulated beside its counterpart in the kit on one bench,
+Each logic cell is simulated beside its counterpart in the kit on one bench,
 both on the netlists that ``signoff extract`` writes from their layouts
 (C only). The benches are ``benches/buf_x4_kit.sp``,
 ``benches/inv_x2_kit.sp`` and ``benches/tiehilo_kit.sp``, and the sign-off's
-spec check runs them at typ and slow. Each instance has its own supply and
+spec check runs them at typ and slow. The antenna cell has benches of its own
+(section 8.6), and the fill cells hold no device to simulate (section 8.7). Each instance has its own supply and
 input source. The input rises at 1 ns and falls at 3 ns, rail to rail in
 50 ps, which is 30 ps from 20% to 80%. The figures are defined in the
 following table.
@@ -430,6 +438,84 @@ swapped and no factor of 2 in any of its kinds of figure. The interpolated
 delays are 9% to 15% above the bench, which is why the spec rows compare
 both cells on one bench and never with the kit's tables.
 
+8.6 antenna_3 and sg13g2_antennanp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both antenna cells hold an N+ diode to VSS and a P+ diode to VDD on pin A,
+so both diodes are reverse biased while A stays between the rails.
+``benches/antenna_3_kit.sp`` gives the input capacitance as charge over
+swing from 0 to VDD, by Simpson's rule over the small-signal capacitance at
+five input biases (0, 1/4, 1/2, 3/4 and 1 of VDD) from an AC analysis at
+1 MHz. ``benches/antenna_3_kit_leakage.sp`` gives the mean static power with
+A low and high, from the supply and the input source together, at the
+operating point.
+
+The charge of a transient can't be used with these diodes. The kit's
+``dantenna`` model carries a transit time of 700 ns and a soft breakdown,
+and in a transient ngspice 45 gives a 0.61 um2 ``dantenna`` a steady 3.1 uA
+at 1.2 V of reverse bias, against 85 pA at the operating point. Dropping the
+transit time, the breakdown or the series resistance from a copy of the
+model cuts that current below 0.4 nA, so it comes from the model's charge
+terms in the transient and not from the junction. A first version of the bench read 6.5 fF for ``antenna_3`` this
+way.
+
+The spec rows ``antenna_3_kit_cin`` and ``antenna_3_kit_leakage`` bound both
+ratios at 1.05, at typ and slow. Both are met. The figures come from the whole
+sign-off run (``signoff run signoff/kadet.toml``) and are given in the
+following table, with capacitance in fF, leakage in pW, diode area in um2
+(each cell's ANTENNADIFFAREA) and cell area in um2.
+
+==================  ======  ======  =====  ======  ======  =====
+Figure              typ                    slow
+------------------  ---------------------  ---------------------
+                    KADET   kit     ratio  KADET   kit     ratio
+==================  ======  ======  =====  ======  ======  =====
+input capacitance   1.950   1.976   0.987  2.209   2.250   0.982
+capacitance, A low  1.910   1.901   1.004  2.004   2.003   1.000
+leakage             55.3    55.3    1.000  369     369     1.000
+diode area          1.714   2.015   0.851  1.714   2.015   0.851
+area                7.258   5.443   1.333  7.258   5.443   1.333
+==================  ======  ======  =====  ======  ======  =====
+
+The capacitance with A low was checked by hand at typ from the kit's model
+cards. The N+ diode (0.52 x 1.22) sits at zero bias and gives 0.594 fF of
+area and 0.063 fF of perimeter capacitance. The P+ diode (0.72 x 1.50) is
+reverse biased by 1.2 V and gives 0.642 and 0.136 fF. The wiring that
+``signoff extract`` writes adds 0.164 fF to VDD and 0.310 fF to VSS. The sum
+is 1.910 fF, as the bench gives.
+
+The leakage of the two cells is equal, so its ratio says nothing about their
+diodes. At 1.2 V the reverse current of the model is its soft-breakdown
+term, which ngspice 45 does not scale with the diode's area. An operating
+point of the ``darea`` model alone, with gmin set to 1e-18, gave 85.0 pA for
+areas of 0.61, 0.63 and 1.2 um2. The rest of the 88.6 pA that the bench
+reads with A high, and all of the 3.6 pA with A low, is ngspice's gmin of
+1e-12 S across the three parts of each diode. The kit's Liberty gives
+``sg13g2_antennanp`` a leakage of 4.32 pW at typ.
+
+8.7 Fill cells and the kit's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Neither the fill cells nor the kit's ``sg13g2_fill_1`` and ``sg13g2_fill_2``
+hold a device, so no bench runs them. Their extracted netlists hold only the
+wiring capacitance, and neither extraction holds the junction between NWell
+and substrate, so both leak nothing in simulation. The figures from
+``signoff extract`` on each cell are given in the following table, with
+capacitance in fF and area in um2.
+
+=============================  ======  ======  =====
+Figure                         KADET   kit     ratio
+=============================  ======  ======  =====
+fill_1, VDD to VSS             0.048   0.057   0.846
+fill_1, area                   2.419   1.814   1.333
+fill_2, VDD to VSS             0.079   0.079   1.000
+fill_2, area                   4.838   3.629   1.333
+=============================  ======  ======  =====
+
+The extraction of each kit fill cell also holds a floating net, with
+0.056 fF (``sg13g2_fill_1``) and 0.114 fF (``sg13g2_fill_2``) to VDD in
+series with 0.119 and 0.161 fF to VSS.
+
 --------------
 9. Pin access
 --------------
@@ -467,3 +553,122 @@ access points and halved the first-pass violations. KADET still has about two
 thirds of the kit's access points per pin. Its landings are single spots on a
 Metal2 track, while the kit's pins are 0.26 bars with pads, but the cause was
 not probed further.
+
+---------------------------------
+10. Row fill and antenna repair
+---------------------------------
+
+10.1 Fill cells
+~~~~~~~~~~~~~~~
+
+``fill_1`` and ``fill_2`` hold the template's rails, both tap rings with
+their rail contact rows, and the NWell, and no device. Their LEFs carry
+``CLASS CORE SPACER``, their netlists have the ports VDD and VSS only, and
+their Verilog modules are empty. In the one-site ``fill_1`` the two ntap
+sides would stand 0.18 apart, under Act.b (0.21), so its ntap ring is drawn
+as one block from y 2.64 to 5.22. Its ptap sides (0.25 each) overlap and
+form one block from y -0.18 to 2.12. In ``fill_2`` both rings keep their
+openings, 0.46 of Activ and 0.40 of pSD in the ptap ring, which meet Act.b
+and pSD.b (0.31).
+
+10.2 Row gaps
+~~~~~~~~~~~~~
+
+Every row gap of a KADET block must be filled with ``fill_1``, ``fill_2``
+or ``antenna_3``. The kit's deck derives nBuLay from NWell shrunk by 1.495
+and grown by 0.495. A lone row's NWell is 3.06 tall and leaves a strip of
+1.06, while the NWell of two rows that share a VDD rail leaves a wider one.
+Where a gap in one row does not line up with a gap in the other, the two
+strips form a notch 1.16 apart, under NBL.b (1.5). A placed trial block of
+43 instances gave 2 NBL.b errors in the kit's deck before any wire was
+added, and NWell bands drawn along every row cleared them. The fill cells
+keep the NWell, the rails and both rings continuous across a gap, so a
+filled row has no such notch. An empty gap of two sites also breaks NW.b,
+because the NWell of its neighbours leaves 0.48 of space against 0.62.
+
+``bash tests/fill/run.sh`` is a trial of two rows that share a VDD rail, the
+upper one flipped, written by Magic and checked by the kit's ``run_drc.py``
+(main and extra rules, no density rules, one thread). In the lower row a
+gap of two sites and one of one site lie beside a gap of three sites in the
+upper row, whose NWell edge is 1.44 away in x. The marker counts of the
+trial, read from its ``build/fill/summary.txt``, are given in the following
+table.
+
+=============================================  =========  =====  ====  =====
+Case                                           Instances  NBL.b  NW.b  Other
+=============================================  =========  =====  ====  =====
+gaps left empty                                6          2      1     0
+gaps filled with fill_2, fill_1 and antenna_3  9          0      0     0
+=============================================  =========  =====  ====  =====
+
+The two NBL.b markers lie between the gaps, where the strips' edges at
+y 4.46 and 5.62 stand 1.16 apart. With the upper gap 3.84 away in x, a first
+layout of the trial gave no NBL.b marker, so the notch forms only where the
+gaps of the two rows are close. The trial is not a sign-off check and is not
+run in CI. The routed block's sign-off on its merged GDS is the check of the
+fill in a real block.
+
+10.3 Antenna diode
+~~~~~~~~~~~~~~~~~~
+
+``antenna_3`` is three sites wide and holds two diodes on pin A, an N+ diode
+in the substrate inside the ptap ring and a P+ diode in the NWell inside the
+ntap ring. Magic writes the DIODE marker (99/31) over both, and the
+extraction gives them as ``dantenna`` and ``dpantenna``. The LEF carries
+``CLASS CORE ANTENNACELL`` and the ANTENNADIFFAREA of A. The diodes fill the
+ring openings up to the rules in the following table.
+
+==============  ============  =============  ==========================================
+Feature         x             y              Governing rule
+==============  ============  =============  ==========================================
+N+ diode        0.46 - 0.98   0.39 - 1.61    Act.b 0.21 to the ptap, pSD.d 0.18 to its
+                                             pSD
+N+ cuts         0.64 - 0.80   0.58 - 1.42    three cuts, Cnt.c 0.07, Cnt.b 0.18
+P+ diode        0.36 - 1.08   3.15 - 4.65    pSD.c 0.18, which Magic grows, plus
+                                             pSD.d1 0.03 to the ntap
+P+ cuts         0.47 - 0.97   3.31 - 4.49    two columns of four cuts
+A, bar          0.64 - 0.80   0.53 - 3.26    crosses both inner ring sides
+A, landing      0.35 - 0.80   2.235 - 2.525  Via1 on the Metal2 track at 0.48
+==============  ============  =============  ==========================================
+
+The diode areas are given beside the kit's ``sg13g2_antennanp`` in the
+following table, in um2. The kit's LEF gives ANTENNADIFFAREA 2.0154 on
+Metal1.
+
+======  ===========  =====  ===========  =====  =====
+Diode   antenna_3           antennanp
+------  ------------------  ------------------  -----
+        Size         Area   Size         Area   Ratio
+======  ===========  =====  ===========  =====  =====
+N+      0.52 x 1.22  0.634  0.78 x 0.78  0.608  1.043
+P+      0.72 x 1.50  1.080  1.05 x 1.34  1.407  0.768
+both                 1.714               2.015  0.851
+======  ===========  =====  ===========  =====  =====
+
+Two sites leave no N+ diode, because the ring openings put its Activ 0.04
+wide, under Act.a (0.15). Four sites would give 1.00 x 1.22 of N+ and
+1.20 x 1.50 of P+, 3.02 in all. The technology LEF allows a cumulative
+metal-to-gate ratio of 3200 at 0.16 of diode area, rising by 20000 for each
+further um2, so ``antenna_3`` allows 34300 where the kit's cell allows 40300.
+
+``bash tests/antenna/run.sh`` is a trial of OpenROAD's ``repair_antennas``
+on ``kadet_core`` rows (OpenROAD 26Q2, one thread, no Liberty). A driver
+feeds an ``inv_x2`` at the end of a Metal2 run of about 575, which breaks
+the cumulative Metal2 ratio of 200 (236.55 on the global routes). The
+figures of the trial, read from its ``build/antenna/summary.txt``, are given
+in the following table as nets that break the antenna rules.
+
+=========================================  ======  ========  ======  =========  =======
+Repair                                     before  repaired  routed  antenna_3  jumpers
+=========================================  ======  ========  ======  =========  =======
+none                                       1                 1       0          0
+``repair_antennas antenna_3 -diode_only``  1       0         0       1          0
+``repair_antennas -diode_only``            1       0         0       1          0
+``repair_antennas antenna_3``              1       0         0       0          1
+=========================================  ======  ========  ======  =========  =======
+
+OpenROAD found ``antenna_3`` by its class when no cell was named, placed it
+legally beside the sink, and the routed net passed ``check_antennas``. By
+default it repairs with a jumper, so a flow that must place diodes passes
+``-diode_only``. The detailed routes had no DRC violation in any run. The
+trial is not a sign-off check and is not run in CI.

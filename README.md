@@ -6,9 +6,12 @@ edges, so a design keeps its data rate at half the clock frequency. Every cell
 is drawn in Magic on one 5.04 um guard-ringed template (12 tracks of 0.42 um,
 site `kadet_core` of 0.48 x 5.04 um), with a ptap ring around its NMOS and an
 ntap ring around its PMOS. The library ships the schematic netlist, the Magic
-layout, LEF and a Verilog model of each cell. Liberty, datasheets, the DETFFs
-and the routed demonstrator block come in later releases, and `signoff/pending`
-lists every one of them.
+layout, LEF and a Verilog model of each cell. The drawn cells are `inv_x2`,
+`buf_x4`, `tiehilo`, the row fillers `fill_1` and `fill_2`, and the antenna
+diode `antenna_3`. Every row gap of a block must be filled with a filler or
+an antenna cell (template specification, section 10). Liberty, datasheets,
+the DETFFs and the routed demonstrator block come in later releases, and
+`signoff/pending` lists every one of them.
 
 ## 1. Tools
 
@@ -20,9 +23,9 @@ When `PDK_ROOT` is unset or empty, the Makefile and `kadet.tcl` take
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults |
 | Magic 8.3 | layout painting, GDS, LEF and CDL output |
-| netgen, KLayout, ngspice | called by `signoff` |
+| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, which CI does not run |
 | tclsh 8.6 with tcllib | `kadet.tcl` and the unit tests |
-| OpenROAD | the pin-access trial, `bash tests/pin_access/run.sh`, which CI does not run |
+| OpenROAD | the pin-access and antenna-diode trials, `bash tests/pin_access/run.sh` and `bash tests/antenna/run.sh`, which CI does not run |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadet.toml` means
 that the library is signed off. `SIGNOFF OPEN` means that everything that
@@ -71,7 +74,7 @@ line and exit status 1.
 | `tclsh kadet.tcl draw CELL` or `draw all` | `build/mag/CELL.mag`, painted by `mag/CELL.tcl` with the template procedures of `tcl/magic/template.tcl` |
 | `tclsh kadet.tcl views CELL` or `views all` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/cdl/CELL.cdl` from `mag/CELL.mag`, then `build/extracted/CELL.spice` from `signoff extract` |
 | `tclsh kadet.tcl drc all` | `build/gds/kadet.gds` with every cell, then `signoff run --only drc,abutment` under the run name `kadet-drc` |
-| `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row, and its width against the site |
+| `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row (the template's 5.04 um for `antenna_3`, which has no row), and its width against the site |
 | `tclsh kadet.tcl pins` | each committed LEF: every signal pin has a Metal1 rectangle that holds a Via1 on a Metal2 track, and no Metal1 obstruction touches a port |
 | `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds; it copies nothing unless every cell has complete views in `build/` |
 
@@ -101,4 +104,4 @@ made while it holds a row.
 | `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4) |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
 | `doc/` | template specification (`doc/template.rst`) and design review (`doc/design_review.rst`) |
-| `tests/` | unit tests, `cases/` written by the project, `faults/` planted faults, `pin_access/` the OpenROAD pin-access trial |
+| `tests/` | unit tests, `cases/` written by the project, `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
