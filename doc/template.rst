@@ -276,7 +276,8 @@ row stays on the pending list with a reason that starts with 'tool:'. In its
 place, ``tclsh kadet.tcl heights`` compares each committed LEF's SIZE with the
 specification's height row and its width with the site, and the sign-off's lef
 check holds the LEF SIZE to the layout's outline. The specification has no
-height row for ``antenna_3``, which is held to the template height of 5.04.
+height row for ``antenna_3``, which is held to the one height that all the
+rows give, 5.04.
 Both checks pass for the six drawn cells.
 
 The pin rules of section 5 are held by ``tclsh kadet.tcl pins``, which

@@ -58,12 +58,13 @@ proc kadet::lef_size {lef} {
 }
 
 # Compares each cell's LEF height with its row and its width with the
-# site.  A cell in unlisted that has no row is held to the template
-# height.  Prints a line per cell and returns the number of failures.
+# site.  A cell in unlisted that has no row is held to the one height
+# that every row gives, the template's.  Prints a line per cell and
+# returns the number of failures.
 proc kadet::check_heights {limits lefs {unlisted {}}} {
     variable site_width
-    variable template_height
     set heights [spec_heights $limits]
+    set template [lsort -unique [dict values $heights]]
     set failures 0
     foreach lef $lefs {
         set cell [file rootname [file tail $lef]]
@@ -72,7 +73,10 @@ proc kadet::check_heights {limits lefs {unlisted {}}} {
             if {$cell ni $unlisted} {
                 fail "no height row for $cell in [relative $limits]" 1
             }
-            dict set heights $cell [list $template_height $template_height]
+            if {[llength $template] != 1} {
+                fail "the height rows of [relative $limits] differ, so $cell has no template height" 1
+            }
+            dict set heights $cell [lindex $template 0]
             set source ", template"
         }
         lassign [dict get $heights $cell] low high

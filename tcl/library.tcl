@@ -13,9 +13,8 @@ namespace eval kadet {
     variable cells {inv_x2 buf_x4 tiehilo fill_1 fill_2 antenna_3}
 
     # cells that the specification has no height row for, held to the
-    # template height
+    # height that all its rows give
     variable unlisted {antenna_3}
-    variable template_height 5.04
 
     variable corners {typ slow}
 

@@ -112,13 +112,27 @@ test heights-4.4 {a cell with a row keeps its row when it is also unlisted} -bod
     heights $cases/limits_wide.toml $cases/fail_high/cell_a.lef {cell_a}
 } -match glob -result {0 {pass  cell_a*height 5.045 um (5.00 to 5.10), width*}}
 
-test heights-4.5 {the library holds every unlisted cell to 5.04} -body {
+test heights-4.5 {an unlisted cell fails when the height rows differ} -setup {
+    set scratch [scratch]
+    file copy -force $cases/pass/cell_a.lef $scratch/cell_c.lef
+} -body {
+    heights $cases/limits_two_heights.toml $scratch/cell_c.lef {cell_c}
+} -match glob -result {1 {*height rows of*differ, so cell_c has no template height}}
+
+test heights-4.6 {an unlisted cell fails when the rows differ in either order} -setup {
+    set scratch [scratch]
+    file copy -force $cases/pass/cell_a.lef $scratch/cell_c.lef
+} -body {
+    heights $cases/limits_two_heights_swapped.toml $scratch/cell_c.lef {cell_c}
+} -match glob -result {1 {*height rows of*differ, so cell_c has no template height}}
+
+test heights-4.7 {the library lists antenna_3 as its one unlisted cell} -body {
     set scratch [scratch]
     lassign [in_scratch $scratch {
-        puts [list $kadet::unlisted $kadet::template_height]
+        puts $kadet::unlisted
     }] status stdout
     list $status [string trim $stdout]
-} -result {0 {antenna_3 5.04}}
+} -result {0 antenna_3}
 
 # the library's own limits
 test heights-3.1 {the locked limits give 5.04 for every listed cell} -body {

@@ -74,7 +74,7 @@ line and exit status 1.
 | `tclsh kadet.tcl draw CELL` or `draw all` | `build/mag/CELL.mag`, painted by `mag/CELL.tcl` with the template procedures of `tcl/magic/template.tcl` |
 | `tclsh kadet.tcl views CELL` or `views all` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/cdl/CELL.cdl` from `mag/CELL.mag`, then `build/extracted/CELL.spice` from `signoff extract` |
 | `tclsh kadet.tcl drc all` | `build/gds/kadet.gds` with every cell, then `signoff run --only drc,abutment` under the run name `kadet-drc` |
-| `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row (the template's 5.04 um for `antenna_3`, which has no row), and its width against the site |
+| `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row (for `antenna_3`, which has no row, the one height that all the rows give), and its width against the site |
 | `tclsh kadet.tcl pins` | each committed LEF: every signal pin has a Metal1 rectangle that holds a Via1 on a Metal2 track, and no Metal1 obstruction touches a port |
 | `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds; it copies nothing unless every cell has complete views in `build/` |
 
