@@ -157,14 +157,21 @@ proc kadet::island {kind x} {
 # Device rows
 #-----------------------------------------------------------------------
 
-# Bottom and top of the device Activ of row n or p.
-proc kadet::row {type} {
+# Bottom and top of the device Activ of row n or p.  A narrower device
+# keeps its rail-side edge.
+proc kadet::row {type {width ""}} {
     variable nmos_bottom
     variable nmos_top
     variable pmos_bottom
     variable pmos_top
     if {$type eq "n"} {
+        if {$width ne ""} {
+            return [list $nmos_bottom [expr {$nmos_bottom + $width}]]
+        }
         return [list $nmos_bottom $nmos_top]
+    }
+    if {$width ne ""} {
+        return [list [expr {$pmos_top - $width}] $pmos_top]
     }
     return [list $pmos_bottom $pmos_top]
 }
@@ -176,48 +183,62 @@ proc kadet::pad_y {type} {
 }
 
 # A row is a list of items from left to right: "c" a contact column,
-# "g" a gate.  Returns the x of each item's left edge.
+# "g" a gate, "g:L" a gate of length L.  Returns the x of each item's
+# left edge.
 proc kadet::row_positions {x0 items} {
     variable cut
     variable cut_enclosure
     variable cut_to_gate
-    variable gate_length
     set positions {}
     set x [expr {$x0 + $cut_enclosure}]
     set previous ""
+    set length 0
     foreach item $items {
-        if {$previous eq "c" && $item eq "g"} {
+        set kind [string index $item 0]
+        if {$previous eq "c" && $kind eq "g"} {
             set x [expr {$x + $cut + $cut_to_gate}]
-        } elseif {$previous eq "g" && $item eq "c"} {
-            set x [expr {$x + $gate_length + $cut_to_gate}]
-        } elseif {$previous eq "g" && $item eq "g"} {
-            set x [expr {$x + $gate_length + 0.18}]
-        } elseif {$previous eq "" && $item eq "g"} {
+        } elseif {$previous eq "g" && $kind eq "c"} {
+            set x [expr {$x + $length + $cut_to_gate}]
+        } elseif {$previous eq "g" && $kind eq "g"} {
+            set x [expr {$x + $length + 0.18}]
+        } elseif {$previous eq "" && $kind eq "g"} {
             set x [expr {$x + 0.23 - $cut_enclosure}]
         }
         lappend positions $x
-        set previous $item
+        set previous $kind
+        set length [item_length $item]
     }
     return $positions
+}
+
+# Gate length of a row item, or 0 for a contact column.
+proc kadet::item_length {item} {
+    variable gate_length
+    if {[string index $item 0] ne "g"} {
+        return 0
+    }
+    if {[regexp {^g:([0-9.]+)$} $item -> length]} {
+        return $length
+    }
+    return $gate_length
 }
 
 # Diffusion of one row with its contact columns and gates.  Columns are
 # stacked from the rail side, so that the inner end stays clear of the
 # pad row.  Returns the columns as {x bottom top} from left to right.
-proc kadet::diffusion {type x0 items} {
+proc kadet::diffusion {type x0 items {width ""}} {
     variable cut
     variable cut_space
     variable cut_enclosure
-    variable gate_length
 
-    lassign [row $type] y0 y1
+    lassign [row $type $width] y0 y1
     set positions [row_positions $x0 $items]
     set last [lindex $items end]
     set xlast [lindex $positions end]
     if {$last eq "c"} {
         set x1 [expr {$xlast + $cut + $cut_enclosure}]
     } else {
-        set x1 [expr {$xlast + $gate_length + 0.23}]
+        set x1 [expr {$xlast + [item_length $last] + 0.23}]
     }
     if {$type eq "n"} {
         rect ndiff $x0 $y0 $x1 $y1
@@ -230,8 +251,8 @@ proc kadet::diffusion {type x0 items} {
     set count [expr {int(($y1 - $y0 - 2 * $cut_enclosure + $cut_space + 1e-6) / ($cut + $cut_space))}]
     set columns {}
     foreach item $items x $positions {
-        if {$item eq "g"} {
-            gate $type $x
+        if {[string index $item 0] eq "g"} {
+            gate $type $x [item_length $item] $width
             continue
         }
         set ys {}
@@ -250,11 +271,71 @@ proc kadet::diffusion {type x0 items} {
     return $columns
 }
 
+# Two devices in series order {c g c g c} with the middle column shared
+# and unequal widths.  Each gate keeps 0.07 from the other device's
+# Activ edge, 0.03 more than a plain row gives, on both sides, so that
+# an N and a P strip drawn from one x0 keep their columns aligned.
+# Returns the three columns as {x bottom top} and the two gates' left
+# edges.
+proc kadet::stepped {type x0 left right} {
+    variable cut
+    variable cut_enclosure
+    variable cut_to_gate
+    variable gate_length
+
+    set c0 [expr {$x0 + $cut_enclosure}]
+    set g1 [expr {$c0 + $cut + $cut_to_gate}]
+    set c1 [expr {$g1 + $gate_length + $cut_to_gate + 0.03}]
+    set g2 [expr {$c1 + $cut + $cut_to_gate + 0.03}]
+    set c2 [expr {$g2 + $gate_length + $cut_to_gate}]
+    set x1 [expr {$c2 + $cut + $cut_enclosure}]
+    set middle_left  [expr {$c1 - $cut_enclosure}]
+    set middle_right [expr {$c1 + $cut + $cut_enclosure}]
+
+    set layer [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set wide [expr {max($left, $right)}]
+    lassign [row $type $left] y0 y1
+    rect $layer $x0 $y0 $middle_right $y1
+    lassign [row $type $right] y0 y1
+    rect $layer $middle_left $y0 $x1 $y1
+    gate $type $g1
+    gate $type $g2
+
+    set columns {}
+    foreach x [list $c0 $c1 $c2] width [list $left $wide $right] {
+        lappend columns [contact_column $type $x $width]
+    }
+    return [list $columns [list $g1 $g2]]
+}
+
+# Contact column at x in a device of the given width, stacked from the
+# rail side.  Returns {x bottom top}.
+proc kadet::contact_column {type x width} {
+    variable cut
+    variable cut_space
+    variable cut_enclosure
+    lassign [row $type $width] y0 y1
+    set count [expr {int(($y1 - $y0 - 2 * $cut_enclosure + $cut_space + 1e-6) / ($cut + $cut_space))}]
+    set contact [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set ys {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {$type eq "n"} {
+            set yc [expr {$y0 + $cut_enclosure + $k * ($cut + $cut_space)}]
+        } else {
+            set yc [expr {$y1 - $cut_enclosure - $cut - $k * ($cut + $cut_space)}]
+        }
+        rect $contact $x $yc [expr {$x + $cut}] [expr {$yc + $cut}]
+        lappend ys $yc [expr {$yc + $cut}]
+    }
+    set ys [lsort -real $ys]
+    return [list $x [lindex $ys 0] [lindex $ys end]]
+}
+
 # Left edges of the gates of a row.
 proc kadet::gate_positions {x0 items} {
     set gates {}
     foreach x [row_positions $x0 $items] item $items {
-        if {$item eq "g"} {
+        if {[string index $item 0] eq "g"} {
             lappend gates $x
         }
     }
@@ -262,16 +343,19 @@ proc kadet::gate_positions {x0 items} {
 }
 
 # Vertical gate poly from the end cap to the pad row.
-proc kadet::gate {type x} {
+proc kadet::gate {type x {length ""} {width ""}} {
     variable gate_length
     variable endcap
     variable pad_half
-    lassign [row $type] y0 y1
+    if {$length eq ""} {
+        set length $gate_length
+    }
+    lassign [row $type $width] y0 y1
     set y [pad_y $type]
     if {$type eq "n"} {
-        rect poly $x [expr {$y0 - $endcap}] [expr {$x + $gate_length}] [expr {$y + $pad_half}]
+        rect poly $x [expr {$y0 - $endcap}] [expr {$x + $length}] [expr {$y + $pad_half}]
     } else {
-        rect poly $x [expr {$y - $pad_half}] [expr {$x + $gate_length}] [expr {$y1 + $endcap}]
+        rect poly $x [expr {$y - $pad_half}] [expr {$x + $length}] [expr {$y1 + $endcap}]
     }
 }
 
@@ -395,6 +479,39 @@ proc kadet::landing {x {reach ""} {bottom ""}} {
 }
 
 #-----------------------------------------------------------------------
+# Via1 and Metal2 straps
+#-----------------------------------------------------------------------
+
+# Metal2 tracks for straps inside a cell: two over each device row, one
+# over the ptap ring's inner side and one in the band between the rings.
+namespace eval kadet {
+    variable strap_tracks {n0 0.66 n1 1.07 ring 1.95 band 2.38 p1 3.97 p0 4.38}
+}
+
+proc kadet::track {name} {
+    variable strap_tracks
+    return [dict get $strap_tracks $name]
+}
+
+# Via1 centred at x, y, with Metal1 reaching past it up and down and
+# Metal2 left and right.
+proc kadet::via {x y} {
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+}
+
+# Horizontal Metal2 strap on a named track, with a via at each x.
+proc kadet::strap {name xs} {
+    set y [track $name]
+    set xs [lsort -real $xs]
+    foreach x $xs {
+        via $x $y
+    }
+    rect metal2 [expr {[lindex $xs 0] - 0.145}] [expr {$y - 0.10}] [expr {[lindex $xs end] + 0.145}] [expr {$y + 0.10}]
+}
+
+#-----------------------------------------------------------------------
 # Pins
 #-----------------------------------------------------------------------
 
@@ -404,6 +521,12 @@ proc kadet::pin {name x0 y0 x1 y1 index class {use signal}} {
     port make $index
     port class $class
     port use $use
+}
+
+# Name of an inner net, on the Metal1 at x, y.
+proc kadet::net_label {name x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name FreeSans 0.1 0 0 0 c metal1
 }
 
 proc kadet::finish {path} {
