@@ -48,11 +48,13 @@ that is not built yet is held by the named rows of the pending list.
        M18 to M20 are set from these benches, and the delay-chain inverters
        may use L above 0.13 um. A corner at which nothing captures is recorded
        here before layout and listed as a miss.
-     - Not built yet. No DETFF has been simulated, so no miss is recorded.
-       The capture and retention benches (capture_CELL, retain_CELL) and the
-       spec rows ``CELL_retention`` and the capture rows are held by
-       ``brief:cell:detff_pe_x1``, ``brief:cell:detff_jk_x1``,
-       ``kadet:spec:detff_pe_x1*`` and ``kadet:spec:detff_jk_x1*``.
+     - Built for detff_pe_x1. Its sizing study (``detff_pe_x1`` cell
+       document, section 3) captures at every corner, typ, slow and fast,
+       so no miss is recorded. The benches ``capture_detff_pe_x1`` and
+       ``retain_detff_pe_x1`` meet the spec rows ``detff_pe_x1_capture`` and
+       ``detff_pe_x1_retention`` at typ and slow on the extracted netlist in
+       the whole sign-off run. detff_jk_x1 is not built yet, which
+       ``brief:cell:detff_jk_x1`` and ``kadet:spec:detff_jk_x1*`` hold.
    * - 2
      - detff_pe_x1 loses data under a heavy load on Q. M17 feeds node B from
        Q, so when the pulse ends B shares charge with Q and takes Q's old
@@ -65,9 +67,14 @@ that is not built yet is held by the named rows of the pending list.
      - The largest load that captures at the slow corner, less a stated
        margin, is written as ``max_capacitance`` on Q in every Liberty file
        and datasheet, and is the top of the cell's load grid.
-     - Not built yet. The capture bench at ``max_capacitance`` and a test
-       just past it are held by ``brief:cell:detff_pe_x1``,
-       ``kadet:spec:detff_pe_x1*`` and ``brief:view:liberty_typ_slow``.
+     - Built in part for detff_pe_x1. The sizing study searches the largest
+       load that captures on the extracted netlist, and ``max_capacitance``
+       is the slow corner's result less 30% (``detff_pe_x1`` cell document,
+       section 3.4). The capture bench runs at that load at typ and slow in
+       the whole sign-off run. The test just past the limit, the Liberty's
+       ``max_capacitance`` and the load grid come with the characteriser,
+       held by ``brief:cell:detff_pe_x1`` and
+       ``brief:view:liberty_typ_slow``.
    * - 3
      - Ptap ring sides of 0.15 um break pSD.a on a lone cell. Magic grows pSD
        by 0.03 um around a ptap, so such a side carries 0.21 um of pSD where
@@ -345,3 +352,43 @@ of the pins and of ``buf_x4``.
      - Built. The eight ``buf_x4_kit_*`` rows of ``signoff/kadet.toml`` are
        met at typ and slow in the whole sign-off run. The cross-check against
        the kit's Liberty is in the template specification, section 8.
+
+----------------------------------------
+4. Findings of the detff_pe_x1 sizing
+----------------------------------------
+
+The sizing of detff_pe_x1 found one more fault of the plan's topology, in
+this project's own trials. It changed the delay chain and the XOR's sizes,
+so it is entered here in the same form.
+
+.. list-table:: Findings of the detff_pe_x1 sizing
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The XOR's select overlap delays the pulse after a rising CK edge.
+       With the long channel at I14 and equal XOR devices (0.50 um NMOS,
+       0.70 um PMOS), n1 drove I14's long gate and fell 74 ps after CK at
+       typ. While n1 lags, M13 holds p at n4 against M15, an NMOS passing
+       a one, so pb fell 48 ps later after a rising edge than after a
+       falling one, in a schematic trial deck that was not kept. On the
+       first layout's extracted netlist, ``signoff sim`` of
+       ``detff_pe_x1_kit`` at typ gave 380 ps from a rising edge and 278 ps
+       from a falling edge to a rising Q, against the specification's
+       10 ps of mismatch.
+     - medium
+     - The long channel moved to I15, so n1 drives only I14 and the XOR,
+       and I13 was widened. M15 is 0.80 um and M13 0.30 um so that the NMOS
+       passing a one wins, M14 is 0.36 um so that the pulse after a falling
+       edge starts as late, and I18 trips low (0.80 um NMOS, 0.48 um PMOS).
+       The last three were set on the extracted netlist.
+     - Built in part. The clock-to-Q figures of ``detff_pe_x1_kit`` in the
+       whole sign-off run give the edge difference at typ and slow
+       (``detff_pe_x1`` cell document, section 7). The study's edges bench
+       and the spec rows ``detff_pe_x1_mismatch`` are not built yet, held
+       by ``kadet:spec:detff_pe_x1_mismatch*``.

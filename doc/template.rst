@@ -158,7 +158,8 @@ Every cell, fill cells included, must place its islands so that no point of an
 inner side is more than 4 from an island or from the rail contacts at the
 cell's own edges. Abutment only adds contacts, so every placement stays inside
 the rule. The logic cells carry one island on each inner side, at x 1.84 in
-``inv_x2``, 3.60 in ``buf_x4`` and 1.055 in ``tiehilo``. The fill cells and
+``inv_x2``, 3.60 in ``buf_x4`` and 1.055 in ``tiehilo``, and
+``detff_pe_x1`` carries three, at x 3.30, 8.19 and 12.15. The fill cells and
 ``antenna_3`` carry none, because no point of their ring Activ is farther
 than 2.6 from a rail contact. An island is also kept
 at least 0.18 in x from every landing (section 5.2) and from the pad metal of
@@ -173,8 +174,9 @@ both rows, which lies 0.16 (NMOS) and 0.09 (PMOS) from it in y.
 
 A LEF port holds all the Metal1 of its net: the bars, pads, drain columns and
 landings of a signal, and the rail, source columns and tap islands of VDD
-and VSS. Only the Metal1 of internal nets is written as obstruction, and no
-obstruction touches a port. Magic's ``lef write`` gives this when it is run
+and VSS, and the Metal2 straps of section 5.3 where the net has any. Only the
+metal of internal nets is written as obstruction, and no obstruction touches
+a port. Magic's ``lef write`` gives this when it is run
 without ``-pinonly``. It also writes the GatPoly of a gate net into the port,
 and the build step drops every GatPoly shape, as the kit's own LEF has none.
 ``tclsh kadet.tcl pins`` holds every committed LEF to these rules.
@@ -194,17 +196,20 @@ x from every landing.
 The signal pins of the drawn cells are given in the following table, with the
 landing's extent and the Metal2 track at its centre.
 
-=========  ===  =========  ===========  =============  =====
-Cell       Pin  Direction  Landing x    Landing y      Track
-=========  ===  =========  ===========  =============  =====
-inv_x2     A    input      0.35 - 0.61  2.235 - 2.525  0.48
-inv_x2     Y    output     0.83 - 1.20  2.235 - 2.525  0.96
-buf_x4     A    input      0.35 - 0.61  2.235 - 2.525  0.48
-buf_x4     X    output     2.06 - 3.24  2.235 - 2.525  2.40 and 2.88
-tiehilo    HI   output     0.35 - 0.69  3.900 - 4.190  0.48
-tiehilo    LO   output     1.55 - 2.05  0.600 - 0.890  1.92
-antenna_3  A    input      0.35 - 0.80  2.235 - 2.525  0.48
-=========  ===  =========  ===========  =============  =====
+===========  ===  =========  =============  =============  =============
+Cell         Pin  Direction  Landing x      Landing y      Track
+===========  ===  =========  =============  =============  =============
+inv_x2       A    input      0.35 - 0.61    2.235 - 2.525  0.48
+inv_x2       Y    output     0.83 - 1.20    2.235 - 2.525  0.96
+buf_x4       A    input      0.35 - 0.61    2.235 - 2.525  0.48
+buf_x4       X    output     2.06 - 3.24    2.235 - 2.525  2.40 and 2.88
+tiehilo      HI   output     0.35 - 0.69    3.900 - 4.190  0.48
+tiehilo      LO   output     1.55 - 2.05    0.600 - 0.890  1.92
+antenna_3    A    input      0.35 - 0.80    2.235 - 2.525  0.48
+detff_pe_x1  D    input      8.99 - 9.27    2.235 - 2.525  9.12
+detff_pe_x1  CK   input      0.35 - 0.61    2.235 - 2.525  0.48
+detff_pe_x1  Q    output     11.39 - 11.82  2.235 - 2.525  11.52
+===========  ===  =========  =============  =============  =============
 
 Every pin of the drawn cells reaches the track grid. The contacted pitch of
 0.51 puts the drain columns off the 0.48 grid, so an output landing is widened
@@ -215,6 +220,34 @@ landings sit on their drain columns, HI in the PMOS row and LO in the NMOS
 row. The LO landing takes the track at 1.92 because the VSS column at x 1.12
 leaves only 0.11 of space on the side of the track at 1.44.
 
+5.3 Metal2 straps
+~~~~~~~~~~~~~~~~~
+
+A cell whose nets can't all be joined on Metal1 without one bar cutting
+another off joins them with horizontal Metal2 straps, each with a Via1 at
+every end. The XOR of ``detff_pe_x1`` takes CK and n1 from one end of the
+delay chain and n3 and n4 from the other, and its sources swap rows, so that
+cell carries seven internal straps and one on each pin. The straps lie on
+the six tracks of the following table, chosen so that a Via1 lands on a
+contact column or a bar and two straps on neighbouring tracks keep Metal2.b
+(0.21).
+
+=====  ====  =====================================
+Track  y     Via1 lands on
+=====  ====  =====================================
+n0     0.66  NMOS contact columns, lowest cut
+n1     1.07  NMOS columns and bars, above the cuts
+ring   1.95  bars over the ptap inner side
+band   2.38  bars and landings in the band
+p1     3.97  PMOS columns and bars
+p0     4.38  PMOS contact columns, top cut
+=====  ====  =====================================
+
+The Metal1 around a Via1 is 0.21 x 0.29, longer in y. A strap's Metal2 is
+0.20 wide and reaches 0.145 past its outer vias. Straps of a pin are part of
+its LEF port, and those of internal nets are obstruction, so a router sees
+the Metal2 that a cell uses. No strap comes nearer than 0.335 to a cell edge.
+
 --------------
 6. Cell widths
 --------------
@@ -223,17 +256,17 @@ Every cell is a whole number of sites wide. The widths of the library's cells
 are given in the following table, beside the kit's cells of the same function.
 The areas are the figures reported by the sign-off's lvs check.
 
-===========  =========  ===========  ======  =============================  =======
-Cell         Sites      Size         Area    Kit cell                       Area
-===========  =========  ===========  ======  =============================  =======
-inv_x2       5          2.40 x 5.04  12.096  sg13g2_inv_2                   7.2576
-buf_x4       9          4.32 x 5.04  21.773  sg13g2_buf_4                   14.5152
-tiehilo      5          2.40 x 5.04  12.096  sg13g2_tiehi and sg13g2_tielo  14.515
-fill_1       1          0.48 x 5.04  2.4192  sg13g2_fill_1                  1.8144
-fill_2       2          0.96 x 5.04  4.8384  sg13g2_fill_2                  3.6288
-antenna_3    3          1.44 x 5.04  7.2576  sg13g2_antennanp               5.4432
+===========  =========  ============  ======  =============================  =======
+Cell         Sites      Size          Area    Kit cell                       Area
+===========  =========  ============  ======  =============================  =======
+inv_x2       5          2.40 x 5.04   12.096  sg13g2_inv_2                   7.2576
+buf_x4       9          4.32 x 5.04   21.773  sg13g2_buf_4                   14.5152
+tiehilo      5          2.40 x 5.04   12.096  sg13g2_tiehi and sg13g2_tielo  14.515
+fill_1       1          0.48 x 5.04   2.4192  sg13g2_fill_1                  1.8144
+fill_2       2          0.96 x 5.04   4.8384  sg13g2_fill_2                  3.6288
+antenna_3    3          1.44 x 5.04   7.2576  sg13g2_antennanp               5.4432
 detff_jk_x1  not drawn
-detff_pe_x1  not drawn
+detff_pe_x1  26         12.48 x 5.04  62.899  sg13g2_dfrbpq_1                48.989
 detff_pe_x2  not drawn
 detff_up_x1  not drawn
 detff_2l_x1  not drawn
@@ -242,7 +275,7 @@ nand2_x1     not drawn
 nor2_x1      not drawn
 xor2_x1      not drawn
 mux2_x1      not drawn
-===========  =========  ===========  ======  =============================  =======
+===========  =========  ============  ======  =============================  =======
 
 Areas are in um2. The kit's ``sg13g2_tiehi`` and ``sg13g2_tielo`` are 7.2576
 each, and ``tiehilo`` replaces the pair.
@@ -252,7 +285,7 @@ each, and ``tiehilo`` replaces the pair.
 ---------------
 
 The template was proved by the sign-off command
-``signoff run signoff/kadet.toml`` on the six drawn cells. The layout checks
+``signoff run signoff/kadet.toml`` on the seven drawn cells. The layout checks
 it ran, both in the kit's KLayout deck, are given in the following table.
 
 =========  ==================================================  ======
@@ -278,12 +311,12 @@ specification's height row and its width with the site, and the sign-off's lef
 check holds the LEF SIZE to the layout's outline. The specification has no
 height row for ``antenna_3``, which is held to the one height that all the
 rows give, 5.04.
-Both checks pass for the six drawn cells.
+Both checks pass for the seven drawn cells.
 
 The pin rules of section 5 are held by ``tclsh kadet.tcl pins``, which
 ``make test`` runs on every committed LEF. It fails a signal pin that has no
 single Metal1 rectangle holding a Via1 with its enclosures on a Metal2 track,
-and any Metal1 obstruction that touches a port. All seven signal pins pass.
+and any Metal1 obstruction that touches a port. All ten signal pins pass.
 
 ---------------------------
 8. Cells beside the kit's
@@ -516,6 +549,27 @@ fill_2, area                   4.838   3.629   1.333
 The extraction of each kit fill cell also holds a floating net, with
 0.056 fF (``sg13g2_fill_1``) and 0.114 fF (``sg13g2_fill_2``) to VDD in
 series with 0.119 and 0.161 fF to VSS.
+
+8.8 detff_pe_x1 and sg13g2_dfrbpq_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/detff_pe_x1_kit.sp`` runs the pulsed DETFF beside the kit's
+flip-flop at the same data rate, the DETFF clocked at half the frequency.
+Its figures and ratios are in the ``detff_pe_x1`` cell document, section 7,
+and its spec rows ``detff_pe_x1_kit_*`` are stretch rows that print the
+ratios without gating. The main ratios of the whole sign-off run are given
+in the following table (DETFF over kit).
+
+==================  =====  =====
+Figure              typ    slow
+==================  =====  =====
+CK rise to Q rise   1.683  1.738
+CK rise to Q fall   2.097  2.358
+CK capacitance      2.403  2.434
+energy, same bits   1.099  1.084
+leakage             1.110  1.324
+area                1.284  1.284
+==================  =====  =====
 
 --------------
 9. Pin access
