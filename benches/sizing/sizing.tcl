@@ -768,6 +768,16 @@ proc sizing::study {jobs} {
     return $planned
 }
 
+# Table rows of load searches keyed by corner.
+proc sizing::search_rows {searches} {
+    set rows {}
+    dict for {corner loads} $searches {
+        lassign [search_result $loads] captured largest stray
+        lappend rows [list $corner [yes_no $captured] [load_text $largest] [stray_text $stray]]
+    }
+    return $rows
+}
+
 proc sizing::stray_text {stray} {
     return [expr {[llength $stray] ? [join $stray ,] : "-"}]
 }
@@ -827,30 +837,15 @@ proc sizing::report {planned command} {
     lappend text "" "(c) M20 width, m=1, at 10 fF" ""
     lappend text [table {"M20 w (um)" corner "captured 10 fF"} $rows]
 
-    # schematic unchanged, load search
-    set rows {}
-    dict for {corner loads} [dict get $planned loads] {
-        lassign [search_result $loads] captured largest stray
-        lappend rows [list $corner [yes_no $captured] [load_text $largest] [stray_text $stray]]
-        if {$corner eq "slow"} {
-            set slow_largest $largest
-        }
-    }
+    # load searches, schematic and extracted netlist unchanged
+    set header {corner "captured 10 fF" "largest load" "passing above a failure"}
     lappend text "" "(d) largest load that captures with 50 ps clock edges, schematic unchanged," "[load_range]" ""
-    lappend text [table {corner "captured 10 fF" "largest load" "passing above a failure"} $rows]
-
-    # extracted netlist, load search
-    set rows {}
-    dict for {corner loads} [dict get $planned extracted_loads] {
-        lassign [search_result $loads] captured largest stray
-        lappend rows [list $corner [yes_no $captured] [load_text $largest] [stray_text $stray]]
-        if {$corner eq "slow"} {
-            set slow_largest $largest
-        }
-    }
+    lappend text [table $header [search_rows [dict get $planned loads]]]
+    set rows [search_rows [dict get $planned extracted_loads]]
+    set slow_largest [lindex [search_result [dict get $planned extracted_loads slow]] 1]
     set load [dict get $planned max_capacitance]
     lappend text "" "(e) largest load that captures with 50 ps clock edges, extracted netlist" "build/extracted/$cell.spice, [load_range]" ""
-    lappend text [table {corner "captured 10 fF" "largest load" "passing above a failure"} $rows]
+    lappend text [table $header $rows]
     lappend text "" "max_capacitance = [load_text $slow_largest] fF at slow on the extracted netlist less [expr {round($load_margin * 100)}]%, rounded down to 5 fF: $load fF"
 
     # clock slew

@@ -228,7 +228,6 @@ proc kadet::item_length {item} {
 # pad row.  Returns the columns as {x bottom top} from left to right.
 proc kadet::diffusion {type x0 items {width ""}} {
     variable cut
-    variable cut_space
     variable cut_enclosure
 
     lassign [row $type $width] y0 y1
@@ -240,33 +239,15 @@ proc kadet::diffusion {type x0 items {width ""}} {
     } else {
         set x1 [expr {$xlast + [item_length $last] + 0.23}]
     }
-    if {$type eq "n"} {
-        rect ndiff $x0 $y0 $x1 $y1
-        set contact ndc
-    } else {
-        rect pdiff $x0 $y0 $x1 $y1
-        set contact pdc
-    }
+    rect [expr {$type eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x1 $y1
 
-    set count [expr {int(($y1 - $y0 - 2 * $cut_enclosure + $cut_space + 1e-6) / ($cut + $cut_space))}]
     set columns {}
     foreach item $items x $positions {
         if {[string index $item 0] eq "g"} {
             gate $type $x [item_length $item] $width
             continue
         }
-        set ys {}
-        for {set k 0} {$k < $count} {incr k} {
-            if {$type eq "n"} {
-                set yc [expr {$y0 + $cut_enclosure + $k * ($cut + $cut_space)}]
-            } else {
-                set yc [expr {$y1 - $cut_enclosure - $cut - $k * ($cut + $cut_space)}]
-            }
-            rect $contact $x $yc [expr {$x + $cut}] [expr {$yc + $cut}]
-            lappend ys $yc [expr {$yc + $cut}]
-        }
-        set ys [lsort -real $ys]
-        lappend columns [list $x [lindex $ys 0] [lindex $ys end]]
+        lappend columns [contact_column $type $x $width]
     }
     return $columns
 }
