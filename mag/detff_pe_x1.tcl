@@ -6,7 +6,7 @@ set width 12.48
 kadet::frame detff_pe_x1 $width
 
 # Nets cross between the strips on Metal2 straps where a Metal1 bar
-# would cut another net off: the XOR's inputs come from both ends of
+# would cut another net off.  The XOR's inputs come from both ends of
 # the delay chain, and its sources swap rows.
 
 #-----------------------------------------------------------------------
@@ -49,10 +49,10 @@ foreach {bar pad left right} {1.12 1.63 1.48 1.95  2.14 2.65 2.50 3.84  4.03 4.5
 # Pass-transistor XOR M13 to M16
 #-----------------------------------------------------------------------
 
-# CK gates M15 and M14 on the left, n1 gates M13 and M16 on the right;
-# n3 and n4 reach the sources from the chain on Metal2.
+# CK gates M15 and M14 on the left and n1 gates M13 and M16 on the
+# right, while n3 and n4 reach the sources from the chain on Metal2.
 lassign [kadet::stepped n 5.41 0.80 0.30] nxor ngates
-lassign [kadet::stepped p 5.41 0.36 0.70] pxor pgates
+lassign [kadet::stepped p 5.41 0.36 0.70] pxor
 set left  [expr {[lindex $nxor 0 0] + 0.08}]
 set right [expr {[lindex $nxor 2 0] + 0.08}]
 

@@ -297,6 +297,9 @@ proc kadet::contact_column {type x width} {
     variable cut_enclosure
     lassign [row $type $width] y0 y1
     set count [expr {int(($y1 - $y0 - 2 * $cut_enclosure + $cut_space + 1e-6) / ($cut + $cut_space))}]
+    if {$count < 1} {
+        error "a device $width wide holds no contact at x $x"
+    }
     set contact [expr {$type eq "n" ? "ndc" : "pdc"}]
     set ys {}
     for {set k 0} {$k < $count} {incr k} {
