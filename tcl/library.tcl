@@ -10,7 +10,7 @@ namespace eval kadet {
     variable pdk_root_default /opt/pdk
 
     # drawn cells, in the order that views and the batched GDS use
-    variable cells {inv_x2 buf_x4 tiehilo fill_1 fill_2 antenna_3 detff_pe_x1}
+    variable cells {inv_x2 buf_x4 tiehilo fill_1 fill_2 antenna_3 detff_pe_x1 detff_jk_x1}
 
     # cells that the specification has no height row for, held to the
     # height that all its rows give
