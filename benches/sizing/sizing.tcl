@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 #-----------------------------------------------------------------------
-# sizing.tcl   detff_pe_x1 sizing sweeps on the bench decks
+# sizing.tcl   DETFF sizing sweeps on the bench decks
 #-----------------------------------------------------------------------
 
 package require sha256
@@ -8,7 +8,6 @@ package require sha256
 namespace eval sizing {
     variable script [file normalize [info script]]
     variable root   [file dirname [file dirname [file dirname $script]]]
-    variable cell   detff_pe_x1
     variable kit    ihp-sg13g2
 
     variable corners {
@@ -19,12 +18,6 @@ namespace eval sizing {
 
     # Q within this fraction of VDD from the written value's rail
     variable rail_fraction 0.1
-
-    # load search, 30 loads from 10 fF to 300 fF in 10 fF steps, the
-    # top being the kit flip-flop's max_capacitance
-    variable load_first 10
-    variable load_step  10
-    variable load_count 30
 
     # max_capacitance is the extracted netlist's largest load at the
     # slow corner less 30%, rounded down to 5 fF, because the extraction
@@ -39,20 +32,82 @@ namespace eval sizing {
     # a run that is still going after this is stopped and fails
     variable run_seconds 600
 
-    # the delay-chain stage whose long channel sets the pulse width
-    variable long_stage {XI15N XI15P}
+    # ------------------------------------------------------------------
+    # Cells
+    # ------------------------------------------------------------------
 
-    variable sweeps {
-        length {0.6 0.8 1.0 1.2 1.4}
-        base   {{0.385 0.54} {0.54 0.755} {0.77 1.08}}
-        m20    {0.30 0.50 0.80}
-        slew   {50 100 200 400 800 1600}
+    # long_stage is the delay-chain stage whose long channel sets the
+    # pulse width.  The load search of detff_pe_x1 tops out at the kit
+    # flip-flop's max_capacitance (300 fF).
+    variable cells {}
+    dict set cells detff_pe_x1 {
+        capture    capture_detff_pe_x1
+        retain     retain_detff_pe_x1
+        long_stage {XI15N XI15P}
+        load_first 10
+        load_step  10
+        load_count 30
+        slews      {50 100 200 400 800 1600}
+        sweeps {
+            length {0.6 0.8 1.0 1.2 1.4}
+            base   {{0.385 0.54} {0.54 0.755} {0.77 1.08}}
+            m20    {0.30 0.50 0.80}
+        }
     }
 
-    variable run_tree [file join $root build sizing]
+    # detff_jk_x1 buffers Q from the latch and captures well past the
+    # kit's 300 fF, so its load search goes on to 600 fF.  Its clock
+    # slews go on to 3200 ps because it captured at 1600 ps, and its
+    # length sweep runs with 800 ps clock edges at max_capacitance,
+    # because a short pulse fails on slow edges.
+    dict set cells detff_jk_x1 {
+        capture    capture_detff_jk_x1
+        retain     retain_detff_jk_x1
+        long_stage {XI9N XI9P}
+        load_first 20
+        load_step  20
+        load_count 30
+        slews      {50 100 200 400 800 1600 2400 3200}
+        length_slew 800
+        sweeps {
+            length {0.5 0.6 0.8 1.0 1.2}
+            m12    {0.40 0.54 0.75}
+            i12    {0.30 0.40 0.50 0.60 0.80}
+            m8     {0.32 0.36 0.50 0.70}
+            m10    {0.50 0.70}
+        }
+    }
+
     variable runs    {}
     variable by_text {}
     variable count   0
+}
+
+# Makes a cell of the cells dict the one that every procedure below
+# works on, with its own run tree.
+proc sizing::use_cell {name} {
+    variable cells
+    variable root
+    variable cell
+    variable run_tree
+    variable runs
+    variable by_text
+    variable count
+    variable schematic_text
+    variable extracted_text
+    if {![dict exists $cells $name]} {
+        error "unknown cell $name, expected [join [dict keys $cells] { or }]" {} USAGE
+    }
+    set cell $name
+    foreach key {capture retain long_stage load_first load_step load_count slews sweeps} {
+        variable $key [dict get $cells $name $key]
+    }
+    set run_tree [file join $root build sizing $name]
+
+    set runs    {}
+    set by_text {}
+    set count   0
+    unset -nocomplain schematic_text extracted_text
 }
 
 # ----------------------------------------------------------------------
@@ -135,6 +190,14 @@ proc sizing::set_param {deck name value} {
         error "the deck has $count .param lines for $name, one expected"
     }
     return $deck
+}
+
+# Value of one .param line of a deck, in fF or ps, without its unit.
+proc sizing::deck_value {deck name unit} {
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\d+(?:\\.\\d+)?)[string index $unit 0]\\s*\$" $deck -> value]} {
+        error "the capture deck has no .param $name in $unit"
+    }
+    return $value
 }
 
 proc sizing::model_library {} {
@@ -265,6 +328,37 @@ proc sizing::figure {figures name} {
         error "figure $name failed"
     }
     return $value
+}
+
+# A figure that may have failed, as a number or "failed".
+proc sizing::figure_or_failed {figures name} {
+    if {![dict exists $figures $name]} {
+        error "figure $name is missing"
+    }
+    set value [dict get $figures $name]
+    if {$value ne "failed" && ![string is double -strict $value]} {
+        error "figure $name = $value is not a number"
+    }
+    return $value
+}
+
+proc sizing::delay_text {figures name} {
+    set value [figure_or_failed $figures $name]
+    return [expr {$value eq "failed" ? "failed" : [format %.0f $value]}]
+}
+
+# Greater of the two differences between the rising and the falling
+# clock edge for the same Q edge at 10 fF, in ps.
+proc sizing::mismatch {figures} {
+    set values {}
+    foreach case {rise1 fall1 rise0 fall0} {
+        lappend values [figure_or_failed $figures tcq_${case}_10_ps]
+    }
+    if {"failed" in $values} {
+        return failed
+    }
+    lassign $values rise1 fall1 rise0 fall0
+    return [format %.0f [expr {max(abs($rise1 - $fall1), abs($rise0 - $fall0))}]]
 }
 
 # ----------------------------------------------------------------------
@@ -661,9 +755,10 @@ proc sizing::loads {} {
 # name.  Both instances get 50 ps clock edges, so that the search does
 # not depend on the deck's max_transition, which is set from it.
 proc sizing::plan_loads {corner netlist} {
+    variable capture
     set planned {}
     foreach load [loads] {
-        lappend planned $load [plan_on $netlist capture_detff_pe_x1 $corner \
+        lappend planned $load [plan_on $netlist $capture $corner \
                                    [list max_capacitance ${load}f max_transition 50p]]
     }
     return $planned
@@ -697,53 +792,38 @@ proc sizing::long_length {netlist} {
     return [lindex $lengths 0]
 }
 
-# Plans and runs every sweep, and returns the run names in a dict keyed
-# by sweep, setting and corner.
-proc sizing::study {jobs} {
-    variable corners
-    variable sweeps
+# Changes that set the long stage's channel length.
+proc sizing::long_changes {length} {
     variable long_stage
+    set changes {}
+    foreach device $long_stage {
+        lappend changes $device l $length
+    }
+    return $changes
+}
+
+# Plans and runs every sweep, the cell's own ones first, and returns
+# the run names in a dict keyed by sweep, setting and corner.
+proc sizing::study {jobs} {
+    variable cell
+    variable corners
+    variable slews
+    variable capture
+    variable retain
     set planned {}
-    set light [list max_capacitance 10f]
 
     dict set planned long_length [long_length [schematic]]
     dict set planned schematic [sha2::sha256 -hex [schematic]]
     dict set planned extracted [sha2::sha256 -hex [extracted]]
 
-    # long stage channel length
-    foreach length [dict get $sweeps length] {
-        set changes {}
-        foreach device $long_stage {
-            lappend changes $device l $length
-        }
-        foreach corner [dict keys $corners] {
-            dict set planned length $length $corner [plan capture_detff_pe_x1 $corner $changes $light]
-        }
-    }
-
-    # M17, M18 and M19 finger widths
-    foreach base [dict get $sweeps base] {
-        lassign $base nmos pmos
-        foreach corner [dict keys $corners] {
-            dict set planned base $base $corner [plan_loads $corner \
-                [resize [schematic] [list XM17 w $nmos XM18 w $pmos XM19 w $pmos]]]
-        }
-    }
-
-    # M20 width
-    foreach width [dict get $sweeps m20] {
-        foreach corner [dict keys $corners] {
-            dict set planned m20 $width $corner [plan capture_detff_pe_x1 $corner \
-                [list XM20 w $width] $light]
-        }
-    }
+    set planned [plan_$cell $planned]
 
     # schematic and extracted netlist unchanged, load search and retention
     foreach corner [dict keys $corners] {
         dict set planned loads $corner [plan_loads $corner [schematic]]
-        dict set planned retain $corner [plan retain_detff_pe_x1 $corner]
+        dict set planned retain $corner [plan $retain $corner]
         dict set planned extracted_loads $corner [plan_loads $corner [extracted]]
-        dict set planned extracted_retain $corner [plan_on [extracted] retain_detff_pe_x1 $corner]
+        dict set planned extracted_retain $corner [plan_on [extracted] $retain $corner]
     }
     execute $jobs
 
@@ -754,14 +834,14 @@ proc sizing::study {jobs} {
     set largest [lindex [search_result [dict get $planned extracted_loads slow]] 1]
     set load [max_capacitance $largest]
     dict set planned max_capacitance $load
-    foreach slew [dict get $sweeps slew] {
+    foreach slew $slews {
         foreach corner [dict keys $corners] {
-            dict set planned slew $slew $corner [plan_on [extracted] capture_detff_pe_x1 $corner \
+            dict set planned slew $slew $corner [plan_on [extracted] $capture $corner \
                 [list max_capacitance ${load}f slew ${slew}p max_transition ${slew}p]]
         }
     }
     foreach corner [dict keys $corners] {
-        dict set planned deck $corner [plan_on [extracted] capture_detff_pe_x1 $corner]
+        dict set planned deck $corner [plan_on [extracted] $capture $corner]
     }
     execute $jobs
     check_schematic
@@ -787,23 +867,148 @@ proc sizing::report {planned command} {
     variable root
     variable cell
     variable corners
-    variable sweeps
+    variable slews
     variable load_margin
     variable runs
-    variable long_stage
-    set stage [string range [lindex $long_stage 0] 1 end-1]
-    set long_length [dict get $planned long_length]
+    variable capture
     set text {}
     lappend text "Generated by benches/sizing/sizing.tcl with: $command"
     lappend text ""
-    lappend text "detff_pe_x1 sizing study, corners typ (tt, 1.20 V, 25 C), slow (ss,"
+    lappend text "$cell sizing study, corners typ (tt, 1.20 V, 25 C), slow (ss,"
     lappend text "1.08 V, 125 C) and fast (ff, 1.32 V, -40 C).  Tables (a) to (d) and the"
     lappend text "schematic rows of (g) run on the schematic, the others on the netlist"
     lappend text "that signoff extract wrote from the committed layout.  Capture means that"
     lappend text "Q ends every half period of the capture deck within 10% of the written"
     lappend text "value's rail.  Loads are in fF, pulse widths and clock-to-Q in ps."
-    lappend text "Schematic spice/detff_pe_x1.spice, SHA-256 [string range [dict get $planned schematic] 0 15]."
-    lappend text "Extracted netlist build/extracted/detff_pe_x1.spice, SHA-256 [string range [dict get $planned extracted] 0 15]."
+    lappend text "Schematic spice/$cell.spice, SHA-256 [string range [dict get $planned schematic] 0 15]."
+    lappend text "Extracted netlist build/extracted/$cell.spice, SHA-256 [string range [dict get $planned extracted] 0 15]."
+
+    lappend text {*}[tables_$cell $planned]
+
+    # load searches, schematic and extracted netlist unchanged
+    set header {corner "captured 10 fF" "largest load" "passing above a failure"}
+    lappend text "" "(d) largest load that captures with 50 ps clock edges, schematic unchanged," "[load_range]" ""
+    lappend text [table $header [search_rows [dict get $planned loads]]]
+    set rows [search_rows [dict get $planned extracted_loads]]
+    set slow_largest [lindex [search_result [dict get $planned extracted_loads slow]] 1]
+    set load [dict get $planned max_capacitance]
+    lappend text "" "(e) largest load that captures with 50 ps clock edges, extracted netlist" "build/extracted/$cell.spice, [load_range]" ""
+    lappend text [table $header $rows]
+    lappend text "" "max_capacitance = [load_text $slow_largest] fF at slow on the extracted netlist less [expr {round($load_margin * 100)}]%, rounded down to 5 fF: $load fF"
+
+    # clock slew
+    set rows {}
+    set results {}
+    dict for {slew by_corner} [dict get $planned slew] {
+        set every 1
+        dict for {corner name} $by_corner {
+            set marks [capture_of $name]
+            lappend rows [list $slew $corner [pulse_of $name rise] [pulse_of $name fall] \
+                              [yes_no [dict get $marks 10]] [yes_no [dict get $marks max]]]
+            set every [expr {$every && [dict get $marks 10] && [dict get $marks max]}]
+        }
+        lappend results [list $slew $every]
+    }
+    lassign [largest_load $results] largest_slew stray
+    lappend text "" "(f) clock slew (0% to 100%) at max_capacitance = $load fF, extracted netlist" ""
+    lappend text [table {"slew (ps)" corner "pulse after rise" "pulse after fall" "captured 10 fF" "captured max"} $rows]
+    lappend text "" "largest slew that captures at every corner, with every smaller one: $largest_slew ps (of [join $slews {, }] ps)"
+
+    # retention
+    set rows {}
+    foreach {key netlist} {retain schematic extracted_retain extracted} {
+        dict for {corner name} [dict get $planned $key] {
+            set figures [figures_of $name]
+            if {[catch {judge_retention $figures [vdd_of $corner]} retained]} {
+                error "run $name: $retained"
+            }
+            set row [list $netlist $corner]
+            foreach hold {high1 low0 high0 low1} {
+                set value [figure $figures q_$hold]
+                lappend row [format %.3f [expr {abs($value) < 0.0005 ? 0.0 : $value}]]
+            }
+            lappend rows [concat $row [yes_no $retained]]
+        }
+    }
+    lappend text "" "(g) retention, Q in V 1 ns before the end of each 1 us hold" ""
+    lappend text [table {netlist corner "1, CK high" "0, CK low" "0, CK high" "1, CK low" retained} $rows]
+
+    # capture deck unchanged
+    set deck [read_text [file join $root benches $capture.sp] "bench deck"]
+    set deck_load [deck_value $deck max_capacitance fF]
+    set problems {}
+    if {$deck_load != $load} {
+        lappend problems "the capture deck holds max_capacitance = $deck_load fF, the study gives $load fF"
+    }
+    set rows {}
+    set delays {}
+    dict for {corner name} [dict get $planned deck] {
+        set marks [capture_of $name]
+        lappend rows [list $corner [yes_no [dict get $marks 10]] [yes_no [dict get $marks max]] \
+                          [pulse_of $name rise] [pulse_of $name fall]]
+        if {!([dict get $marks 10] && [dict get $marks max])} {
+            lappend problems "the capture deck does not capture at $corner"
+        }
+        set figures [figures_of $name]
+        foreach instance {10 max} {
+            set row [list $corner [expr {$instance eq "max" ? $deck_load : 10}]]
+            foreach case {fall1 rise0 rise1 fall0} {
+                lappend row [delay_text $figures tcq_${case}_${instance}_ps]
+            }
+            lappend delays $row
+        }
+    }
+    lappend text "" "(h) capture deck unchanged, max_capacitance = $deck_load fF, extracted netlist" ""
+    lappend text [table {corner "captured 10 fF" "captured max" "pulse after rise" "pulse after fall"} $rows]
+    lappend text "" "clock-to-Q in the capture deck, by the clock edge and the value written," \
+        "from the 50% point of CK, whose edges take 50 ps at 10 fF and max_transition" \
+        "at max_capacitance" ""
+    lappend text [table {corner load "1 on fall" "0 on rise" "1 on rise" "0 on fall"} $delays]
+
+    lappend text "" "[dict size $runs] ngspice runs, one thread each."
+    return [list [join $text \n]\n $problems]
+}
+
+# ----------------------------------------------------------------------
+# detff_pe_x1
+# ----------------------------------------------------------------------
+
+proc sizing::plan_detff_pe_x1 {planned} {
+    variable corners
+    variable sweeps
+    variable capture
+    set light [list max_capacitance 10f]
+
+    # long stage channel length
+    foreach length [dict get $sweeps length] {
+        foreach corner [dict keys $corners] {
+            dict set planned length $length $corner [plan $capture $corner [long_changes $length] $light]
+        }
+    }
+
+    # M17, M18 and M19 finger widths
+    foreach base [dict get $sweeps base] {
+        lassign $base nmos pmos
+        foreach corner [dict keys $corners] {
+            dict set planned base $base $corner [plan_loads $corner \
+                [resize [schematic] [list XM17 w $nmos XM18 w $pmos XM19 w $pmos]]]
+        }
+    }
+
+    # M20 width
+    foreach width [dict get $sweeps m20] {
+        foreach corner [dict keys $corners] {
+            dict set planned m20 $width $corner [plan $capture $corner [list XM20 w $width] $light]
+        }
+    }
+    return $planned
+}
+
+proc sizing::tables_detff_pe_x1 {planned} {
+    variable long_stage
+    set stage [string range [lindex $long_stage 0] 1 end-1]
+    set long_length [dict get $planned long_length]
+    set text {}
 
     # long stage channel length
     set rows {}
@@ -836,101 +1041,170 @@ proc sizing::report {planned command} {
     }
     lappend text "" "(c) M20 width, m=1, at 10 fF" ""
     lappend text [table {"M20 w (um)" corner "captured 10 fF"} $rows]
+    return $text
+}
 
-    # load searches, schematic and extracted netlist unchanged
-    set header {corner "captured 10 fF" "largest load" "passing above a failure"}
-    lappend text "" "(d) largest load that captures with 50 ps clock edges, schematic unchanged," "[load_range]" ""
-    lappend text [table $header [search_rows [dict get $planned loads]]]
-    set rows [search_rows [dict get $planned extracted_loads]]
-    set slow_largest [lindex [search_result [dict get $planned extracted_loads slow]] 1]
-    set load [dict get $planned max_capacitance]
-    lappend text "" "(e) largest load that captures with 50 ps clock edges, extracted netlist" "build/extracted/$cell.spice, [load_range]" ""
-    lappend text [table $header $rows]
-    lappend text "" "max_capacitance = [load_text $slow_largest] fF at slow on the extracted netlist less [expr {round($load_margin * 100)}]%, rounded down to 5 fF: $load fF"
+# ----------------------------------------------------------------------
+# detff_jk_x1
+# ----------------------------------------------------------------------
 
-    # clock slew
+# The length sweep keeps the deck's own max_capacitance and
+# max_transition, because a short long stage can fail on a slow clock
+# edge at the fast corner, which a 10 fF run with 50 ps edges never
+# tries.
+proc sizing::plan_detff_jk_x1 {planned} {
+    variable corners
+    variable sweeps
+    variable capture
+    set light [list max_capacitance 10f]
+
+    # long stage channel length
+    set edges [list max_transition [length_slew]p]
+    foreach length [dict get $sweeps length] {
+        foreach corner [dict keys $corners] {
+            dict set planned length $length $corner [plan $capture $corner [long_changes $length] $edges]
+        }
+    }
+
+    # M12 finger width against I12 width
+    foreach finger [dict get $sweeps m12] {
+        foreach width [dict get $sweeps i12] {
+            set changes [list XM12 w $finger XI12N w $width XI12P w $width]
+            foreach corner [dict keys $corners] {
+                dict set planned write [list $finger $width] $corner [plan $capture $corner $changes $light]
+            }
+        }
+    }
+
+    # M8 and M10 widths, on both netlists
+    foreach {key netlist} [list schematic [schematic] extracted [extracted]] {
+        set m8 [device_by_nets $netlist sg13_lv_pmos CK {p n4}]
+        set m10 [device_by_nets $netlist sg13_lv_pmos n1 {p n3}]
+        foreach m8_width [dict get $sweeps m8] {
+            foreach m10_width [dict get $sweeps m10] {
+                set changed [resize $netlist [list $m8 w $m8_width $m10 w $m10_width]]
+                foreach corner {typ slow} {
+                    dict set planned balance $key [list $m8_width $m10_width] $corner \
+                        [plan_on $changed $capture $corner $light]
+                }
+            }
+        }
+    }
+    return $planned
+}
+
+# Clock edge of the length sweep's max_capacitance instance, in ps.
+proc sizing::length_slew {} {
+    variable cells
+    variable cell
+    if {![dict exists $cells $cell length_slew]} {
+        error "$cell has no length_slew"
+    }
+    return [dict get $cells $cell length_slew]
+}
+
+# Instance name of the one device of a model with the given gate and
+# the given pair of drain and source nets, in either order, so that a
+# device is found in the extracted netlist, whose names are X0, X1 and
+# so on, as well as in the schematic.
+proc sizing::device_by_nets {netlist model gate pair} {
+    set found {}
+    foreach line [split $netlist \n] {
+        set fields [regexp -inline -all {\S+} $line]
+        if {[llength $fields] < 6} {
+            continue
+        }
+        lassign $fields name drain node source bulk type
+        if {![string match -nocase x* $name] || $type ne $model || $node ne $gate} {
+            continue
+        }
+        if {[lsort [list $drain $source]] eq [lsort $pair]} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] $model devices with gate $gate between [join $pair { and }], one expected"
+    }
+    return [lindex $found 0]
+}
+
+# Clock-to-Q texts of the 10 fF instance, CK rise to Q rise, CK fall to
+# Q rise, CK rise to Q fall and CK fall to Q fall, then their mismatch.
+proc sizing::balance_of {name} {
+    set figures [figures_of $name]
+    if {[catch {
+        set row {}
+        foreach case {rise1 fall1 rise0 fall0} {
+            lappend row [delay_text $figures tcq_${case}_10_ps]
+        }
+        lappend row [mismatch $figures]
+    } result]} {
+        error "run $name: $result"
+    }
+    return $row
+}
+
+proc sizing::tables_detff_jk_x1 {planned} {
+    variable root
+    variable capture
+    variable long_stage
+    set stage [string range [lindex $long_stage 0] 1 end-1]
+    set long_length [dict get $planned long_length]
+    set deck [read_text [file join $root benches $capture.sp] "bench deck"]
+    set deck_load [deck_value $deck max_capacitance fF]
+    set deck_slew [deck_value $deck max_transition ps]
+    set m11 [device_size [schematic] XM11 w]
+    set text {}
+
+    # long stage channel length
     set rows {}
-    set results {}
-    dict for {slew by_corner} [dict get $planned slew] {
-        set every 1
+    dict for {length by_corner} [dict get $planned length] {
         dict for {corner name} $by_corner {
-            set capture [capture_of $name]
-            lappend rows [list $slew $corner [pulse_of $name rise] [pulse_of $name fall] \
-                              [yes_no [dict get $capture 10]] [yes_no [dict get $capture max]]]
-            set every [expr {$every && [dict get $capture 10] && [dict get $capture max]}]
+            set marks [capture_of $name]
+            lappend rows [list $length $corner [pulse_of $name rise] [pulse_of $name fall] \
+                              [yes_no [dict get $marks 10]] [yes_no [dict get $marks max]]]
         }
-        lappend results [list $slew $every]
     }
-    lassign [largest_load $results] largest_slew stray
-    lappend text "" "(f) clock slew (0% to 100%) at max_capacitance = $load fF, extracted netlist" ""
-    lappend text [table {"slew (ps)" corner "pulse after rise" "pulse after fall" "captured 10 fF" "captured max"} $rows]
-    lappend text "" "largest slew that captures at every corner, with every smaller one: $largest_slew ps (of [join [dict get $sweeps slew] {, }] ps)"
+    lappend text "" "(a) channel length of $stage, the long delay-chain stage ([join $long_stage { and }]), at 10 fF" \
+        "with 50 ps clock edges and at max_capacitance = $deck_load fF with [length_slew] ps clock edges" ""
+    lappend text [table {"L (um)" corner "pulse after rise" "pulse after fall" "captured 10 fF" "captured max"} $rows]
 
-    # retention
+    # M12 finger width against I12 width
     set rows {}
-    foreach {key netlist} {retain schematic extracted_retain extracted} {
-        dict for {corner name} [dict get $planned $key] {
-            set figures [figures_of $name]
-            if {[catch {judge_retention $figures [vdd_of $corner]} retained]} {
-                error "run $name: $retained"
+    dict for {widths by_corner} [dict get $planned write] {
+        dict for {corner name} $by_corner {
+            if {[catch {delay_text [figures_of $name] tcq_fall1_10_ps} delay]} {
+                error "run $name: $delay"
             }
-            set row [list $netlist $corner]
-            foreach hold {high1 low0 high0 low1} {
-                set value [figure $figures q_$hold]
-                lappend row [format %.3f [expr {abs($value) < 0.0005 ? 0.0 : $value}]]
-            }
-            lappend rows [concat $row [yes_no $retained]]
+            lappend rows [list {*}$widths $corner [yes_no [dict get [capture_of $name] 10]] $delay]
         }
     }
-    lappend text "" "(g) retention, Q in V 1 ns before the end of each 1 us hold" ""
-    lappend text [table {netlist corner "1, CK high" "0, CK low" "0, CK high" "1, CK low" retained} $rows]
+    lappend text "" "(b) write margin, M12 finger width, m=2, against I12 width (XI12N and XI12P), M11 w $m11 um," \
+        "$stage L $long_length um, at 10 fF" ""
+    lappend text [table {"M12 w (um)" "I12 w (um)" corner "captured 10 fF" "CK fall to Q rise"} $rows]
 
-    # capture deck unchanged
-    set deck [read_text [file join $root benches capture_detff_pe_x1.sp] "bench deck"]
-    if {![regexp -line {^\.param\s+max_capacitance\s*=\s*(\d+(?:\.\d+)?)f\s*$} $deck -> deck_load]} {
-        error "the capture deck has no .param max_capacitance in fF"
-    }
-    set problems {}
-    if {$deck_load != $load} {
-        lappend problems "the capture deck holds max_capacitance = $deck_load fF, the study gives $load fF"
-    }
+    # M8 and M10 widths
     set rows {}
-    set delays {}
-    dict for {corner name} [dict get $planned deck] {
-        set capture [capture_of $name]
-        lappend rows [list $corner [yes_no [dict get $capture 10]] [yes_no [dict get $capture max]] \
-                          [pulse_of $name rise] [pulse_of $name fall]]
-        if {!([dict get $capture 10] && [dict get $capture max])} {
-            lappend problems "the capture deck does not capture at $corner"
-        }
-        set figures [figures_of $name]
-        foreach instance {10 max} {
-            set row [list $corner [expr {$instance eq "max" ? $deck_load : 10}]]
-            foreach case {fall1 rise0 rise1 fall0} {
-                set value [dict get $figures tcq_${case}_${instance}_ps]
-                lappend row [expr {$value eq "failed" ? "failed" : [format %.0f $value]}]
+    dict for {netlist by_widths} [dict get $planned balance] {
+        dict for {widths by_corner} $by_widths {
+            dict for {corner name} $by_corner {
+                lappend rows [list $netlist {*}$widths $corner {*}[balance_of $name]]
             }
-            lappend delays $row
         }
     }
-    lappend text "" "(h) capture deck unchanged, max_capacitance = $deck_load fF, extracted netlist" ""
-    lappend text [table {corner "captured 10 fF" "captured max" "pulse after rise" "pulse after fall"} $rows]
-    lappend text "" "clock-to-Q in the capture deck, by the clock edge and the value written," \
-        "from the 50% point of CK, whose edges take 50 ps at 10 fF and max_transition" \
-        "at max_capacitance" ""
-    lappend text [table {corner load "1 on fall" "0 on rise" "1 on rise" "0 on fall"} $delays]
-
-    lappend text "" "[dict size $runs] ngspice runs, one thread each."
-    return [list [join $text \n]\n $problems]
+    lappend text "" "(c) edge balance, XOR PMOS widths M8 and M10, m=1, at 10 fF, clock-to-Q from the CK edge to" \
+        "the Q edge.  The mismatch is the greater difference between CK rise and CK fall for one Q edge," \
+        "taken before rounding.  On the extracted netlist only w changes, not the diffusion areas." ""
+    lappend text [table {netlist "M8 w (um)" "M10 w (um)" corner "rise to rise" "fall to rise" "rise to fall" "fall to fall" mismatch} $rows]
+    return $text
 }
 
 proc sizing::main {arguments} {
     variable root
-    variable cell
     variable run_tree
     variable runs
     set jobs 6
-    set out [file join doc cells ${cell}_sizing.txt]
+    set cell detff_pe_x1
     if {[llength $arguments] % 2} {
         error "option [lindex $arguments end] has no value" {} USAGE
     }
@@ -945,10 +1219,17 @@ proc sizing::main {arguments} {
             --out {
                 set out $value
             }
+            --cell {
+                set cell $value
+            }
             default {
-                error "unknown option $option, expected --jobs N or --out FILE" {} USAGE
+                error "unknown option $option, expected --jobs N, --out FILE or --cell NAME" {} USAGE
             }
         }
+    }
+    use_cell $cell
+    if {![info exists out]} {
+        set out [file join doc cells ${cell}_sizing.txt]
     }
 
     # tools and kit
@@ -973,6 +1254,9 @@ proc sizing::main {arguments} {
     }
     return 0
 }
+
+# default cell
+sizing::use_cell detff_pe_x1
 
 if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
     if {[catch {sizing::main $argv} message options]} {
