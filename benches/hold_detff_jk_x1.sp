@@ -50,11 +50,14 @@ Cl_e   q_early 0 10f
 Brise rise 0 V='(time - 15n - 0.5*slew)*1e12'
 Bfall fall 0 V='(time - 30n - 0.5*slew)*1e12'
 
-* reference clock-to-Q
-.meas tran tcq_ref_rise_ps   find v(rise) when v(q_ref)={0.5*vdd}   rise=1 from=15n to=19.5n
-.meas tran tcq_ref_fall_ps   find v(fall) when v(q_ref)={0.5*vdd}   rise=1 from=30n to=34.5n
-
 * first and second crossings of Q, and Q at the end of the half period
+.meas tran tcq_ref_rise_ps   find v(rise) when v(q_ref)={0.5*vdd}   rise=1 from=15n to=19.5n
+.meas tran back_ref_rise_ps  find v(rise) when v(q_ref)={0.5*vdd}   fall=1 from=15n to=19.5n
+.meas tran q_ref_rise        find v(q_ref) at=19.5n
+.meas tran tcq_ref_fall_ps   find v(fall) when v(q_ref)={0.5*vdd}   rise=1 from=30n to=34.5n
+.meas tran back_ref_fall_ps  find v(fall) when v(q_ref)={0.5*vdd}   fall=1 from=30n to=34.5n
+.meas tran q_ref_fall        find v(q_ref) at=34.5n
+
 .meas tran tcq_late_rise_ps  find v(rise) when v(q_late)={0.5*vdd}  rise=1 from=15n to=19.5n
 .meas tran back_late_rise_ps find v(rise) when v(q_late)={0.5*vdd}  fall=1 from=15n to=19.5n
 .meas tran q_late_rise       find v(q_late) at=19.5n
