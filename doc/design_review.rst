@@ -53,8 +53,10 @@ that is not built yet is held by the named rows of the pending list.
        so no miss is recorded. The benches ``capture_detff_pe_x1`` and
        ``retain_detff_pe_x1`` meet the spec rows ``detff_pe_x1_capture`` and
        ``detff_pe_x1_retention`` at typ and slow on the extracted netlist in
-       the whole sign-off run. detff_jk_x1 is not built yet, which
-       ``brief:cell:detff_jk_x1`` and ``kadet:spec:detff_jk_x1*`` hold.
+       the whole sign-off run. The same holds for detff_jk_x1 (``detff_jk_x1``
+       cell document, section 3), whose benches ``capture_detff_jk_x1`` and
+       ``retain_detff_jk_x1`` meet ``detff_jk_x1_capture`` and
+       ``detff_jk_x1_retention`` at typ and slow in the whole sign-off run.
    * - 2
      - detff_pe_x1 loses data under a heavy load on Q. M17 feeds node B from
        Q, so when the pulse ends B shares charge with Q and takes Q's old
@@ -74,7 +76,10 @@ that is not built yet is held by the named rows of the pending list.
        the whole sign-off run. The test just past the limit, the Liberty's
        ``max_capacitance`` and the load grid come with the characteriser,
        held by ``brief:cell:detff_pe_x1`` and
-       ``brief:view:liberty_typ_slow``.
+       ``brief:view:liberty_typ_slow``. detff_jk_x1's latch kept its value
+       up to 600 fF in its own study, and its ``max_capacitance`` of 265 fF
+       comes from Q settling within the half period at slow (``detff_jk_x1``
+       cell document, section 3.5).
    * - 3
      - Ptap ring sides of 0.15 um break pSD.a on a lone cell. Magic grows pSD
        by 0.03 um around a ptap, so such a side carries 0.21 um of pSD where
@@ -102,10 +107,14 @@ that is not built yet is held by the named rows of the pending list.
      - A setup or hold trial fails when clock-to-Q pushes out by 10%, when Q
        crosses 50% more than once, or when Q is not within 10% of the captured
        value's rail at the end of the half period.
-     - Not built yet. A case in ``tests/cases`` (detff_jk_x1 at typ, D
-       returning 300 ps after the edge, which must count as a failure) and
-       the arcs check come with the characteriser and are held by
-       ``kadet:liberty``, ``kadet:arcs`` and ``brief:view:liberty_typ_slow``.
+     - Built in part. The case is written: ``tests/cases/hold`` holds the
+       figures of the hold testbench on detff_jk_x1's extracted netlist at
+       typ, with their verdicts. With D returning 300 ps after the edge, Q
+       switches on time (288 ps), falls back at 438 ps and ends at 0
+       (``detff_jk_x1`` cell document, section 4). The trial rule that must
+       count it as a failure and the arcs check come with the characteriser
+       and are held by ``kadet:liberty``, ``kadet:arcs`` and
+       ``brief:view:liberty_typ_slow``.
    * - 5
      - Generated views overwrote their committed copies. As first planned,
        Magic wrote ``lef/CELL.lef`` and the characteriser wrote ``lib/kadet_CORNER.lib``
@@ -198,8 +207,9 @@ that is not built yet is held by the named rows of the pending list.
        supply-sensitive than the flip-flop it would replace. Stretch rows at
        2.8 and 5.6 show the ambition, and misses are listed.
      - Not built yet. The spec rows ``CELL_supply_typ`` and
-       ``CELL_supply_slow`` are held by ``kadet:spec:detff_pe_x1*`` and
-       ``kadet:spec:detff_jk_x1*``, and the reference's edges bench by
+       ``CELL_supply_slow`` are held by ``kadet:spec:detff_pe_x1_supply*``
+       and ``kadet:spec:detff_jk_x1_supply*``, and the reference's edges
+       bench by
        ``brief:study:reference_dff``.
    * - 11
      - The template gives less device width than the kit's shorter cells. It
@@ -248,9 +258,13 @@ it. Nothing was simulated for them, and both held for the plan as written.
        corner, less a margin, is written as ``max_transition`` on CK, and the
        capture bench runs at that slew. The rule goes into each DETFF's
        description.
-     - Not built yet, because no DETFF exists. Held by
-       ``brief:cell:detff_pe_x1``, ``brief:cell:detff_jk_x1`` and the later
-       DETFF rows ``brief:cell:detff_pe_x2``, ``brief:cell:detff_up_x1`` and
+     - Built in part. The sizing studies set ``max_transition`` to 550 ps
+       for detff_pe_x1 and 1100 ps for detff_jk_x1 (each cell document,
+       section 3), and each capture bench drives its ``max_capacitance``
+       instance with edges of that length in the whole sign-off run. The
+       Liberty's ``max_transition`` is held by ``brief:cell:detff_pe_x1``,
+       ``brief:cell:detff_jk_x1`` and the later DETFF rows
+       ``brief:cell:detff_pe_x2``, ``brief:cell:detff_up_x1`` and
        ``brief:cell:detff_2l_x1``.
    * - 2
      - Stale committed Verilog models and datasheets pass the rebuilt check.
@@ -392,3 +406,43 @@ so it is entered here in the same form.
        (``detff_pe_x1`` cell document, section 7). The study's edges bench
        and the spec rows ``detff_pe_x1_mismatch`` are not built yet, held
        by ``kadet:spec:detff_pe_x1_mismatch*``.
+
+----------------------------------------
+5. Findings of the detff_jk_x1 sizing
+----------------------------------------
+
+The first layout of detff_jk_x1 showed the same kind of fault as finding 17,
+from the wiring rather than the schematic. It is entered here in the same
+form.
+
+.. list-table:: Findings of the detff_jk_x1 sizing
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The wiring of n1 delays the pulse after a rising CK edge. With the
+       XOR's PMOS devices M8 and M10 equal at 0.70 um, the schematic's
+       mismatch was 1 ps at typ, but on the first layout's extracted
+       netlist ``signoff sim`` of the capture deck gave 289 ps from a rising
+       edge and 253 ps from a falling edge to a rising Q at typ (36 ps), in
+       a run that was not kept. The sizing study's balance table gives the
+       same 36 ps at typ and 66 ps at slow on the final netlist with M8 set
+       back to 0.70 um. n1 couples to CK (1.19 fF) and to p (0.81 fF), and
+       after a rising edge it moves against both.
+     - medium
+     - M8 was narrowed to 0.32 um on the extracted netlist and the layout
+       redrawn with it, which leaves 1 ps at typ and 4 ps at slow. The
+       schematic alone now shows 25 ps at typ, so the balance holds for the
+       layout as drawn.
+     - Built in part. The sizing study's edge balance table runs on both
+       netlists (``detff_jk_x1`` cell document, section 3.4), and the
+       clock-to-Q figures of ``detff_jk_x1_kit`` in the whole sign-off run
+       give the edge difference at typ and slow (section 7 of the same
+       document). The study's edges bench and the spec row
+       ``detff_jk_x1_mismatch`` are not built yet, held by
+       ``kadet:spec:detff_jk_x1_mismatch*``.

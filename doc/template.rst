@@ -159,7 +159,9 @@ inner side is more than 4 from an island or from the rail contacts at the
 cell's own edges. Abutment only adds contacts, so every placement stays inside
 the rule. The logic cells carry one island on each inner side, at x 1.84 in
 ``inv_x2``, 3.60 in ``buf_x4`` and 1.055 in ``tiehilo``, and
-``detff_pe_x1`` carries three, at x 3.30, 8.19 and 12.15. The fill cells and
+``detff_pe_x1`` carries three, at x 3.30, 8.19 and 12.15. ``detff_jk_x1``
+carries two on each side, at x 3.40 and 11.245 on the ptap side and at x 3.40
+and 8.62 on the ntap side. The fill cells and
 ``antenna_3`` carry none, because no point of their ring Activ is farther
 than 2.6 from a rail contact. An island is also kept
 at least 0.18 in x from every landing (section 5.2) and from the pad metal of
@@ -209,6 +211,9 @@ antenna_3    A    input      0.35 - 0.80    2.235 - 2.525  0.48
 detff_pe_x1  D    input      8.99 - 9.27    2.235 - 2.525  9.12
 detff_pe_x1  CK   input      0.35 - 0.61    2.235 - 2.525  0.48
 detff_pe_x1  Q    output     11.39 - 11.82  2.235 - 2.525  11.52
+detff_jk_x1  D    input      8.99 - 9.27    2.235 - 2.525  9.12
+detff_jk_x1  CK   input      0.35 - 0.61    2.235 - 2.525  0.48
+detff_jk_x1  Q    output     12.23 - 12.61  2.235 - 2.525  12.48
 ===========  ===  =========  =============  =============  =============
 
 Every pin of the drawn cells reaches the track grid. The contacted pitch of
@@ -227,7 +232,8 @@ A cell whose nets can't all be joined on Metal1 without one bar cutting
 another off joins them with horizontal Metal2 straps, each with a Via1 at
 every end. The XOR of ``detff_pe_x1`` takes CK and n1 from one end of the
 delay chain and n3 and n4 from the other, and its sources swap rows, so that
-cell carries seven internal straps and one on each pin. The straps lie on
+cell carries seven internal straps and one on each pin. ``detff_jk_x1`` has
+the same delay chain and XOR, and joins its latch node a on two more straps. The straps lie on
 the six tracks of the following table, chosen so that a Via1 lands on a
 contact column or a bar and two straps on neighbouring tracks keep Metal2.b
 (0.21).
@@ -265,7 +271,7 @@ tiehilo      5          2.40 x 5.04   12.096  sg13g2_tiehi and sg13g2_tielo  14.
 fill_1       1          0.48 x 5.04   2.4192  sg13g2_fill_1                  1.8144
 fill_2       2          0.96 x 5.04   4.8384  sg13g2_fill_2                  3.6288
 antenna_3    3          1.44 x 5.04   7.2576  sg13g2_antennanp               5.4432
-detff_jk_x1  not drawn
+detff_jk_x1  27         12.96 x 5.04  65.318  sg13g2_dfrbpq_1                48.989
 detff_pe_x1  26         12.48 x 5.04  62.899  sg13g2_dfrbpq_1                48.989
 detff_pe_x2  not drawn
 detff_up_x1  not drawn
@@ -569,6 +575,26 @@ CK capacitance      2.403  2.434
 energy, same bits   1.099  1.084
 leakage             1.110  1.324
 area                1.284  1.284
+==================  =====  =====
+
+8.9 detff_jk_x1 and sg13g2_dfrbpq_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/detff_jk_x1_kit.sp`` is the same testbench with the single-latch
+DETFF. Its figures and ratios are in the ``detff_jk_x1`` cell document,
+section 7, and its spec rows ``detff_jk_x1_kit_*`` are stretch rows as well.
+The main ratios of the whole sign-off run are given in the following table
+(DETFF over kit).
+
+==================  =====  =====
+Figure              typ    slow
+==================  =====  =====
+CK rise to Q rise   1.732  1.786
+CK rise to Q fall   1.661  1.692
+CK capacitance      2.373  2.405
+energy, same bits   1.156  1.145
+leakage             1.083  1.452
+area                1.333  1.333
 ==================  =====  =====
 
 --------------

@@ -7,11 +7,12 @@ is drawn in Magic on one 5.04 um guard-ringed template (12 tracks of 0.42 um,
 site `kadet_core` of 0.48 x 5.04 um), with a ptap ring around its NMOS and an
 ntap ring around its PMOS. The library ships the schematic netlist, the Magic
 layout, LEF and a Verilog model of each cell. The drawn cells are the pulsed
-DETFF `detff_pe_x1`, `inv_x2`, `buf_x4`, `tiehilo`, the row fillers `fill_1`
-and `fill_2`, and the antenna diode `antenna_3`. Every row gap of a block must
-be filled with a filler or an antenna cell (template specification, section
-10). Liberty, datasheets, the other DETFFs and the routed demonstrator block
-come in later releases, and `signoff/pending` lists every one of them.
+DETFF `detff_pe_x1`, the single-latch DETFF `detff_jk_x1`, `inv_x2`, `buf_x4`,
+`tiehilo`, the row fillers `fill_1` and `fill_2`, and the antenna diode
+`antenna_3`. Every row gap of a block must be filled with a filler or an
+antenna cell (template specification, section 10). Liberty, datasheets, the
+other DETFFs and the routed demonstrator block come in later releases, and
+`signoff/pending` lists every one of them.
 
 ## 1. Tools
 
@@ -23,7 +24,7 @@ When `PDK_ROOT` is unset or empty, the Makefile and `kadet.tcl` take
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults |
 | Magic 8.3 | layout painting, GDS, LEF and CDL output |
-| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh benches/sizing/sizing.tcl`, neither of which CI runs |
+| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh benches/sizing/sizing.tcl [--cell detff_jk_x1]`, and the hold trial case, `bash tests/cases/hold/generate.sh`, none of which CI runs |
 | tclsh 8.6 with tcllib | `kadet.tcl` and the unit tests |
 | OpenROAD | the pin-access and antenna-diode trials, `bash tests/pin_access/run.sh` and `bash tests/antenna/run.sh`, which CI does not run |
 
@@ -101,7 +102,7 @@ made while it holds a row.
 | `kadet.tcl`, `Makefile` | entry points |
 | `tcl/` | build steps, checks and the Magic template procedures |
 | `spice/`, `mag/`, `lef/`, `verilog/` | schematic netlists, layouts with their painting scripts, LEF, Verilog models |
-| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4) and `capture_detff_pe_x1.sp`; `sizing/` the DETFF sizing driver |
+| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4) and `capture_detff_pe_x1.sp`, and `hold_detff_jk_x1.sp`, which makes the hold trial case; `sizing/` the DETFF sizing driver |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
 | `doc/` | template specification (`doc/template.rst`), design review (`doc/design_review.rst`) and cell documents (`doc/cells/`) |
 | `tests/` | unit tests, `cases/` written by the project, `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
