@@ -28,37 +28,7 @@ proc via_column {type column} {
 # Delay chain I7 to I10
 #-----------------------------------------------------------------------
 
-set n7  [kadet::diffusion n 0.46 {c g c} 0.80]
-set p7  [kadet::diffusion p 0.46 {c g c} 1.08]
-set n8  [kadet::diffusion n 1.48 {c g c} 0.30]
-set p8  [kadet::diffusion p 1.48 {c g c} 0.45]
-set n9  [kadet::diffusion n 2.50 {c g:0.80 c} 0.30]
-set p9  [kadet::diffusion p 2.50 {c g:0.80 c} 1.08]
-set n10 [kadet::diffusion n 4.19 {c g c} 0.80]
-set p10 [kadet::diffusion p 4.19 {c g c} 0.45]
-
-foreach column [list $n7 $n8 $n9 $n10] {
-    kadet::to_rail n [lindex $column 0]
-}
-foreach column [list $p7 $p8 $p9 $p10] {
-    kadet::to_rail p [lindex $column 0]
-}
-
-# input CK
-kadet::crossing 0.48 0.33 0.93
-set ck [kadet::landing 0.48]
-
-# stage outputs and the next stage's pads
-set n1 [kadet::drain_bar [lindex $n7 1] [lindex $p7 1]]
-set n2 [kadet::drain_bar [lindex $n8 1] [lindex $p8 1]]
-set n3 [kadet::drain_bar [lindex $n9 1] [lindex $p9 1]]
-set n4 [kadet::drain_bar [lindex $n10 1] [lindex $p10 1]]
-foreach {bar pad left right} {1.12 1.63 1.48 1.95  2.14 2.65 2.50 3.64  3.83 4.34 4.19 4.66} {
-    kadet::pad_pair $pad $left $right
-    foreach type {n p} {
-        kadet::pad_link $type [expr {$bar - 0.08}] [expr {$pad + 0.08}]
-    }
-}
+lassign [kadet::delay_chain 0.80 {0.80 1.08 0.30 0.45 0.30 1.08 0.80 0.45}] ck n1 n2 n3 n4
 
 #-----------------------------------------------------------------------
 # Pass-transistor XOR M7 to M10

@@ -13,37 +13,7 @@ kadet::frame detff_pe_x1 $width
 # Delay chain I13 to I16
 #-----------------------------------------------------------------------
 
-set n13 [kadet::diffusion n 0.46 {c g c} 0.80]
-set p13 [kadet::diffusion p 0.46 {c g c} 1.08]
-set n14 [kadet::diffusion n 1.48 {c g c} 0.30]
-set p14 [kadet::diffusion p 1.48 {c g c} 0.45]
-set n15 [kadet::diffusion n 2.50 {c g:1.00 c} 0.30]
-set p15 [kadet::diffusion p 2.50 {c g:1.00 c} 1.08]
-set n16 [kadet::diffusion n 4.39 {c g c} 0.80]
-set p16 [kadet::diffusion p 4.39 {c g c} 0.45]
-
-foreach column [list $n13 $n14 $n15 $n16] {
-    kadet::to_rail n [lindex $column 0]
-}
-foreach column [list $p13 $p14 $p15 $p16] {
-    kadet::to_rail p [lindex $column 0]
-}
-
-# input CK
-kadet::crossing 0.48 0.33 0.93
-set ck [kadet::landing 0.48]
-
-# stage outputs and the next stage's pads
-set n1 [kadet::drain_bar [lindex $n13 1] [lindex $p13 1]]
-set n2 [kadet::drain_bar [lindex $n14 1] [lindex $p14 1]]
-set n3 [kadet::drain_bar [lindex $n15 1] [lindex $p15 1]]
-set n4 [kadet::drain_bar [lindex $n16 1] [lindex $p16 1]]
-foreach {bar pad left right} {1.12 1.63 1.48 1.95  2.14 2.65 2.50 3.84  4.03 4.54 4.39 4.86} {
-    kadet::pad_pair $pad $left $right
-    foreach type {n p} {
-        kadet::pad_link $type [expr {$bar - 0.08}] [expr {$pad + 0.08}]
-    }
-}
+lassign [kadet::delay_chain 1.00 {0.80 1.08 0.30 0.45 0.30 1.08 0.80 0.45}] ck n1 n2 n3 n4
 
 #-----------------------------------------------------------------------
 # Pass-transistor XOR M13 to M16

@@ -463,6 +463,45 @@ proc kadet::landing {x {reach ""} {bottom ""}} {
 }
 
 #-----------------------------------------------------------------------
+# DETFF delay chain
+#-----------------------------------------------------------------------
+
+# Four inverters from CK at the left edge, the third with a long
+# channel.  widths holds each stage's NMOS and PMOS width.  Returns the
+# CK landing and the bar x of n1 to n4.
+proc kadet::delay_chain {length widths} {
+    set starts [list 0.46 1.48 2.50 [expr {3.39 + $length}]]
+    set rows {}
+    foreach x0 $starts {nmos pmos} $widths stage {1 2 3 4} {
+        set items [expr {$stage == 3 ? "c g:$length c" : "c g c"}]
+        set n [diffusion n $x0 $items $nmos]
+        set p [diffusion p $x0 $items $pmos]
+        to_rail n [lindex $n 0]
+        to_rail p [lindex $p 0]
+        lappend rows $n $p
+    }
+
+    # input CK
+    crossing 0.48 0.33 0.93
+    set ck [landing 0.48]
+
+    # stage outputs and the next stage's pads
+    set bars {}
+    foreach {n p} $rows {
+        lappend bars [drain_bar [lindex $n 1] [lindex $p 1]]
+    }
+    foreach bar [lrange $bars 0 2] x0 [lrange $starts 1 end] stage {2 3 4} {
+        set reach [expr {$stage == 3 ? $length : 0.13}]
+        set pad [expr {$x0 + 0.15}]
+        pad_pair $pad $x0 [expr {$x0 + 0.34 + $reach}]
+        foreach type {n p} {
+            pad_link $type [expr {$bar - 0.08}] [expr {$pad + 0.08}]
+        }
+    }
+    return [list $ck {*}$bars]
+}
+
+#-----------------------------------------------------------------------
 # Via1 and Metal2 straps
 #-----------------------------------------------------------------------
 
