@@ -764,7 +764,7 @@ test sizing-12.1 {the detff_jk_x1 tables hold a row for every run} -body {
             [lsearch -inline -regexp $lines {^0\.40\s+0\.50\s+slow}] \
             [lsearch -inline -regexp $lines {^extracted\s+0\.36\s+0\.70\s+typ}]
     }
-} -result {3 45 {0.40        0.50        slow    yes             267} {extracted  0.36       0.70        typ     261           267           346           353           7}}
+} -result {3 45 {0.40        0.50        slow    yes             yes               267} {extracted  0.36       0.70        typ     261           267           346           353           7}}
 
 test sizing-12.2 {a failed clock-to-Q figure reads failed in the detff_jk_x1 tables} -body {
     with_jk {
@@ -773,7 +773,7 @@ test sizing-12.2 {a failed clock-to-Q figure reads failed in the detff_jk_x1 tab
         set lines [split [join [sizing::tables_detff_jk_x1 $planned] \n] \n]
         list [lsearch -inline -regexp $lines {^0\.75\s+0\.30\s+fast}] [lsearch -inline -regexp $lines {^schematic\s+0\.50\s+0\.50\s+slow}]
     }
-} -result {{0.75        0.30        fast    yes             failed} {schematic  0.50       0.50        slow    261           failed        346           353           failed}}
+} -result {{0.75        0.30        fast    yes             yes               failed} {schematic  0.50       0.50        slow    261           failed        346           353           failed}}
 
 test sizing-12.3 {a run that lacks a clock-to-Q figure stops the detff_jk_x1 tables with its name} -body {
     with_jk {

@@ -1176,12 +1176,15 @@ proc sizing::tables_detff_jk_x1 {planned} {
             if {[catch {delay_text [figures_of $name] tcq_fall1_10_ps} delay]} {
                 error "run $name: $delay"
             }
-            lappend rows [list {*}$widths $corner [yes_no [dict get [capture_of $name] 10]] $delay]
+            set marks [capture_of $name]
+            lappend rows [list {*}$widths $corner [yes_no [dict get $marks 10]] \
+                              [yes_no [dict get $marks max]] $delay]
         }
     }
     lappend text "" "(b) write margin, M12 finger width, m=2, against I12 width (XI12N and XI12P), M11 w $m11 um," \
-        "$stage L $long_length um, at 10 fF" ""
-    lappend text [table {"M12 w (um)" "I12 w (um)" corner "captured 10 fF" "CK fall to Q rise"} $rows]
+        "$stage L $long_length um, both instances at 10 fF, the second with $deck_slew ps clock edges" ""
+    lappend text [table [list "M12 w (um)" "I12 w (um)" corner "captured 50 ps" "captured $deck_slew ps" \
+                             "CK fall to Q rise"] $rows]
 
     # M8 and M10 widths
     set rows {}

@@ -174,29 +174,35 @@ would raise the clock slew limit further but lengthens the hold time
 ~~~~~~~~~~~~~~~~
 
 The finger width of M12 (two fingers) was swept against the width of both
-devices of I12 at 10 fF, with M11 at 0.80 um. The largest I12 width that
-still writes at every corner is given in the following table for each M12
-width, with the clock-to-Q from a falling CK edge to a rising Q at the
-chosen I12 width of 0.30 um.
+devices of I12 with M11 at 0.80 um. Both instances of the capture testbench
+had 10 fF on Q, the first with 50 ps clock edges and the second with clock
+edges of ``max_transition`` (1100 ps). The largest I12 width that still
+writes at every corner is given in the following table for each M12 width,
+with the clock-to-Q from a falling CK edge to a rising Q at the chosen I12
+width of 0.30 um and 50 ps edges.
 
-==========  ============================  ===================================
-M12 W (um)  Largest I12 W that writes     CK fall to Q rise, I12 0.30 um (ps)
-            at every corner (um)          typ / slow / fast
-==========  ============================  ===================================
-0.40        0.40                          293 / 457 / 185
-0.54        0.60                          269 / 420 / 173
-0.75        0.80 or more                  255 / 400 / 166
-==========  ============================  ===================================
+==========  ==================  ====================  ===================================
+M12 W (um)  Largest I12 W (um)  Largest I12 W (um)    CK fall to Q rise, I12 0.30 um (ps)
+            with 50 ps edges    with 1100 ps edges    typ / slow / fast
+==========  ==================  ====================  ===================================
+0.40        0.40                0.30                  293 / 457 / 185
+0.54        0.60                0.40                  269 / 420 / 173
+0.75        0.80 or more        0.50                  255 / 400 / 166
+==========  ==================  ====================  ===================================
 
-Every failure of the 10 fF instance in this sweep was a write of 1, where
-the PMOS side of the transmission gate must beat the NMOS of I12. The chosen M12 of two 0.75 um fingers writes with
-an I12 of 0.80 um, more than 2.6 times the chosen 0.30 um, at every corner,
-and every I12 width holds the stored value in the retention testbench. The
-width of 0.30 um is the narrowest that the template contacts. A weaker I12
-would need a channel longer than 0.13 um, which only the delay chain uses.
-A write near its margin also lengthens clock-to-Q (from 255 to 438 ps at
-typ as I12 goes from 0.30 to 0.80 um), so the wide margin buys speed as
-well.
+Every failure with 50 ps edges was a write of 1, where the PMOS side of the
+transmission gate must beat the NMOS of I12. Where only the 1100 ps edges
+failed, it was a write of 1 after a falling CK edge, whose pulse a slow
+edge shortens most. The chosen M12 of two 0.75 um fingers writes with an I12 of
+0.50 um at every corner with the slow edges, 1.67 times the chosen
+0.30 um, and every I12 width holds the stored value in the retention
+testbench. The width of 0.30 um is the narrowest that the template
+contacts. A weaker I12 would need a channel longer than 0.13 um, which only
+the delay chain uses. A write near its margin also lengthens clock-to-Q
+(from 255 to 438 ps at typ as I12 goes from 0.30 to 0.80 um), so the wide
+margin buys speed as well. The schematic of this sweep carries the M8 of
+section 3.4, which shortens its pulse after a falling edge against the
+layout's, so the table understates the drawn cell's margin.
 
 3.4 Edge balance
 ~~~~~~~~~~~~~~~~
@@ -450,7 +456,16 @@ logic      the Verilog function at typ and slow, on the extracted netlist
 rebuilt    committed .mag and LEF equal the rebuilt ones
 capture    ``detff_jk_x1_capture`` met, 1 at typ and slow
 retention  ``detff_jk_x1_retention`` met, 1 at typ and slow
+faults     ``jk_long_stage_short`` caught by ``detff_jk_x1_capture``
 =========  =================================================================
+
+The planted fault ``jk_long_stage_short`` is a patch in ``tests/faults``
+that draws I9 with a 0.13 um channel in the schematic and the layout alike,
+so lvs passes. Its pulse lasts about 110 ps at slow, no 1 is written, and
+the capture row fails at typ and slow. The patch also leaves out the tap
+islands at x 3.40, because the shorter chain puts the n3 bar where they
+stood. The fault check applies the patch to a copy and runs the spec
+check there, which adds about four minutes to the whole run.
 
 The hold testbench has no row, so the whole run does not run it. Its case is
 made by ``tests/cases/hold/generate.sh`` (section 4). The specification's
