@@ -103,7 +103,7 @@ I21P    output             p     1.08    0.13    1
 
 The sizes were set by sweeps with the cell's own pulse generator, run by the
 sizing driver ``tclsh benches/sizing/sizing.tcl --cell detff_jk_x1``. Every
-figure in this section comes from one run of it (305 ngspice runs, 194 s with
+figure in this section comes from one run of it (305 ngspice runs, 199 s with
 7 jobs), which wrote the same tables to ``doc/cells/detff_jk_x1_sizing.txt``
 with the SHA-256 of both netlists. The sweeps of sections 3.2 and 3.3 run on
 the schematic. The edge balance, the load and clock slew limits and the
@@ -381,6 +381,12 @@ Edge balance. The match of the two CK edges rests on the narrow M8, which
 was set on the extracted netlist (section 3.4). A change to the wiring of
 n1, CK or p must repeat the balance sweep.
 
+Retention testbench. The 1 us holds can't tell the static latch from a
+dynamic node. With both devices of I12 deleted from the extracted netlist,
+the cell still captured every value and retained both values at typ and
+slow, in a probe run outside the sign-off that was not kept. Only lvs
+guards I12 against being lost.
+
 Output settling. Q is driven by one inverter, I21, so a large load slows Q
 but can't disturb the latch. The load limit is set by Q settling within a
 half period of the 10 MHz clock at the slow corner (section 3.5).
@@ -464,8 +470,9 @@ that draws I9 with a 0.13 um channel in the schematic and the layout alike,
 so lvs passes. Its pulse lasts about 110 ps at slow, no 1 is written, and
 the capture row fails at typ and slow. The patch also leaves out the tap
 islands at x 3.40, because the shorter chain puts the n3 bar where they
-stood. The fault check applies the patch to a copy and runs the spec
-check there, which adds about four minutes to the whole run.
+stood. The fault check applies the patch to a copy and runs the capture
+testbench there. In the clean-clone CI run the fault check took 33 s for
+all six faults of the library.
 
 The hold testbench has no row, so the whole run does not run it. Its case is
 made by ``tests/cases/hold/generate.sh`` (section 4). The specification's
