@@ -45,10 +45,11 @@ pb) joins D to the latch node a for the length of the pulse. I11 inverts a
 into b, the weak inverter I12 feeds b back into a, and I21 drives Q from b,
 so that Q equals a.
 
-I19, I20 and I21 are not in the paper's cell. The pass-transistor XOR can't
-drive the transmission gate directly, because the overlap of its select
-signals keeps p after a rising edge below VDD/2, so two inverters follow it
-and give the pulse at full swing with its complement. I21 buffers Q from the
+I19, I20 and I21 are not in the paper's cell. In the schematic trial of
+KADET architecture (section 4) the pass-transistor XOR could not drive the
+transmission gate directly, because the overlap of its select signals kept
+p after a rising edge below VDD/2, so two inverters follow it and give the
+pulse at full swing with its complement. I21 buffers Q from the
 latch, so that the load on Q never reaches the stored node.
 
 A write is a fight between the transmission gate and I12. A 1 is written
@@ -58,11 +59,13 @@ is the harder one, because the PMOS side of the gate has to beat an NMOS.
 I12 therefore has the narrowest devices that the template contacts, and M12
 has two fingers.
 
-The XOR's two PMOS devices have equal widths, and its NMOS devices do not.
-While n1 lags CK, M9 fights M7 after a rising edge and M10 fights M8 after a
-falling one. M9 passes a one through an NMOS, which is the weaker side, so
-M9 is wide and M7 narrow, and M8 is as wide as M10 so that the pulse after a
-falling edge starts as early as after a rising one.
+The XOR's devices are unequal on purpose. While n1 lags CK, M9 fights M7
+after a rising edge and M10 fights M8 after a falling one. M9 passes a one
+through an NMOS, which is the weaker side, so M9 is wide and M7 narrow. M8
+is narrower than M10 (0.32 against 0.70 um) so that the pulse after a
+falling edge starts as late as after a rising one. That width was set on the
+extracted netlist, where the wiring of n1 delays the pulse after a rising
+edge (section 3.4 and finding 18 of the KADET design review).
 
 Every device of the schematic is listed in the following table, without the
 X that the netlist puts in front of each instance name. W is the width of
@@ -80,7 +83,7 @@ I9P     delay chain        p     1.08    0.80    1
 I10N    delay chain        n     0.80    0.13    1
 I10P    delay chain        p     0.45    0.13    1
 M7      XOR                n     0.30    0.13    1
-M8      XOR                p     0.70    0.13    1
+M8      XOR                p     0.32    0.13    1
 M9      XOR                n     0.80    0.13    1
 M10     XOR                p     0.70    0.13    1
 I19N    pulse buffer pb    n     0.80    0.13    1
@@ -164,8 +167,8 @@ L (um)  Corner  Pulse after rise  Pulse after fall  Captured 10 fF  Captured 265
 
 Every length captures with 50 ps clock edges. A slow clock edge shortens the
 pulse after a falling edge, because the XOR's select signals overlap for
-longer, and with 800 ps edges L = 0.5 um and 0.6 um fail a write after a
-falling edge at the fast corner. L = 0.8 um is the shortest length that
+longer. With 800 ps edges L = 0.5 um fails at typ and fast and 0.6 um at
+fast, each time a write after a falling edge. L = 0.8 um is the shortest length that
 captures at every corner with 800 ps edges and is chosen. A longer pulse
 would raise the clock slew limit further but lengthens the hold time
 (section 4).
@@ -237,8 +240,7 @@ falling edge the two move together. The width of M10, which n1 switches on,
 hardly moves the rising edge in the sweep, which points to n1 itself being
 late. M8 is therefore narrowed to 0.32 um, which delays the pulse after a
 falling edge by as much and leaves a mismatch of 1 ps at typ and 4 ps at
-slow. The balance
-is steep: 0.04 um more on M8 gives 16 ps at slow. On the extracted netlist
+slow. The balance is steep: 0.04 um more on M8 gives 16 ps at slow. On the extracted netlist
 only the width of the swept devices changes in this table, not their
 diffusion areas, and the layout was redrawn with M8 at 0.32 um before the
 other extracted runs of this section.
@@ -528,6 +530,5 @@ DETFF datasheet, section 7), and both energies leave out the charge that
 the clock source puts into CK. The clock pin has 2.4 times the kit's
 capacitance, because CK drives I7 and two XOR gates, and clock-to-Q is 1.7
 to 1.8 times the kit's, because every edge passes the XOR, two pulse
-buffers, the transmission gate, I11 and I21. The slews are within 6% of the
-kit's, since I21 is about as strong as the kit's output stage. The area
-ratio is 1.333.
+buffers, the transmission gate, I11 and I21. The Q slews are within 6% of
+the kit's. The area ratio is 1.333.
