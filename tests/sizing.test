@@ -190,6 +190,10 @@ test sizing-3.7 {a failed figure cannot be used} -body {
     sizing::figure [parse_case capture_fail.out] tcq_fall1_max_ps
 } -returnCodes error -result {figure tcq_fall1_max_ps failed}
 
+test sizing-3.7a {a figure that is not a number cannot be used} -body {
+    sizing::figure [dict create captured 1.0O] captured
+} -returnCodes error -result {figure captured = 1.0O is not a number}
+
 test sizing-3.8 {an ngspice error fails} -body {
     parse_case fatal.out
 } -returnCodes error -result {ngspice error: Error: Could not find include file detff_pe_x1.spice}

@@ -319,17 +319,6 @@ proc sizing::parse_output {text status} {
     return $figures
 }
 
-proc sizing::figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "figure $name is missing"
-    }
-    set value [dict get $figures $name]
-    if {$value eq "failed"} {
-        error "figure $name failed"
-    }
-    return $value
-}
-
 # A figure that may have failed, as a number or "failed".
 proc sizing::figure_or_failed {figures name} {
     if {![dict exists $figures $name]} {
@@ -338,6 +327,14 @@ proc sizing::figure_or_failed {figures name} {
     set value [dict get $figures $name]
     if {$value ne "failed" && ![string is double -strict $value]} {
         error "figure $name = $value is not a number"
+    }
+    return $value
+}
+
+proc sizing::figure {figures name} {
+    set value [figure_or_failed $figures $name]
+    if {$value eq "failed"} {
+        error "figure $name failed"
     }
     return $value
 }
