@@ -5,7 +5,7 @@
 set width 12.96
 kadet::frame detff_jk_x1 $width
 
-# XOR and transmission gate widths, retuned after extraction
+# XOR and transmission gate widths, M8 set on the extracted netlist
 set m7_width   0.30
 set m8_width   0.32
 set m9_width   0.80
