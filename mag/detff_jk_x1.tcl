@@ -52,15 +52,7 @@ foreach index {0 2} {
     via_column p [lindex $pxor $index]
 }
 
-# n1's pad links and its ring via leave a notch on the bar
-kadet::rect metal1 [expr {$n1 - 0.105}] 1.60 [expr {$n1 + 0.105}] 1.85
-
-kadet::strap band [list 0.48 $left]
-kadet::strap ring [list $n1 $n1gate]
-kadet::strap n0   [list $n3 $left]
-kadet::strap p0   [list $n3 $right]
-kadet::strap n1   [list $n4 $right]
-kadet::strap p1   [list $n4 $left]
+kadet::xor_straps $n1 $n3 $n4 $left $right $n1gate
 
 #-----------------------------------------------------------------------
 # Pulse buffers I19 and I20

@@ -35,15 +35,7 @@ kadet::column_metal [lindex $nxor 2] 0.53 1.07
 kadet::column_metal [lindex $pxor 0] 3.97 4.51
 kadet::cover [lindex $pxor 2]
 
-# n1's pad links and its ring via leave a notch on the bar
-kadet::rect metal1 [expr {$n1 - 0.105}] 1.60 [expr {$n1 + 0.105}] 1.85
-
-kadet::strap band [list 0.48 $left]
-kadet::strap ring [list $n1 $right]
-kadet::strap n0   [list $n3 $left]
-kadet::strap p0   [list $n3 $right]
-kadet::strap n1   [list $n4 $right]
-kadet::strap p1   [list $n4 $left]
+kadet::xor_straps $n1 $n3 $n4 $left $right $right
 
 #-----------------------------------------------------------------------
 # Pulse buffer I18

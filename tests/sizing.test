@@ -410,23 +410,22 @@ proc jk_schematic {} {
 }
 
 # Runs a script with detff_jk_x1 as the cell and the run tree in a
-# scratch folder, then puts detff_pe_x1 back.
-# The extracted netlist's stand-in is the schematic with its devices
-# renamed X1, X2 and so on, as Magic names them.
+# scratch folder, then puts detff_pe_x1 back.  The extracted netlist's
+# stand-in is the schematic with its devices renamed X1, X2 and so on,
+# as Magic names them.
 proc with_jk {script} {
-    global root
     sizing::use_cell detff_jk_x1
     set sizing::run_tree [scratch]
     set count 0
     set lines {}
-    foreach line [split [read_file [file join $root spice detff_jk_x1.spice]] \n] {
+    foreach line [split [jk_schematic] \n] {
         if {[regexp {^X\S+(\s.*)$} $line -> rest]} {
             set line "X[incr count]$rest"
         }
         lappend lines $line
     }
     set sizing::extracted_text [join $lines \n]
-    set status [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     sizing::use_cell detff_pe_x1
     return -options $options $result
 }

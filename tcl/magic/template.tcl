@@ -501,6 +501,19 @@ proc kadet::delay_chain {length widths} {
     return [list $ck {*}$bars]
 }
 
+# Metal2 of the XOR that follows the delay chain: CK and n3 to the left
+# column, n3 and n4 to the right one, and n1 to the gate at ring_end.
+# n1's pad links and its ring via leave a notch on its bar.
+proc kadet::xor_straps {n1 n3 n4 left right ring_end} {
+    rect metal1 [expr {$n1 - 0.105}] 1.60 [expr {$n1 + 0.105}] 1.85
+    strap band [list 0.48 $left]
+    strap ring [list $n1 $ring_end]
+    strap n0   [list $n3 $left]
+    strap p0   [list $n3 $right]
+    strap n1   [list $n4 $right]
+    strap p1   [list $n4 $left]
+}
+
 #-----------------------------------------------------------------------
 # Via1 and Metal2 straps
 #-----------------------------------------------------------------------
