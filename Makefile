@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all views unit heights pins signoff test drc install clean
+.PHONY: all views unit heights pins char runs signoff test drc install clean
 
 all: views
 
@@ -26,6 +26,10 @@ drc: views
 install:
 	$(TCLSH) kadet.tcl install
 
+# Liberty, Verilog and datasheets from ngspice runs on the extracted netlists
+char: views
+	$(TCLSH) kadet.tcl char --corner typ,slow
+
 # tests
 unit:
 	$(TCLSH) tests/all.tcl
@@ -36,10 +40,14 @@ heights: views
 pins: views
 	$(TCLSH) kadet.tcl pins
 
-signoff: views
+# characterised figures against second simulations
+runs: char
+	$(TCLSH) tests/all.tcl tests/runs
+
+signoff: views char
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit heights pins signoff
+test: unit heights pins char runs signoff
 
 clean:
 	rm -rf build

@@ -11,9 +11,14 @@ source [file join $kadet::root tcl library.tcl]
 source [file join $kadet::root tcl views.tcl]
 source [file join $kadet::root tcl heights.tcl]
 source [file join $kadet::root tcl pins.tcl]
+source [file join $kadet::root tcl char.tcl]
+source [file join $kadet::root tcl results.tcl]
+source [file join $kadet::root tcl liberty.tcl]
+source [file join $kadet::root tcl specify.tcl]
+source [file join $kadet::root tcl datasheet.tcl]
 
 proc kadet::usage {} {
-    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | install"
+    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | install"
 }
 
 proc kadet::main {argv} {
@@ -41,7 +46,8 @@ proc kadet::main {argv} {
                 fail "unknown option '$word'"
             }
             default {
-                lappend words $word
+                set words [list $word {*}$argv]
+                break
             }
         }
     }
@@ -85,6 +91,9 @@ proc kadet::main {argv} {
             if {[check_pins [lmap cell $cells {path lef $cell.lef}]]} {
                 fail "a pin misses its Via1 landing or touches an obstruction" 1
             }
+        }
+        char {
+            char::command $words
         }
         install {
             if {[llength $words]} {

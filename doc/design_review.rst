@@ -69,17 +69,17 @@ that is not built yet is held by the named rows of the pending list.
      - The largest load that captures at the slow corner, less a stated
        margin, is written as ``max_capacitance`` on Q in every Liberty file
        and datasheet, and is the top of the cell's load grid.
-     - Built in part for detff_pe_x1. The sizing study searches the largest
-       load that captures on the extracted netlist, and ``max_capacitance``
-       is the slow corner's result less 30% (``detff_pe_x1`` cell document,
-       section 3.4). The capture bench runs at that load at typ and slow in
-       the whole sign-off run. The test just past the limit, the Liberty's
-       ``max_capacitance`` and the load grid come with the characteriser,
-       held by ``brief:cell:detff_pe_x1`` and
-       ``brief:view:liberty_typ_slow``. detff_jk_x1's latch kept its value
-       up to 600 fF in its own study, and its ``max_capacitance`` of 265 fF
-       comes from Q settling within the half period at slow (``detff_jk_x1``
-       cell document, section 3.5).
+     - Built. The sizing studies search the largest load that captures on
+       the extracted netlist, and ``max_capacitance`` is the slow corner's
+       result less 30% (``detff_pe_x1`` cell document, section 3.4, and
+       ``detff_jk_x1`` cell document, section 3.5). The capture benches run
+       at that load at typ and slow in the whole sign-off run. The
+       characteriser writes it on Q in both Liberty files and the datasheets,
+       ends the load grid at it, and refuses stored results whose grid ends
+       past it, which a unit test just past the limit checks. detff_jk_x1's
+       latch kept its value up to 600 fF in its own study, and its
+       ``max_capacitance`` of 265 fF comes from Q settling within the half
+       period at slow.
    * - 3
      - Ptap ring sides of 0.15 um break pSD.a on a lone cell. Magic grows pSD
        by 0.03 um around a ptap, so such a side carries 0.21 um of pSD where
@@ -107,14 +107,16 @@ that is not built yet is held by the named rows of the pending list.
      - A setup or hold trial fails when clock-to-Q pushes out by 10%, when Q
        crosses 50% more than once, or when Q is not within 10% of the captured
        value's rail at the end of the half period.
-     - Built in part. The case is written: ``tests/cases/hold`` holds the
-       figures of the hold testbench on detff_jk_x1's extracted netlist at
-       typ, with their verdicts. With D returning 300 ps after the edge, Q
-       switches on time (288 ps), falls back at 438 ps and ends at 0
-       (``detff_jk_x1`` cell document, section 4). The trial rule that must
-       count it as a failure and the arcs check come with the characteriser
-       and are held by ``kadet:liberty``, ``kadet:arcs`` and
-       ``brief:view:liberty_typ_slow``.
+     - Built. The characteriser's trials apply this rule (KADET
+       characterisation, section 4). ``tests/cases/hold`` holds the figures
+       of the hold testbench on detff_jk_x1's extracted netlist at typ, with
+       their verdicts. With D returning 300 ps after the edge, Q switches on
+       time (288 ps), falls back at 438 ps and ends at 0 (``detff_jk_x1``
+       cell document, section 4), and a unit test judges that trial a
+       failure by the characteriser's rule. The arcs check simulates setup
+       and hold of both edges at one grid point at typ and slow and passes,
+       and a second simulation in ``tests/runs`` stores the value 3% past
+       one setup and one hold figure and fails 3% short of it.
    * - 5
      - Generated views overwrote their committed copies. As first planned,
        Magic wrote ``lef/CELL.lef`` and the characteriser wrote ``lib/kadet_CORNER.lib``
@@ -125,10 +127,13 @@ that is not built yet is held by the named rows of the pending list.
      - Generators write only under ``build/``. ``kadet.tcl install`` copies
        the views into the committed folders, and CI does not run it.
        ``[[rebuilt]]`` entries pair each committed view with the built one.
-     - Built for LEF and layout. The rebuilt check compares the committed
-       LEF and .mag of each drawn cell with the freshly built ones, and a
-       planted fault that moves a pin in ``lef/inv_x2.lef`` is caught by it. The Liberty pair
-       comes with the characteriser and is held by ``kadet:liberty``.
+     - Built. The rebuilt check compares the committed LEF and .mag of each
+       drawn cell, both Liberty files, and the Verilog models and datasheets
+       of the characterised cells with the freshly built ones, and a planted
+       fault that moves a pin in ``lef/inv_x2.lef`` is caught by it. The
+       planted fault ``liberty_fall_as_rise`` rebuilds the Liberty files with
+       a writer that labels the falling-edge arc rising and installs them in
+       its copy, and the liberty check catches it.
    * - 6
      - The study read a report that another command had emptied.
        ``kadet.tcl drc all`` and ``make block`` run the sign-off with

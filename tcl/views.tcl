@@ -217,6 +217,9 @@ proc kadet::drc {} {
 # A drawn layout (build/mag) is copied into mag/; the LEF is copied
 # into lef/ only when it was made from the layout that mag/ then holds,
 # otherwise lef/ is kept and a line says to run views and install again.
+# The Liberty of each corner, the Verilog models and the datasheets that
+# char wrote are copied too, and one of them missing also stops install
+# before anything is copied.
 proc kadet::install {} {
     variable cells
     set copies {}
@@ -242,7 +245,30 @@ proc kadet::install {} {
             lappend kept $cell
         }
     }
+
+    # views of the characteriser
+    variable corners
+    set wanted {}
+    foreach corner $corners {
+        set name [liberty::name $corner].lib
+        lappend wanted [path build lib $name] [path lib $name] "'char --corner $corner'"
+    }
+    foreach cell $char::cells {
+        lappend wanted [path build verilog $cell.v] [path verilog $cell.v] "'char --corner typ'"
+    }
+    set both [join [lmap corner $corners {string cat "'char --corner $corner'"}] " and "]
+    foreach cell $char::cells {
+        lappend wanted [path build doc $cell.md] [path doc datasheets $cell.md] $both
+    }
+    foreach {from to run} $wanted {
+        if {![file isfile $from]} {
+            fail "no complete characterisation in build/ ([relative $from] is missing); run $run first" 1
+        }
+        lappend copies $from $to
+    }
+
     foreach {from to} $copies {
+        file mkdir [file dirname $to]
         file copy -force $from $to
         puts "install [relative $from] -> [relative $to]"
     }

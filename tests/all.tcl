@@ -4,7 +4,11 @@
 
 package require tcltest 2.5
 
+# the folder of test files: tests/ itself, or one named on the command line
 set here [file dirname [file normalize [info script]]]
+if {[llength $argv]} {
+    set here [file normalize [lindex $argv 0]]
+}
 set passed 0
 set failed 0
 

@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # refused commands
 test cli-1.1 {no command} -body {
     kadet
-} -result {2 1 {kadet: usage: tclsh kadet.tcl [--kit ihp-sg13g2] draw|views CELL|all | drc all | heights | pins | install}}
+} -result {2 1 {kadet: usage: tclsh kadet.tcl [--kit ihp-sg13g2] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | install}}
 
 test cli-1.2 {unknown command} -body {
     kadet frobnicate all
@@ -24,7 +24,7 @@ test cli-1.4 {unknown kit} -body {
 } -match glob -result {2 1 {kadet: unknown kit 'nokit'*}}
 
 test cli-1.5 {kit option without a value} -body {
-    kadet views all --kit
+    kadet --kit
 } -result {2 1 {kadet: --kit needs a value}}
 
 test cli-1.6 {unknown option} -body {
@@ -55,7 +55,7 @@ test cli-2.1 {the drawn kit is accepted} -body {
 # refused commands leave built files alone: a project copy whose build
 # holds an inv_x2 LEF that 'views inv_x2' would overwrite
 foreach {number words} {
-    3.1 {views inv_x2 --kit nokit}
+    3.1 {--kit nokit views inv_x2}
     3.2 {views inv_x2 buf_x4}
     3.3 {--fast views inv_x2}
 } {

@@ -29,7 +29,7 @@ proc remove_scratch {} {
 proc project_copy {} {
     global root
     set folder [scratch]
-    foreach item {kadet.tcl Makefile tcl mag spice lef verilog signoff benches} {
+    foreach item {kadet.tcl Makefile tcl cells mag spice lef verilog signoff benches} {
         file copy [file join $root $item] [file join $folder $item]
     }
     return $folder
@@ -94,6 +94,11 @@ proc in_scratch {scratch body} {
         source [list [file join $root tcl views.tcl]]
         source [list [file join $root tcl heights.tcl]]
         source [list [file join $root tcl pins.tcl]]
+        source [list [file join $root tcl char.tcl]]
+        source [list [file join $root tcl results.tcl]]
+        source [list [file join $root tcl liberty.tcl]]
+        source [list [file join $root tcl specify.tcl]]
+        source [list [file join $root tcl datasheet.tcl]]
         kadet::guard {
             $body
         }

@@ -368,6 +368,15 @@ test views-7.2 {install refuses a library with one cell's views missing} -setup 
 set whole [project_copy]
 lassign [kadet_in $whole views all] whole_status
 
+# stand-ins for what char writes, which install copies with the views
+foreach name {kadet_typ_1p20V_25C kadet_slow_1p08V_125C} {
+    write_file $whole/build/lib/$name.lib "stand-in $name"
+}
+foreach cell {inv_x2 buf_x4 tiehilo detff_jk_x1 detff_pe_x1} {
+    write_file $whole/build/verilog/$cell.v "stand-in $cell"
+    write_file $whole/build/doc/$cell.md "stand-in $cell"
+}
+
 test views-7.3 {install copies the LEF made from the committed layout} -setup {
     write_file $whole/lef/inv_x2.lef "committed lef"
 } -body {

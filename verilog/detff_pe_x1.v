@@ -1,5 +1,8 @@
 // ----------------------------------------------------------------------
 // detff_pe_x1.v   pulsed DETFF, Q takes D at both CK edges
+//
+// Written by 'tclsh kadet.tcl char' from the typical Liberty results.
+// Do not edit.
 // ----------------------------------------------------------------------
 
 `timescale 1ns/1ps
@@ -13,17 +16,19 @@ module detff_pe_x1 (D, CK, Q);
   always @(posedge CK or negedge CK)
     Q <= D;
 
-  // The characteriser writes these values from the typical Liberty;
-  // until it does, every path and limit is zero.
+  // Paths are the typical tables' entries at the first slew (0.0186 ns)
+  // and the load nearest 10 fF (0.00819 pF).
+  // Each limit is the greatest entry of its timing group's rise and
+  // fall constraint tables.
   specify
-    specparam tcq_rise_rise = 0.0;
-    specparam tcq_rise_fall = 0.0;
-    specparam tcq_fall_rise = 0.0;
-    specparam tcq_fall_fall = 0.0;
-    specparam setup_rise    = 0.0;
-    specparam setup_fall    = 0.0;
-    specparam hold_rise     = 0.0;
-    specparam hold_fall     = 0.0;
+    specparam tcq_rise_rise = 0.270;
+    specparam tcq_rise_fall = 0.354;
+    specparam tcq_fall_rise = 0.268;
+    specparam tcq_fall_fall = 0.354;
+    specparam setup_rise    = 0.039;
+    specparam setup_fall    = 0.036;
+    specparam hold_rise     = 0.568;
+    specparam hold_fall     = 0.630;
 
     (posedge CK => (Q +: D)) = (tcq_rise_rise, tcq_rise_fall);
     (negedge CK => (Q +: D)) = (tcq_fall_rise, tcq_fall_fall);

@@ -1,5 +1,8 @@
 // ----------------------------------------------------------------------
 // tiehilo.v   tie-high and tie-low outputs
+//
+// Written by 'tclsh kadet.tcl char' from the typical Liberty results.
+// Do not edit.
 // ----------------------------------------------------------------------
 
 `timescale 1ns/1ps

@@ -1,0 +1,41 @@
+// ----------------------------------------------------------------------
+// detff_pe_x1.v   pulsed DETFF, Q takes D at both CK edges
+//
+// Written by 'tclsh kadet.tcl char' from the typical Liberty results.
+// Do not edit.
+// ----------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module detff_pe_x1 (D, CK, Q);
+  input  D;
+  input  CK;
+  output Q;
+  reg    Q;
+
+  always @(posedge CK or negedge CK)
+    Q <= D;
+
+  // Paths are the typical tables' entries at the first slew (0.0186 ns)
+  // and the load nearest 10 fF (0.00819 pF).
+  // Each limit is the greatest entry of its timing group's rise and
+  // fall constraint tables.
+  specify
+    specparam tcq_rise_rise = 0.207;
+    specparam tcq_rise_fall = 0.193;
+    specparam tcq_fall_rise = 0.220;
+    specparam tcq_fall_fall = 0.185;
+    specparam setup_rise    = 0.082;
+    specparam setup_fall    = 0.061;
+    specparam hold_rise     = -0.019;
+    specparam hold_fall     = 0.023;
+
+    (posedge CK => (Q +: D)) = (tcq_rise_rise, tcq_rise_fall);
+    (negedge CK => (Q +: D)) = (tcq_fall_rise, tcq_fall_fall);
+
+    $setup(D, posedge CK, setup_rise);
+    $setup(D, negedge CK, setup_fall);
+    $hold(posedge CK, D, hold_rise);
+    $hold(negedge CK, D, hold_fall);
+  endspecify
+endmodule

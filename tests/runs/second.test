@@ -1,0 +1,167 @@
+#-----------------------------------------------------------------------
+# second.test   characterised figures against second simulations
+#-----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
+
+# These tests read the stored results of 'kadet.tcl char' and the
+# extracted netlists in build/, so they run after char (make runs).
+# Missing results fail, as any other missing input.
+
+namespace eval kadet { variable root $::root }
+source [file join $root tcl library.tcl]
+source [file join $root tcl char.tcl]
+source [file join $root tcl results.tcl]
+
+set kit [file join [kadet::pdk_root] ihp-sg13g2 libs.tech ngspice]
+
+# Capacitors of an extracted netlist that touch a net, F.
+proc wire_capacitance {netlist net} {
+    set total 0.0
+    foreach line [split [read_file $netlist] \n] {
+        if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            if {$a eq $net || $b eq $net} {
+                set total [expr {$total + $value}]
+            }
+        }
+    }
+    return $total
+}
+
+# Runs a deck in a scratch folder with one ngspice thread; returns the
+# log, or fails on an ngspice error.
+proc spice {deck} {
+    global kit
+    set folder [scratch]
+    set lines [list "set num_threads=1"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend lines "osdi '[file join $kit osdi $model.osdi]'"
+    }
+    write_file $folder/.spiceinit [join $lines \n]\n
+    write_file $folder/deck.sp $deck
+    set status [catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1"} log]
+    if {$status} {
+        error "ngspice failed in $folder"
+    }
+    return $log
+}
+
+# Value that ngspice printed as NAME = VALUE; -1 for a failed measure.
+proc printed {log name} {
+    if {[regexp -line "^$name\\s+=\\s+(\\S+)" $log -> value]} {
+        return $value
+    }
+    if {[regexp -line "meas.* $name .*failed" $log]} {
+        return -1
+    }
+    error "ngspice printed no $name"
+}
+
+proc header {corner netlist} {
+    global kit
+    return [join [list "* second simulation" \
+                      ".lib [file join $kit models cornerMOSlv.lib] mos_[dict get $corner process]" \
+                      ".temp [dict get $corner temp]" \
+                      ".param vdd=[dict get $corner vdd]" \
+                      ".include $netlist"] \n]
+}
+
+#-----------------------------------------------------------------------
+# energy of one rise and one fall against C V squared
+#-----------------------------------------------------------------------
+
+# inv_x2 at typ with its heaviest load and the quickest input: the
+# supplies give the load's C V squared, its own wiring's on Y, and
+# little else, because the input edge is short.  Junction capacitance
+# of the drains is left out of the hand sum; it is under 1% of 0.6 pF.
+test second-1.1 {inv_x2 energy of a rise and a fall, within 10% of the hand sum} -body {
+    set found [kadet::char::load typ inv_x2]
+    set vdd [dict get $found vdd]
+    set load [lindex [dict get $found loads] end]
+    set power [lindex [dict get $found power] 0]
+    set internal [expr {[lindex [dict get $power rise_power] 0 end]
+                        + [lindex [dict get $power fall_power] 0 end]}]
+    set supplied [expr {$internal + $load * $vdd * $vdd}]
+    set wire [expr {[wire_capacitance [kadet::path build extracted inv_x2.spice] Y] * 1e12}]
+    set hand [expr {($load + $wire) * $vdd * $vdd}]
+    set error [expr {abs($supplied / $hand - 1)}]
+    list [expr {$error < 0.10}] [format "%.4f pJ against %.4f pJ" $supplied $hand]
+} -match glob -result {1 *}
+
+#-----------------------------------------------------------------------
+# setup and hold against a separate transient
+#-----------------------------------------------------------------------
+
+# detff_jk_x1 at typ, the first point of each table (the quickest D and
+# CK slews, the lightest load).  The cell must store its value when D
+# moves 3% (at least 5 ps) on the safe side of the table's figure and
+# must fail the trial rule 3% on the other side.  The rising and the
+# falling edge's holds differ by about 10%, so an exchanged edge or a
+# factor of 2 shows.  Each instance has its own CK and D sources.
+proc constraint_trial {kind stated} {
+    set corner [kadet::char::corner typ]
+    set vdd [dict get $corner vdd]
+    set found [kadet::char::load typ detff_jk_x1]
+    set slew [lindex [dict get $found constraint_slews] 0]
+    set ramp [expr {$slew / 0.6}]
+    set load [lindex [dict get $found loads] 0]
+    set margin [expr {max(0.03 * abs($stated), 0.005)}]
+
+    # CK falls at 1 ns to store the other value, and rises at 4 ns
+    set clock "PWL(0 {vdd} [expr {1 - $ramp / 2}]n {vdd} [expr {1 + $ramp / 2}]n 0 [expr {4 - $ramp / 2}]n 0 [expr {4 + $ramp / 2}]n {vdd})"
+    set lines [list [header $corner [kadet::char::netlist detff_jk_x1]]]
+    foreach name {reference safe short} offset [list 1.5 [expr {$stated + $margin}] [expr {$stated - $margin}]] {
+        if {$kind eq "hold"} {
+            # captured 0: D falls at 2.5 ns and rises offset after the edge
+            set to [expr {4 + $offset}]
+            set data "PWL(0 {vdd} [expr {2.5 - $ramp / 2}]n {vdd} [expr {2.5 + $ramp / 2}]n 0 [expr {$to - $ramp / 2}]n 0 [expr {$to + $ramp / 2}]n {vdd})"
+            set sense fall
+        } else {
+            # captured 1: D rises offset before the edge
+            set at [expr {4 - $offset}]
+            set data "PWL(0 0 [expr {$at - $ramp / 2}]n 0 [expr {$at + $ramp / 2}]n {vdd})"
+            set sense rise
+        }
+        lappend lines "Vdd_$name vdd_$name 0 {vdd}" "Vck_$name ck_$name 0 $clock" \
+            "Vd_$name d_$name 0 $data" "X$name d_$name ck_$name q_$name vdd_$name 0 detff_jk_x1" \
+            "C$name q_$name 0 ${load}p" \
+            ".meas tran tq_$name when v(q_$name)=[expr {$vdd / 2}] $sense=1 from=[expr {4 - $ramp / 2}]n" \
+            ".meas tran again_$name when v(q_$name)=[expr {$vdd / 2}] cross=2 from=[expr {4 - $ramp / 2}]n" \
+            ".meas tran end_$name find v(q_$name) at=7.9n"
+    }
+    lappend lines ".tran 1p 8n 0 20p" ".end"
+    set log [spice [join $lines \n]\n]
+    set value [expr {$kind eq "hold" ? 0 : 1}]
+    set reference [expr {[printed $log tq_reference] - 4e-9}]
+    set verdicts {}
+    foreach name {reference safe short} {
+        lappend verdicts [kadet::char::trial_passes [expr {[printed $log tq_$name] - 4e-9}] $reference \
+                              [printed $log again_$name] [printed $log end_$name] $vdd $value]
+    }
+    return $verdicts
+}
+
+# First entry of a constraint table of the stored results.
+proc first_entry {found type form} {
+    foreach table [dict get $found constraints] {
+        if {[dict get $table type] eq $type} {
+            return [lindex [dict get $table $form] 0 0]
+        }
+    }
+    error "no $type table"
+}
+
+test second-2.1 {detff_jk_x1 hold, CK rise, D rise: stores 3% past the figure, fails 3% short} -body {
+    set found [kadet::char::load typ detff_jk_x1]
+    constraint_trial hold [first_entry $found hold_rising rise_constraint]
+} -result {1 1 0}
+
+test second-2.2 {detff_jk_x1 setup, CK rise, D rise: stores 3% past the figure, fails 3% short} -body {
+    set found [kadet::char::load typ detff_jk_x1]
+    constraint_trial setup [first_entry $found setup_rising rise_constraint]
+} -result {1 1 0}
+
+remove_scratch
+cleanupTests

@@ -1,0 +1,77 @@
+# detff_jk_x1 single-latch DETFF
+
+## 1. Function
+
+detff_jk_x1 is a single-latch double-edge-triggered flip-flop (DETFF), and Q
+takes the value of D at both edges of CK. The cell occupies 65.32 um2, the
+area of its LEF outline. Every figure of this datasheet is given at two
+corners: typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
+
+## 2. Pins
+
+The signal pins are listed in the following table. The capacitance of an
+input is the mean of its rise and fall capacitance.
+
+| Pin | Direction | Typ capacitance (fF) | Slow capacitance (fF) | Limit                    |
+| --- | --------- | -------------------: | --------------------: | ------------------------ |
+| D   | input     |                 2.24 |                  2.37 | max_transition 660.0 ps  |
+| CK  | input     |                 8.18 |                  8.28 | max_transition 660.0 ps  |
+| Q   | output    |                  n/a |                   n/a | max_capacitance 265.0 fF |
+
+The limits come from the sizing study of the cell document "detff_jk_x1
+single-latch DETFF", section 3, and the delay tables end at them.
+
+## 3. Timing
+
+The delays and slews of the following table are taken at a CK slew of
+18.6 ps and a load of 1.0 fF, the first slew of the tables and their load
+nearest 10 fF. A delay runs from 50% of the input swing to 50% of the output
+swing, and a slew from 20% to 80%.
+
+| Arc                     | Typ delay (ps) | Typ slew (ps) | Slow delay (ps) | Slow slew (ps) |
+| ----------------------- | -------------: | ------------: | --------------: | -------------: |
+| CK rising to Q rising   |          254.5 |          18.2 |           414.5 |           28.8 |
+| CK rising to Q falling  |          259.7 |          17.3 |           423.6 |           27.7 |
+| CK falling to Q rising  |          256.2 |          18.2 |           413.4 |           28.7 |
+| CK falling to Q falling |          262.0 |          17.3 |           425.2 |           27.7 |
+
+## 4. Setup and hold
+
+Each entry of the following table is the greatest of its constraint table,
+which runs over D and CK slews from 18.6 ps to 660.0 ps.
+
+| Constraint | CK edge | D edge  | Typ (ps) | Slow (ps) |
+| ---------- | ------- | ------- | -------: | --------: |
+| setup      | rising  | rising  |    281.6 |     143.6 |
+| setup      | rising  | falling |    217.3 |      94.7 |
+| setup      | falling | rising  |    280.5 |     142.8 |
+| setup      | falling | falling |    214.5 |      80.0 |
+| hold       | rising  | rising  |    771.5 |     979.6 |
+| hold       | rising  | falling |    813.5 |     997.4 |
+| hold       | falling | rising  |    831.8 |    1034.4 |
+| hold       | falling | falling |    876.6 |    1046.5 |
+
+## 5. Power
+
+The internal energy of one output edge at the point of section 3 is listed
+in the following table. It excludes leakage, and the energy of a rising
+output also excludes the C·VDD² that charges the load.
+
+| Edge      | Typ (fJ) | Slow (fJ) |
+| --------- | -------: | --------: |
+| Q rising  |    47.46 |     38.06 |
+| Q falling |    60.63 |     48.72 |
+
+Leakage is listed in the following table as the mean over the states of the
+Liberty and as its greatest state.
+
+| Corner | Mean (pW) | Greatest (pW) | Greatest state |
+| ------ | --------: | ------------: | -------------- |
+| typ    |     552.4 |         638.4 | `!CK&!D&Q`     |
+| slow   |    2891.9 |        3602.8 | `!CK&!D&Q`     |
+
+## 6. Characterisation
+
+The figures were computed by `tclsh kadet.tcl char --corner typ` and
+`tclsh kadet.tcl char --corner slow`, which run ngspice (45) on
+build/extracted/detff_jk_x1.spice, the netlist that `signoff extract` wrote.

@@ -1,0 +1,77 @@
+# detff_pe_x1 pulsed DETFF
+
+## 1. Function
+
+detff_pe_x1 is a pulsed double-edge-triggered flip-flop (DETFF), and Q takes
+the value of D at both edges of CK. The cell occupies 62.90 um2, the area of
+its LEF outline. Every figure of this datasheet is given at two corners: typ
+(tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
+
+## 2. Pins
+
+The signal pins are listed in the following table. The capacitance of an
+input is the mean of its rise and fall capacitance.
+
+| Pin | Direction | Typ capacitance (fF) | Slow capacitance (fF) | Limit                    |
+| --- | --------- | -------------------: | --------------------: | ------------------------ |
+| D   | input     |                 2.37 |                  2.45 | max_transition 330.0 ps  |
+| CK  | input     |                 8.28 |                  8.06 | max_transition 330.0 ps  |
+| Q   | output    |                  n/a |                   n/a | max_capacitance 105.0 fF |
+
+The limits come from the sizing study of the cell document "detff_pe_x1
+pulsed DETFF", section 3, and the delay tables end at them.
+
+## 3. Timing
+
+The delays and slews of the following table are taken at a CK slew of
+18.6 ps and a load of 8.2 fF, the first slew of the tables and their load
+nearest 10 fF. A delay runs from 50% of the input swing to 50% of the output
+swing, and a slew from 20% to 80%.
+
+| Arc                     | Typ delay (ps) | Typ slew (ps) | Slow delay (ps) | Slow slew (ps) |
+| ----------------------- | -------------: | ------------: | --------------: | -------------: |
+| CK rising to Q rising   |          269.7 |          56.5 |           438.5 |           88.7 |
+| CK rising to Q falling  |          354.0 |          58.4 |           636.5 |          106.1 |
+| CK falling to Q rising  |          267.7 |          56.5 |           434.0 |           88.6 |
+| CK falling to Q falling |          354.4 |          59.8 |           637.9 |          110.4 |
+
+## 4. Setup and hold
+
+Each entry of the following table is the greatest of its constraint table,
+which runs over D and CK slews from 18.6 ps to 330.0 ps.
+
+| Constraint | CK edge | D edge  | Typ (ps) | Slow (ps) |
+| ---------- | ------- | ------- | -------: | --------: |
+| setup      | rising  | rising  |     39.2 |     -80.1 |
+| setup      | rising  | falling |   -171.7 |    -305.0 |
+| setup      | falling | rising  |     35.9 |     -69.0 |
+| setup      | falling | falling |   -166.3 |    -298.2 |
+| hold       | rising  | rising  |    568.3 |     925.2 |
+| hold       | rising  | falling |    497.9 |     697.5 |
+| hold       | falling | rising  |    630.3 |     982.2 |
+| hold       | falling | falling |    520.8 |     758.2 |
+
+## 5. Power
+
+The internal energy of one output edge at the point of section 3 is listed
+in the following table. It excludes leakage, and the energy of a rising
+output also excludes the C·VDD² that charges the load.
+
+| Edge      | Typ (fJ) | Slow (fJ) |
+| --------- | -------: | --------: |
+| Q rising  |    45.59 |     36.36 |
+| Q falling |    57.15 |     45.39 |
+
+Leakage is listed in the following table as the mean over the states of the
+Liberty and as its greatest state.
+
+| Corner | Mean (pW) | Greatest (pW) | Greatest state |
+| ------ | --------: | ------------: | -------------- |
+| typ    |    1103.1 |        2727.0 | `!CK&!D&Q`     |
+| slow   |    3854.8 |        7868.6 | `!CK&!D&Q`     |
+
+## 6. Characterisation
+
+The figures were computed by `tclsh kadet.tcl char --corner typ` and
+`tclsh kadet.tcl char --corner slow`, which run ngspice (45) on
+build/extracted/detff_pe_x1.spice, the netlist that `signoff extract` wrote.

@@ -1,0 +1,77 @@
+# detff_pe_x1 pulsed DETFF
+
+## 1. Function
+
+detff_pe_x1 is a pulsed double-edge-triggered flip-flop (DETFF), and Q takes
+the value of D at both edges of CK. The cell occupies 62.90 um2, the area of
+its LEF outline. Every figure of this datasheet is given at two corners: typ
+(tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
+
+## 2. Pins
+
+The signal pins are listed in the following table. The capacitance of an
+input is the mean of its rise and fall capacitance.
+
+| Pin | Direction | Typ capacitance (fF) | Slow capacitance (fF) | Limit                    |
+| --- | --------- | -------------------: | --------------------: | ------------------------ |
+| D   | input     |                 1.88 |                  1.90 | max_transition 330.0 ps  |
+| CK  | input     |                 2.40 |                  2.42 | max_transition 330.0 ps  |
+| Q   | output    |                  n/a |                   n/a | max_capacitance 105.0 fF |
+
+The limits come from the sizing study of the cell document "detff_pe_x1
+pulsed DETFF", section 3, and the delay tables end at them.
+
+## 3. Timing
+
+The delays and slews of the following table are taken at a CK slew of
+18.6 ps and a load of 8.2 fF, the first slew of the tables and their load
+nearest 10 fF. A delay runs from 50% of the input swing to 50% of the output
+swing, and a slew from 20% to 80%.
+
+| Arc                     | Typ delay (ps) | Typ slew (ps) | Slow delay (ps) | Slow slew (ps) |
+| ----------------------- | -------------: | ------------: | --------------: | -------------: |
+| CK rising to Q rising   |          206.8 |          47.0 |           330.9 |           75.2 |
+| CK rising to Q falling  |          192.6 |          38.8 |           308.2 |           62.1 |
+| CK falling to Q rising  |          220.2 |          47.7 |           352.4 |           76.3 |
+| CK falling to Q falling |          185.3 |          38.5 |           296.5 |           61.6 |
+
+## 4. Setup and hold
+
+Each entry of the following table is the greatest of its constraint table,
+which runs over D and CK slews from 18.6 ps to 330.0 ps.
+
+| Constraint | CK edge | D edge  | Typ (ps) | Slow (ps) |
+| ---------- | ------- | ------- | -------: | --------: |
+| setup      | rising  | rising  |     82.1 |     131.3 |
+| setup      | rising  | falling |     63.1 |     100.9 |
+| setup      | falling | rising  |     46.0 |      73.6 |
+| setup      | falling | falling |     61.5 |      98.4 |
+| hold       | rising  | rising  |    -31.6 |     -50.5 |
+| hold       | rising  | falling |    -19.1 |     -30.5 |
+| hold       | falling | rising  |     23.0 |      36.9 |
+| hold       | falling | falling |     11.2 |      18.0 |
+
+## 5. Power
+
+The internal energy of one output edge at the point of section 3 is listed
+in the following table. It excludes leakage, and the energy of a rising
+output also excludes the C·VDD² that charges the load.
+
+| Edge      | Typ (fJ) | Slow (fJ) |
+| --------- | -------: | --------: |
+| Q rising  |    13.77 |     22.03 |
+| Q falling |    12.10 |     19.35 |
+
+Leakage is listed in the following table as the mean over the states of the
+Liberty and as its greatest state.
+
+| Corner | Mean (pW) | Greatest (pW) | Greatest state |
+| ------ | --------: | ------------: | -------------- |
+| typ    |    1275.7 |        1378.1 | `!CK&D&Q`      |
+| slow   |    3265.8 |        3528.0 | `!CK&D&Q`      |
+
+## 6. Characterisation
+
+The figures were computed by `tclsh kadet.tcl char --corner typ` and
+`tclsh kadet.tcl char --corner slow`, which run ngspice on
+build/extracted/detff_pe_x1.spice, the netlist that `signoff extract` wrote.

@@ -1,0 +1,57 @@
+# inv_x2 inverter
+
+## 1. Function
+
+inv_x2 drives Y to the complement of A through a two-finger output stage.
+The cell occupies 12.10 um2, the area of its LEF outline. Every figure of
+this datasheet is given at two corners: typ (tt, 1.20 V, 25 C) and slow (ss,
+1.08 V, 125 C).
+
+## 2. Pins
+
+The signal pins are listed in the following table. The capacitance of an
+input is the mean of its rise and fall capacitance.
+
+| Pin | Direction | Typ capacitance (fF) | Slow capacitance (fF) | Limit                    |
+| --- | --------- | -------------------: | --------------------: | ------------------------ |
+| A   | input     |                 6.26 |                  6.33 | max_transition 2507.4 ps |
+| Y   | output    |                  n/a |                   n/a | max_capacitance 600.0 fF |
+
+The limits are the largest slew and the largest load of the delay tables.
+
+## 3. Timing
+
+The delays and slews of the following table are taken at an input slew of
+18.6 ps and a load of 12.0 fF, the first slew of the tables and their load
+nearest 10 fF. A delay runs from 50% of the input swing to 50% of the output
+swing, and a slew from 20% to 80%.
+
+| Arc            | Typ delay (ps) | Typ slew (ps) | Slow delay (ps) | Slow slew (ps) |
+| -------------- | -------------: | ------------: | --------------: | -------------: |
+| A to Y rising  |           25.2 |          26.8 |            40.3 |           42.9 |
+| A to Y falling |           21.2 |          22.1 |            33.9 |           35.4 |
+
+## 4. Power
+
+The internal energy of one output edge at the point of section 3 is listed
+in the following table. It excludes leakage, and the energy of a rising
+output also excludes the C·VDD² that charges the load.
+
+| Edge      | Typ (fJ) | Slow (fJ) |
+| --------- | -------: | --------: |
+| Y rising  |     7.31 |     11.70 |
+| Y falling |    -1.41 |     -2.26 |
+
+Leakage is listed in the following table as the mean over the states of the
+Liberty and as its greatest state.
+
+| Corner | Mean (pW) | Greatest (pW) | Greatest state |
+| ------ | --------: | ------------: | -------------- |
+| typ    |      91.3 |         105.0 | `A`            |
+| slow   |     233.7 |         268.9 | `A`            |
+
+## 5. Characterisation
+
+The figures were computed by `tclsh kadet.tcl char --corner typ` and
+`tclsh kadet.tcl char --corner slow`, which run ngspice on
+build/extracted/inv_x2.spice, the netlist that `signoff extract` wrote.
