@@ -151,3 +151,69 @@ log with no end record, a record with the wrong count of fields, a field that
 is no finite number, a missing grid point or leakage state, or a count of trial
 records that differs from the searches' stops the session with one line that
 names the log.
+
+--------------
+6. Run figures
+--------------
+
+The figures below come from the characterisation in the continuous
+integration run of a clean clone at commit 8362715, with 8 workers on a
+machine of 8 cores. Each session's time is the wall time of its ngspice
+process, as the progress lines give it, and the transients are those of that
+session.
+
+=============  =========  =========  ===============================
+Cell           typ (s)    slow (s)   Transients a corner
+=============  =========  =========  ===============================
+inv_x2         10         10         49 delay, 2 leakage
+buf_x4         27         28         49 delay, 2 leakage
+tiehilo        0          0          1 leakage
+detff_jk_x1    400        389        49 delay, 8 leakage, 72 reference and 716 trials
+detff_pe_x1    311        299        49 delay, 8 leakage, 72 reference and 678 or 680 trials
+=============  =========  =========  ===============================
+
+The sessions add up to 24.6 core-minutes for the 10 cell-corners, or 0.41
+cell-corners a core-minute, and the command took 400 s of wall time, the
+time of its longest session. The two DETFFs take 95% of it, and of a DETFF's
+time the setup and hold searches take most. With ``--jobs 2`` on the same machine and
+the same commit the command took 14 min 19 s, its sessions 28.4
+core-minutes (0.35 cell-corners a core-minute), and it wrote Liberty files,
+Verilog models and datasheets identical to those of the run with 8 workers.
+
+The sign-off's arcs check simulated every cell again at both corners in the
+same run and passed all 146 of its items: delays and slews at a grid point
+and at the sharpest bend of each table, setup and hold of both edges of CK,
+pin capacitances, energies and three leakage states a cell. Its liberty
+check passed all 62 items, and its logic check all 25.
+
+Three figures are checked by second simulations in ``tests/runs``, after
+``char`` in ``make test``. The table gives the run at commit 8362715.
+
+=====================================  ======================  ==========================
+Figure                                 Characterised           Second simulation
+=====================================  ======================  ==========================
+inv_x2, typ, supply energy of a rise   0.8712 pJ at 0.6 pF     0.8651 pJ, hand sum of
+and a fall, first slew                                         C V squared on Y (0.7%)
+detff_jk_x1, typ, hold, CK rise,       329.5 ps                stores at +3%, fails the
+D rise, first point                                            trial rule at -3%
+detff_jk_x1, typ, setup, CK rise,      -186.4 ps               stores at +3%, fails the
+D rise, first point                                            trial rule at -3%
+=====================================  ======================  ==========================
+
+The hand sum takes the load and the extracted wiring capacitance on Y
+(0.77 fF), and leaves out the drains' junction capacitance. The bound of the
+energy test is 10%, and that of the setup and hold tests 3% of the figure or
+5 ps, whichever is more. The holds of the two CK edges differ by 29% for a
+D rise, so either bound catches an exchanged edge or a factor of 2.
+
+--------------------
+7. Limits of the run
+--------------------
+
+The fast corner is not characterised, because the specification's sign-off
+corners are typ and slow. The grids stop at ``max_transition`` and
+``max_capacitance``, so a tool that goes past them extrapolates. The
+characterisation uses the extracted netlists with capacitance only, as the
+sign-off does, so wire resistance is left out. The energy of a DETFF's Q is
+the mean of the two clock edges that move it the same way, because Liberty's
+``internal_power`` on Q has one table for each direction of Q.

@@ -197,8 +197,13 @@ that is not built yet is held by the named rows of the pending list.
        step and measures the four clock-to-Q arcs in one transient. The
        demonstrator runs in ngspice at typ with a 100 ps step.
      - The measured time of ``.ci/run``, given in each issue's closing note.
-       The benchmark of the characteriser (cell-corners a core-minute) is not
-       built yet and is held by ``brief:view:liberty_typ_slow``.
+       The characteriser runs as planned (KADET characterisation, section
+       1). Its benchmark at commit 8362715 gave 0.41 cell-corners a
+       core-minute with 8 workers (400 s of wall time for the five cells at
+       typ and slow) and 14 min 19 s with ``--jobs 2`` (KADET
+       characterisation, section 6). That is over the budget's 12 minutes
+       for characterisation on 2 cores, and the whole ``.ci/run`` took
+       617 s on 8 cores.
    * - 10
      - The supply targets were tighter than the kit's own flip-flop. In the
        review's trial, sg13g2_dfrbpq_1 extracted with Magic and run at 10 fF,
@@ -451,3 +456,36 @@ form.
        document). The study's edges bench and the spec row
        ``detff_jk_x1_mismatch`` are not built yet, held by
        ``kadet:spec:detff_jk_x1_mismatch*``.
+
+-----------------------------------
+6. Findings of the characterisation
+-----------------------------------
+
+The first characterisation of the five cells at typ and slow found one
+weakness of detff_pe_x1 that its benches do not show. It is entered here in
+the same form.
+
+.. list-table:: Findings of the characterisation
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - detff_pe_x1 leaks about five times as much with Q at 1 and D at 0
+       as in its other states. M17 is an NMOS from Q to node B, so with Q
+       at 1 it charges B only to a threshold below VDD, and with D at 0 the
+       idle M18 leaks B further down, so the M19/M20 inverter conducts. The
+       leakage settles over about 100 us, at 2.7 nW at typ and 7.9 nW at
+       slow, against 0.55 to 0.58 nW and 2.1 to 3.1 nW in the other six
+       states.
+     - low
+     - None in this release. A PMOS beside M17 would make B a full-swing
+       node, at the cost of a device and of the write margin of finding 1.
+       The Liberty files state the leakage of every state, and the arcs
+       check compares three of them with ngspice's own operating points.
+     - Listed as a miss of detff_pe_x1 (``detff_pe_x1`` cell document,
+       section 8, and KADET characterisation, section 3).

@@ -190,6 +190,21 @@ proc kadet::char::energy_pj {charge vdd window leakage_pw} {
     return [expr {(-$charge * $vdd - $leakage_pw * 1e-12 * $window) * 1e12}]
 }
 
+# Internal energy of an output edge at a grid point, pJ: the mean over
+# the named clock edges of the record r, less the load's C V squared
+# where the output rises.
+proc kadet::char::internal_pj {edges rising vdd leakage_pw loads r} {
+    set total 0.0
+    foreach edge $edges {
+        set total [expr {$total + [energy_pj [dict get $r e$edge] $vdd [dict get $r w$edge] $leakage_pw]}]
+    }
+    set value [expr {$total / [llength $edges]}]
+    if {$rising} {
+        set value [expr {$value - [lindex $loads [dict get $r li]] * $vdd * $vdd}]
+    }
+    return $value
+}
+
 # Charge over swing, pF.
 proc kadet::char::capacitance_pf {charge vdd} {
     return [expr {abs($charge) / $vdd * 1e12}]
@@ -367,22 +382,8 @@ proc kadet::char::results_combinational {found records description vdd grids} {
         [other $a]_transition [table $grid [list kadet::char::slew_ns b_low b_high "$output after $input falls"]]]]
 
     # energies: the rising output's load takes C V squared from the supply
-    set rows_a {}
-    set rows_b {}
-    for {set si 0} {$si < 7} {incr si} {
-        set row_a {}
-        set row_b {}
-        for {set li 0} {$li < 7} {incr li} {
-            set r [dict get $grid $si,$li]
-            set load [expr {[lindex $loads $li] * $vdd * $vdd}]
-            set energy_a [energy_pj [dict get $r e1] $vdd [dict get $r w1] $mean]
-            set energy_b [energy_pj [dict get $r e2] $vdd [dict get $r w2] $mean]
-            lappend row_a [expr {$a eq "rise" ? $energy_a - $load : $energy_a}]
-            lappend row_b [expr {$a eq "rise" ? $energy_b : $energy_b - $load}]
-        }
-        lappend rows_a $row_a
-        lappend rows_b $row_b
-    }
+    set rows_a [table $grid [list kadet::char::internal_pj 1 [expr {$a eq "rise"}] $vdd $mean $loads]]
+    set rows_b [table $grid [list kadet::char::internal_pj 2 [expr {$a ne "rise"}] $vdd $mean $loads]]
     dict set found power [list [dict create pin $output related $input \
         ${a}_power $rows_a [other $a]_power $rows_b]]
     set r [dict get $grid 0,0]
@@ -442,23 +443,8 @@ proc kadet::char::results_detff {found records description vdd grids} {
 
     # energies: Q rises at edges 1 and 4 and falls at 2 and 5; edges 3
     # and 6 move CK alone
-    set rise_rows {}
-    set fall_rows {}
-    for {set si 0} {$si < 7} {incr si} {
-        set rise_row {}
-        set fall_row {}
-        for {set li 0} {$li < 7} {incr li} {
-            set r [dict get $grid $si,$li]
-            set load [expr {[lindex $loads $li] * $vdd * $vdd}]
-            foreach edge {1 2 4 5} {
-                set energy($edge) [energy_pj [dict get $r e$edge] $vdd [dict get $r w$edge] $mean]
-            }
-            lappend rise_row [expr {($energy(1) + $energy(4)) / 2 - $load}]
-            lappend fall_row [expr {($energy(2) + $energy(5)) / 2}]
-        }
-        lappend rise_rows $rise_row
-        lappend fall_rows $fall_row
-    }
+    set rise_rows [table $grid [list kadet::char::internal_pj {1 4} 1 $vdd $mean $loads]]
+    set fall_rows [table $grid [list kadet::char::internal_pj {2 5} 0 $vdd $mean $loads]]
     set clock_rise {}
     set clock_fall {}
     for {set si 0} {$si < 7} {incr si} {

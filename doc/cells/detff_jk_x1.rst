@@ -532,3 +532,42 @@ capacitance, because CK drives I7 and two XOR gates, and clock-to-Q is 1.7
 to 1.8 times the kit's, because every edge passes the XOR, two pulse
 buffers, the transmission gate, I11 and I21. The Q slews are within 6% of
 the kit's. The area ratio is 1.333.
+
+-------------------
+8. Characterisation
+-------------------
+
+The Liberty files ``kadet_typ_1p20V_25C`` and ``kadet_slow_1p08V_125C`` hold
+detff_jk_x1 with ``rising_edge`` and ``falling_edge`` arcs from CK to Q, setup
+and hold for both edges and both edges of D, and ``max_capacitance`` of
+265 fF on Q (KADET characterisation, sections 2 to 4). The table below gives
+the figures of the committed files at the first grid point, a CK and D slew of
+18.6 ps and a load of 1 fF, as written by ``tclsh kadet.tcl char --corner
+typ,slow`` on the extracted netlist. Setup is negative because the latch is
+open for the whole pulse, so D may arrive after the edge.
+
+=============================  ======  ======
+Figure                         typ     slow
+=============================  ======  ======
+CK rise to Q rise (ps)         254.5   414.5
+CK rise to Q fall (ps)         259.7   423.6
+CK fall to Q rise (ps)         256.2   413.4
+CK fall to Q fall (ps)         262.0   425.2
+setup, CK rise, D rise (ps)    -186.4  -308.4
+setup, CK rise, D fall (ps)    -198.7  -329.3
+hold, CK rise, D rise (ps)     329.5   543.6
+hold, CK rise, D fall (ps)     471.5   791.4
+hold, CK fall, D rise (ps)     425.8   682.4
+hold, CK fall, D fall (ps)     506.6   812.5
+CK capacitance (fF)            8.18    8.28
+D capacitance (fF)             2.24    2.37
+leakage, mean (pW)             552     2892
+leakage, greatest (pW)         638     3603
+=============================  ======  ======
+
+The hold of a D rise is shorter than that of a D fall, because the
+transmission gate writes a 0 into node a faster than a 1. The sign-off's
+arcs check passes every delay, slew, setup, hold, capacitance, energy and
+leakage item of the cell at both corners in the whole run. The one-page
+datasheet, generated with the Liberty, gives the same figures with the
+energies.

@@ -508,3 +508,46 @@ DETFF's at typ, a ratio of 1.11 with them. The DETFF's clock pin has 2.4
 times the kit's capacitance, because CK drives I13 and two XOR gates, and
 its clock-to-Q is 1.7 to 2.4 times the kit's. That is the price of a pulse
 long enough to write a 0 through M18. The area ratio is 1.284.
+
+-------------------
+8. Characterisation
+-------------------
+
+The Liberty files ``kadet_typ_1p20V_25C`` and ``kadet_slow_1p08V_125C`` hold
+detff_pe_x1 with ``rising_edge`` and ``falling_edge`` arcs from CK to Q, setup
+and hold for both edges and both edges of D, and ``max_capacitance`` of
+105 fF on Q (KADET characterisation, sections 2 to 4). The table below gives
+the figures of the committed files at a CK and D slew of 18.6 ps and a load of
+8.2 fF, as written by ``tclsh kadet.tcl char --corner typ,slow`` on the
+extracted netlist. Setup is negative because the latch is open for the whole
+pulse, so D may arrive after the edge.
+
+=============================  ======  ======
+Figure                         typ     slow
+=============================  ======  ======
+CK rise to Q rise (ps)         269.7   438.5
+CK rise to Q fall (ps)         354.0   636.5
+CK fall to Q rise (ps)         267.7   434.0
+CK fall to Q fall (ps)         354.4   637.9
+setup, CK rise, D rise (ps)    -162.8  -268.1
+setup, CK rise, D fall (ps)    -185.7  -305.0
+hold, CK rise, D rise (ps)     480.3   811.2
+hold, CK rise, D fall (ps)     359.9   551.5
+hold, CK fall, D rise (ps)     534.3   862.2
+hold, CK fall, D fall (ps)     410.8   604.2
+CK capacitance (fF)            8.28    8.06
+D capacitance (fF)             2.37    2.45
+leakage, mean (pW)             1103    3855
+leakage, greatest (pW)         2727    7869
+=============================  ======  ======
+
+The setup and hold figures are those of the table's first point. The
+sign-off's arcs check passes every item of the cell at both corners in the
+whole run.
+
+The greatest leakage is a miss of this cell (design review, finding 19).
+With Q at 1 and D at 0, M17 leaves node b a threshold below VDD and the idle
+M18 leaks it lower, so the M19/M20 inverter conducts. The leakage in that
+state settles over about 100 us at 2.7 nW at typ and 7.9 nW at slow, five
+and three times the cell's other states, and it raises the mean leakage to
+2.0 times detff_jk_x1's at typ. No change was made in this release.

@@ -111,4 +111,4 @@ made while it holds a row.
 | `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4) and `capture_detff_pe_x1.sp`, and `hold_detff_jk_x1.sp`, which makes the hold trial case; `sizing/` the DETFF sizing driver |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
 | `doc/` | template specification (`doc/template.rst`), design review (`doc/design_review.rst`), cell documents (`doc/cells/`), the characteriser's description (`doc/characterisation.rst`) and datasheets (`doc/datasheets/`) |
-| `tests/` | unit tests, `cases/` written by the project, `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
+| `tests/` | unit tests, `runs/` the tests that compare characterised figures with second simulations after `char`, `cases/` written by the project, `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
