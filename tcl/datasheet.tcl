@@ -114,7 +114,7 @@ proc kadet::datasheet::greatest_state {found} {
     set best {}
     foreach state $states {
         if {[catch {dict get $state when} when] || [catch {dict get $state value} value]
-                || ![kadet::char::finite $value]} {
+                || ![kadet::char::number $value]} {
             kadet::fail "[kadet::char::where $found]: a leakage state is no {when W value pW}" 1
         }
         if {![llength $best] || $value > [lindex $best 1]} {
@@ -203,7 +203,7 @@ proc kadet::datasheet::pins {description typ slow} {
         foreach found [list $typ $slow] {
             set rise [kadet::char::field $found capacitance $pin rise]
             set fall [kadet::char::field $found capacitance $pin fall]
-            if {![kadet::char::finite $rise] || ![kadet::char::finite $fall]} {
+            if {![kadet::char::number $rise] || ![kadet::char::number $fall]} {
                 kadet::fail "[kadet::char::where $found]: the capacitance of $pin is no number" 1
             }
             lappend row [ff [expr {($rise + $fall) / 2}]]
@@ -247,7 +247,7 @@ proc kadet::datasheet::limit {typ slow key unit} {
             set value [lindex [kadet::char::axis $found loads] end]
         } else {
             set value [kadet::char::field $found $key]
-            if {![kadet::char::finite $value] || $value <= 0} {
+            if {![kadet::char::number $value] || $value <= 0} {
                 kadet::fail "[kadet::char::where $found]: $key is no positive number" 1
             }
         }

@@ -98,7 +98,7 @@ proc kadet::char::records {text where} {
     return $found
 }
 
-# A finite number as ngspice prints it; nan and inf are not.
+# A finite number as ngspice or Tcl prints it; nan and inf are not.
 proc kadet::char::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }

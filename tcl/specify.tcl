@@ -116,11 +116,6 @@ proc kadet::char::where {found} {
     return $file
 }
 
-proc kadet::char::finite {value} {
-    return [expr {[string is double -strict $value]
-                  && ![catch {expr {abs($value) < 1e300}} small] && $small}]
-}
-
 # Grid axis: a list of positive numbers.
 proc kadet::char::axis {found key} {
     set values [field $found $key]
@@ -128,7 +123,7 @@ proc kadet::char::axis {found key} {
         kadet::fail "[where $found]: $key is no list of numbers" 1
     }
     foreach value $values {
-        if {![finite $value] || $value <= 0} {
+        if {![number $value] || $value <= 0} {
             kadet::fail "[where $found]: $key holds '$value', which is no positive number" 1
         }
     }
@@ -145,7 +140,7 @@ proc kadet::char::checked {found rows count columns what} {
             kadet::fail "[where $found]: $what has a row that is not $columns numbers" 1
         }
         foreach value $row {
-            if {![finite $value]} {
+            if {![number $value]} {
                 kadet::fail "[where $found]: $what holds '$value', which is no number" 1
             }
         }
