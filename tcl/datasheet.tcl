@@ -104,29 +104,36 @@ proc kadet::datasheet::row {cells widths align} {
 # picks
 #-----------------------------------------------------------------------
 
-# Leakage state with the greatest value, as {when value}; the first one
-# of two equal states.
-proc kadet::datasheet::greatest_state {found} {
+# Leakage states of stored results, each checked to be {when W value pW}.
+proc kadet::datasheet::leakage_states {found} {
     set states [kadet::char::field $found leakage]
     if {[catch {llength $states} count] || $count == 0} {
         kadet::fail "[kadet::char::where $found]: no leakage state in the stored results" 1
     }
-    set best {}
     foreach state $states {
         if {[catch {dict get $state when} when] || [catch {dict get $state value} value]
                 || ![kadet::char::number $value]} {
             kadet::fail "[kadet::char::where $found]: a leakage state is no {when W value pW}" 1
         }
+    }
+    return $states
+}
+
+# Leakage state with the greatest value, as {when value}; the first one
+# of two equal states.
+proc kadet::datasheet::greatest_state {found} {
+    set best {}
+    foreach state [leakage_states $found] {
+        set value [dict get $state value]
         if {![llength $best] || $value > [lindex $best 1]} {
-            set best [list $when $value]
+            set best [list [dict get $state when] $value]
         }
     }
     return $best
 }
 
 proc kadet::datasheet::mean_leakage {found} {
-    greatest_state $found
-    return [kadet::char::mean [lmap state [kadet::char::field $found leakage] {dict get $state value}]]
+    return [kadet::char::mean [lmap state [leakage_states $found] {dict get $state value}]]
 }
 
 # Stated point of both corners, which must be the same slew and load.
@@ -390,5 +397,5 @@ proc kadet::datasheet::source {cell typ slow} {
         set tool "ngspice ([join [lmap {corner version} $versions {string cat "$version at $corner"}] {, }])"
     }
     set netlist [kadet::char::field $typ netlist]
-    return [paragraph "The figures were computed by `tclsh kadet.tcl char --corner typ` and `tclsh kadet.tcl char --corner slow`, which run $tool on $netlist, the netlist that `signoff extract` wrote."]
+    return [paragraph "The figures were computed by `tclsh kadet.tcl char` at the typ and slow corners, which runs $tool on $netlist, the netlist that `signoff extract` wrote."]
 }

@@ -173,7 +173,7 @@ test datasheet-3.1 {the ngspice version of the stored results is named} -setup {
     }
 } -body {
     lassign [page $folder tiehilo] status text
-    list $status [regexp {which run ngspice \(ngspice-45\) on} $text]
+    list $status [regexp {which runs ngspice \(ngspice-45\) on} $text]
 } -result {0 1}
 
 test datasheet-3.2 {two ngspice versions are named with their corners} -setup {

@@ -72,6 +72,6 @@ Liberty and as its greatest state.
 
 ## 6. Characterisation
 
-The figures were computed by `tclsh kadet.tcl char --corner typ` and
-`tclsh kadet.tcl char --corner slow`, which run ngspice (45) on
-build/extracted/detff_pe_x1.spice, the netlist that `signoff extract` wrote.
+The figures were computed by `tclsh kadet.tcl char` at the typ and slow
+corners, which runs ngspice (45) on build/extracted/detff_pe_x1.spice, the
+netlist that `signoff extract` wrote.

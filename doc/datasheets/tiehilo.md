@@ -28,6 +28,6 @@ Liberty and as its greatest state.
 
 ## 4. Characterisation
 
-The figures were computed by `tclsh kadet.tcl char --corner typ` and
-`tclsh kadet.tcl char --corner slow`, which run ngspice (45) on
-build/extracted/tiehilo.spice, the netlist that `signoff extract` wrote.
+The figures were computed by `tclsh kadet.tcl char` at the typ and slow
+corners, which runs ngspice (45) on build/extracted/tiehilo.spice, the
+netlist that `signoff extract` wrote.
