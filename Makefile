@@ -11,7 +11,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all views unit heights pins char runs signoff test drc install clean
+# OpenROAD-flow-scripts, where the machine keeps them
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+.PHONY: all views unit heights pins char block simulate runs signoff test drc install clean
 
 all: views
 
@@ -30,6 +34,13 @@ install:
 char: views
 	$(TCLSH) kadet.tcl char --corner typ,slow
 
+# routed block, then its Icarus run on the routed netlist
+block: views
+	$(TCLSH) kadet.tcl block
+
+simulate: block
+	$(TCLSH) block/simulate.tcl
+
 # tests
 unit:
 	$(TCLSH) tests/all.tcl
@@ -41,13 +52,13 @@ pins: views
 	$(TCLSH) kadet.tcl pins
 
 # characterised figures against second simulations
-runs: char
+runs: char block
 	$(TCLSH) tests/all.tcl tests/runs
 
-signoff: views char
+signoff: views char block
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit heights pins char runs signoff
+test: unit heights pins char block simulate runs signoff
 
 clean:
 	rm -rf build

@@ -16,9 +16,10 @@ source [file join $kadet::root tcl results.tcl]
 source [file join $kadet::root tcl liberty.tcl]
 source [file join $kadet::root tcl specify.tcl]
 source [file join $kadet::root tcl datasheet.tcl]
+source [file join $kadet::root tcl block.tcl]
 
 proc kadet::usage {} {
-    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | install"
+    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | block | install"
 }
 
 proc kadet::main {argv} {
@@ -94,6 +95,13 @@ proc kadet::main {argv} {
         }
         char {
             char::command $words
+        }
+        block {
+            if {[llength $words]} {
+                fail "block takes no arguments"
+            }
+            take_lock
+            block
         }
         install {
             if {[llength $words]} {

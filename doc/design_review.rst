@@ -91,8 +91,9 @@ that is not built yet is held by the named rows of the pending list.
        (0.50 um merged), and the first NMOS gate is placed at x = 0.80 um.
        The same test ring with 0.25 um sides was clean in the full deck.
      - Built. The drc check (kit KLayout deck, each cell alone) and the
-       abutment check pass on inv_x2, buf_x4 and tiehilo. The routed block's
-       DRC will add to it and is held by ``kadet:routed``.
+       abutment check pass on inv_x2, buf_x4 and tiehilo. The routed
+       check's DRC on the register pipeline (KADET routed block, section 3)
+       passes as well.
    * - 4
      - A pulse-triggered cell's hold comes out at about half its real value.
        The cell is transparent for its whole pulse, so a late D change reaches
@@ -178,8 +179,9 @@ that is not built yet is held by the named rows of the pending list.
        carry them as well.
      - Built for the drawn cells. The islands are drawn in inv_x2, buf_x4 and
        tiehilo, which pass the drc and abutment checks. The fill cells are
-       held by ``brief:cell:fill_1`` and ``brief:cell:fill_2``, and the routed
-       block's DRC by ``kadet:routed``.
+       held by ``brief:cell:fill_1`` and ``brief:cell:fill_2``. The routed
+       check's DRC on the register pipeline, whose rows are filled with
+       fill_1 and fill_2, passes (KADET routed block, section 3).
    * - 9
      - The CI budget broke the 60-minute limit on 2 cores. The first budget
        summed to 49 minutes on 8 cores, which by its own factor is 123 minutes
@@ -489,3 +491,62 @@ the same form.
        check compares three of them with ngspice's own operating points.
      - Listed as a miss of detff_pe_x1 (``detff_pe_x1`` cell document,
        section 8, and KADET characterisation, section 3).
+
+-------------------------------------------
+7. Findings of the review of the first block
+-------------------------------------------
+
+A probe routed a two-bit pipeline of detff_jk_x1 into detff_pe_x1 on KADET
+rows and ran the sign-off's block kind on it, and a reviewer then read the
+plan's changes. The three findings below bear on the first routed block. The
+other findings of that review (21, 23, 24 and 25) belong to the fast corner,
+the retention benches, the characterisation budget and the pulse-width
+limit, and are entered with those parts.
+
+.. list-table:: Findings of the review of the first block
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A pulsed DETFF's hold time exceeds its own clock-to-Q. In the probe the
+       path from detff_jk_x1 to detff_pe_x1 missed hold by 0.33 ns at typ
+       and 0.50 ns at slow. The slow Liberty's hold on it is 0.86 ns against
+       a clock-to-Q of 0.41 ns, because a pulsed cell is transparent for its
+       whole pulse. OpenROAD's ``repair_timing -hold`` added buffers on the
+       input paths only.
+     - high
+     - A hold-delay cell ``dly_x1`` of about 0.45 ns at typ, inserted by a
+       flow step of the project's own where the resizer does not, and the
+       block timed at typ, slow and fast after insertion.
+     - Not built. The register pipeline is routed with the same direct paths
+       from register A to register B, and its timing is not signed off
+       (KADET routed block, section 5). Held by ``brief:cell:dly_x1``,
+       ``brief:block:timing`` and ``pipeline:*``.
+   * - 22
+     - A Via1 drawn inside a cell is invisible to the router. In the probe
+       the kit's deck found V1.a and M2.c1 at detff_pe_x1's D pin, where a
+       routed Via1 overlapped part of a Via1 that the cell draws on its Metal2
+       strap, and the LEF held no Via1. The first register pipeline of this
+       project showed the same four times, at the Q pin of detff_pe_x1.
+     - high
+     - Every Via1 that a cell draws is in its LEF, under the port of its net
+       or as an obstruction (KADET cell template, section 5.3).
+     - Built. The routed check's DRC on the register pipeline passes, and
+       unit tests hold the cut placement, a via area just past and just
+       short of 0.20 um, and a cut under no Metal2.
+   * - 26
+     - Icarus Verilog ignores ``$setup`` and ``$hold`` ("Timing checks are
+       not supported"), so a pipeline that misses hold by 0.5 ns passes an
+       Icarus run with SDF delays.
+     - medium
+     - The Icarus run checks function only. Hold is judged by the sign-off's
+       block kind, with an ngspice run of the extracted block as its second
+       simulation.
+     - The Icarus run of the register pipeline is built and checks function
+       only (KADET routed block, section 4). The block's timing is not
+       built, held by ``brief:block:timing`` and ``pipeline:*``.

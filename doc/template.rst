@@ -254,6 +254,14 @@ The Metal1 around a Via1 is 0.21 x 0.29, longer in y. A strap's Metal2 is
 its LEF port, and those of internal nets are obstruction, so a router sees
 the Metal2 that a cell uses. No strap comes nearer than 0.335 to a cell edge.
 
+Magic's LEF writer leaves the Via1 cuts out. In the first routed block a
+router's Via1 that half overlapped a strap's own Via1 on the Q pin of
+``detff_pe_x1`` broke V1.a and M2.c1 in four places, so the build step
+writes each via1 area of the layout into the LEF as the 0.19 cut that GDS
+output makes in it. A cut goes under the port whose Metal2 holds it, and
+every other cut goes under the obstruction. A via1 area other than one
+0.20 x 0.20 via, or a cut under no Metal2 of the LEF, stops the step.
+
 --------------
 6. Cell widths
 --------------

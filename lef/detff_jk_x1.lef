@@ -33,6 +33,9 @@ MACRO detff_jk_x1
         RECT 5.280 1.400 5.440 2.235 ;
       LAYER Metal2 ;
         RECT 0.335 2.280 5.505 2.480 ;
+      LAYER Via1 ;
+        RECT 0.385 2.285 0.575 2.475 ;
+        RECT 5.265 2.285 5.455 2.475 ;
     END
   END CK
   PIN Q
@@ -157,6 +160,24 @@ MACRO detff_jk_x1
         RECT 4.705 0.970 6.585 1.170 ;
         RECT 3.685 0.560 5.505 0.760 ;
         RECT 9.555 0.560 11.375 0.760 ;
+      LAYER Via1 ;
+        RECT 3.735 0.565 3.925 0.755 ;
+        RECT 5.265 0.565 5.455 0.755 ;
+        RECT 9.605 0.565 9.795 0.755 ;
+        RECT 11.135 0.565 11.325 0.755 ;
+        RECT 4.755 0.975 4.945 1.165 ;
+        RECT 6.345 0.975 6.535 1.165 ;
+        RECT 1.025 1.855 1.215 2.045 ;
+        RECT 6.175 1.855 6.365 2.045 ;
+        RECT 5.805 2.285 5.995 2.475 ;
+        RECT 6.630 2.285 6.820 2.475 ;
+        RECT 4.755 3.875 4.945 4.065 ;
+        RECT 5.265 3.875 5.455 4.065 ;
+        RECT 3.735 4.285 3.925 4.475 ;
+        RECT 6.345 4.285 6.535 4.475 ;
+        RECT 8.585 4.285 8.775 4.475 ;
+        RECT 9.605 4.285 9.795 4.475 ;
+        RECT 11.135 4.285 11.325 4.475 ;
   END
 END detff_jk_x1
 END LIBRARY

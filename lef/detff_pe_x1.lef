@@ -21,6 +21,9 @@ MACRO detff_pe_x1
         RECT 8.990 2.235 9.270 2.525 ;
       LAYER Metal2 ;
         RECT 8.025 4.280 9.335 4.480 ;
+      LAYER Via1 ;
+        RECT 8.075 4.285 8.265 4.475 ;
+        RECT 9.095 4.285 9.285 4.475 ;
     END
   END D
   PIN CK
@@ -37,6 +40,9 @@ MACRO detff_pe_x1
         RECT 5.480 1.400 5.640 2.235 ;
       LAYER Metal2 ;
         RECT 0.335 2.280 5.705 2.480 ;
+      LAYER Via1 ;
+        RECT 0.385 2.285 0.575 2.475 ;
+        RECT 5.465 2.285 5.655 2.475 ;
     END
   END CK
   PIN Q
@@ -55,6 +61,10 @@ MACRO detff_pe_x1
         RECT 11.635 0.515 11.845 0.805 ;
       LAYER Metal2 ;
         RECT 8.025 0.560 11.885 0.760 ;
+      LAYER Via1 ;
+        RECT 8.075 0.565 8.265 0.755 ;
+        RECT 9.095 0.565 9.285 0.755 ;
+        RECT 11.645 0.565 11.835 0.755 ;
     END
   END Q
   PIN VDD
@@ -161,6 +171,21 @@ MACRO detff_pe_x1
         RECT 8.535 1.850 9.845 2.050 ;
         RECT 4.905 0.970 6.785 1.170 ;
         RECT 3.885 0.560 5.705 0.760 ;
+      LAYER Via1 ;
+        RECT 3.935 0.565 4.125 0.755 ;
+        RECT 5.465 0.565 5.655 0.755 ;
+        RECT 4.955 0.975 5.145 1.165 ;
+        RECT 6.545 0.975 6.735 1.165 ;
+        RECT 1.025 1.855 1.215 2.045 ;
+        RECT 6.545 1.855 6.735 2.045 ;
+        RECT 8.585 1.855 8.775 2.045 ;
+        RECT 9.605 1.855 9.795 2.045 ;
+        RECT 6.005 2.285 6.195 2.475 ;
+        RECT 7.055 2.285 7.245 2.475 ;
+        RECT 4.955 3.875 5.145 4.065 ;
+        RECT 5.465 3.875 5.655 4.065 ;
+        RECT 3.935 4.285 4.125 4.475 ;
+        RECT 6.545 4.285 6.735 4.475 ;
   END
 END detff_pe_x1
 END LIBRARY

@@ -101,6 +101,7 @@ proc kadet::views {cell} {
         ext2spice -o $cell.cdl
     " [relative $mag]
     normalise_lef [file join $folder $cell.lef]
+    add_via_cuts [file join $folder $cell.lef] $mag
 
     # sign-off extraction into the run folder
     set extract [file join $folder extract.log]
@@ -174,6 +175,189 @@ proc kadet::normalise_lef {lef} {
     set text [join $lines \n]
     regsub -all {\n\s*OBS\n\s*END\n} $text "\n" text
     write_text $lef $text
+}
+
+#-----------------------------------------------------------------------
+# Via1 cuts in the LEF
+#-----------------------------------------------------------------------
+
+# Magic leaves Via1 out of the LEF.  A router that can't see a cell's own
+# cut may drop a via half over it, which breaks V1.a and M2.c1, so every
+# via1 area of the layout goes into the LEF as the cut that GDS output
+# makes in it: under the port whose Metal2 holds it, or as an obstruction.
+namespace eval kadet {
+    variable via_area 0.20
+    variable via_cut  0.19
+}
+
+# Via1 areas of a Magic layout in um, each as x0 y0 x1 y1.  Magic keeps
+# an area as several tiles, so touching tiles are joined first.
+proc kadet::via_areas {mag} {
+    set text [read_layout $mag]
+    set unit 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / $denominator}]
+    }
+    set tiles {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "<< *" $line]} {
+            set inside [expr {$line eq "<< via1 >>"}]
+        } elseif {$inside} {
+            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+                fail "unreadable via1 line '$line' in [relative $mag]" 1
+            }
+            lappend tiles [list $x0 $y0 $x1 $y1]
+        }
+    }
+
+    # joined tiles
+    set count [llength $tiles]
+    set group {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend group $index
+    }
+    for {set first 0} {$first < $count} {incr first} {
+        lassign [lindex $tiles $first] ax0 ay0 ax1 ay1
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            lassign [lindex $tiles $second] bx0 by0 bx1 by1
+            set overlap_x [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+            set overlap_y [expr {min($ay1, $by1) - max($ay0, $by0)}]
+            if {($overlap_x > 0 && $overlap_y >= 0) || ($overlap_x >= 0 && $overlap_y > 0)} {
+                set from [lindex $group $second]
+                set to [lindex $group $first]
+                set group [lmap member $group {expr {$member == $from ? $to : $member}}]
+            }
+        }
+    }
+
+    set areas {}
+    foreach root [lsort -integer -unique $group] {
+        set x0 Inf; set y0 Inf; set x1 -Inf; set y1 -Inf
+        set covered 0
+        foreach tile $tiles member $group {
+            if {$member != $root} continue
+            lassign $tile tx0 ty0 tx1 ty1
+            set x0 [expr {min($x0, $tx0)}]
+            set y0 [expr {min($y0, $ty0)}]
+            set x1 [expr {max($x1, $tx1)}]
+            set y1 [expr {max($y1, $ty1)}]
+            incr covered [expr {($tx1 - $tx0) * ($ty1 - $ty0)}]
+        }
+        if {$covered != ($x1 - $x0) * ($y1 - $y0)} {
+            fail [format "via1 area at (%.3f, %.3f) is not a rectangle in %s" \
+                [expr {$x0 * $unit}] [expr {$y0 * $unit}] [relative $mag]] 1
+        }
+        lappend areas [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $unit}}]
+    }
+    return $areas
+}
+
+# Cut of one via1 area.  The template draws every via as one 0.20 um
+# area, in which GDS output centres one 0.19 um cut; any other area
+# stops the step rather than guess its cut array.
+proc kadet::via_cut {area mag} {
+    variable via_area
+    variable via_cut
+    lassign $area x0 y0 x1 y1
+    if {abs($x1 - $x0 - $via_area) > 1e-6 || abs($y1 - $y0 - $via_area) > 1e-6} {
+        fail [format "via1 area %.3f x %.3f at (%.3f, %.3f) is not one %.2f um via in %s" \
+            [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 $via_area [relative $mag]] 1
+    }
+    set border [expr {($via_area - $via_cut) / 2.0}]
+    return [list [expr {$x0 + $border}] [expr {$y0 + $border}] \
+                 [expr {$x1 - $border}] [expr {$y1 - $border}]]
+}
+
+proc kadet::holds {outer inner} {
+    lassign $outer ox0 oy0 ox1 oy1
+    lassign $inner ix0 iy0 ix1 iy1
+    set slack 1e-6
+    expr {$ix0 >= $ox0 - $slack && $iy0 >= $oy0 - $slack
+          && $ix1 <= $ox1 + $slack && $iy1 <= $oy1 + $slack}
+}
+
+# Adds the layout's Via1 cuts to a LEF that Magic wrote.  A cut that no
+# Metal2 of a port or an obstruction holds stops the step, because the
+# LEF would then hide metal that the layout has.
+proc kadet::add_via_cuts {lef mag} {
+    set areas [via_areas $mag]
+    set text [read_text $lef "LEF"]
+    set lines [split $text \n]
+
+    # Metal2 of each port and of the obstructions, by the index of the
+    # line that closes it
+    set holders {}
+    set layer ""
+    set block ""
+    set closing ""
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set word [lindex $words 0]
+        switch -- $word {
+            PORT { set block port; set layer "" }
+            OBS  { set block obs; set layer "" }
+            LAYER { set layer [lindex $words 1] }
+            RECT {
+                if {$block ne "" && $layer eq "Metal2"} {
+                    dict lappend pending $block [lrange $words 1 4]
+                }
+            }
+            END {
+                if {$block ne "" && [llength $words] == 1} {
+                    if {[info exists pending] && [dict exists $pending $block]} {
+                        dict set holders $index [dict get $pending $block]
+                    } else {
+                        dict set holders $index {}
+                    }
+                    if {$block eq "obs"} {
+                        set closing $index
+                    }
+                    unset -nocomplain pending
+                    set block ""
+                }
+            }
+        }
+        incr index
+    }
+
+    # each cut to its holder
+    set cuts {}
+    foreach area $areas {
+        set cut [via_cut $area $mag]
+        set found ""
+        dict for {end rects} $holders {
+            foreach rect $rects {
+                if {[holds $rect $cut]} {
+                    set found $end
+                    break
+                }
+            }
+            if {$found ne ""} break
+        }
+        if {$found eq ""} {
+            fail [format "Via1 at (%.3f, %.3f) lies under no Metal2 of %s" \
+                {*}[lrange $cut 0 1] [relative $lef]] 1
+        }
+        dict lappend cuts $found $cut
+    }
+
+    # insertion before each closing END
+    set result {}
+    set index 0
+    foreach line $lines {
+        if {[dict exists $cuts $index]} {
+            lappend result "      LAYER Via1 ;"
+            foreach cut [lsort -real -index 1 [lsort -real -index 0 [dict get $cuts $index]]] {
+                lappend result [format "        RECT %.3f %.3f %.3f %.3f ;" {*}$cut]
+            }
+        }
+        lappend result $line
+        incr index
+    }
+    write_text $lef [join $result \n]
+    return [llength $areas]
 }
 
 #-----------------------------------------------------------------------

@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # refused commands
 test cli-1.1 {no command} -body {
     kadet
-} -result {2 1 {kadet: usage: tclsh kadet.tcl [--kit ihp-sg13g2] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | install}}
+} -result {2 1 {kadet: usage: tclsh kadet.tcl [--kit ihp-sg13g2] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | block | install}}
 
 test cli-1.2 {unknown command} -body {
     kadet frobnicate all
@@ -46,6 +46,28 @@ test cli-1.9 {install takes no arguments} -body {
 test cli-1.10 {pins takes no arguments} -body {
     kadet pins inv_x2
 } -result {2 1 {kadet: pins takes no arguments}}
+
+test cli-1.11 {block takes no arguments} -body {
+    kadet block pipeline
+} -result {2 1 {kadet: block takes no arguments}}
+
+test cli-1.12 {block without the cells' GDS stops with one line} -setup {
+    set folder [project_copy]
+    file copy [file join $root block] [file join $folder block]
+    file copy [file join $root platform] [file join $folder platform]
+} -body {
+    kadet_in $folder block
+} -result {1 1 {kadet: no GDS of inv_x2 in build/gds: run 'tclsh kadet.tcl views all' first}}
+
+test cli-1.13 {block without OpenROAD-flow-scripts stops with one line} -setup {
+    set folder [project_copy]
+    set saved [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : ""}]
+    set env(FLOW_HOME) [file join $folder noflow]
+} -body {
+    kadet_in $folder block
+} -cleanup {
+    set env(FLOW_HOME) $saved
+} -match glob -result {1 1 {kadet: no OpenROAD-flow-scripts in */noflow (set FLOW_HOME)}}
 
 # the named kit is accepted
 test cli-2.1 {the drawn kit is accepted} -body {

@@ -99,6 +99,7 @@ proc in_scratch {scratch body} {
         source [list [file join $root tcl liberty.tcl]]
         source [list [file join $root tcl specify.tcl]]
         source [list [file join $root tcl datasheet.tcl]]
+        source [list [file join $root tcl block.tcl]]
         kadet::guard {
             $body
         }

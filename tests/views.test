@@ -405,5 +405,140 @@ test views-8.1 {the library GDS is written from the committed layouts} -setup {
     list $status [string trim $stdout] [string trim $stderr] [file size $folder/build/gds/kadet.gds]
 } -match glob -result {0 {drc: build/gds/kadet.gds} {} [1-9]*}
 
+#-----------------------------------------------------------------------
+# Via1 cuts in the LEF
+#-----------------------------------------------------------------------
+
+# One 0.20 um via1 area at 3.93 4.28, in the four tiles that Magic keeps
+# it in, and a second one at 0.38 2.28.
+set via_mag {magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< metal2 >>
+rect 0 0 10 10
+<< via1 >>
+rect 786 892 826 896
+rect 786 856 790 892
+rect 790 856 822 892
+rect 822 856 826 892
+rect 76 456 116 496
+<< labels >>
+<< end >>
+}
+
+set via_lef {VERSION 5.7 ;
+MACRO cell_a
+  SIZE 4.800 BY 5.040 ;
+  PIN A
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 2.235 0.580 2.525 ;
+      LAYER Metal2 ;
+        RECT 0.335 2.280 1.705 2.480 ;
+    END
+  END A
+  OBS
+      LAYER Metal2 ;
+        RECT 3.885 4.280 6.785 4.480 ;
+  END
+END cell_a
+END LIBRARY
+}
+
+proc via_case {mag lef} {
+    set folder [scratch]
+    write_file $folder/cell_a.mag $mag
+    write_file $folder/cell_a.lef $lef
+    return $folder
+}
+
+test views-9.1 {touching via1 tiles make one area, apart ones two} -setup {
+    set folder [via_case $via_mag $via_lef]
+} -body {
+    lassign [in_scratch $folder {puts [kadet::via_areas [kadet::path cell_a.mag]]}] status stdout
+    list $status [lmap area [string trim $stdout] {lmap value $area {format %.3f $value}}]
+} -result {0 {{3.930 4.280 4.130 4.480} {0.380 2.280 0.580 2.480}}}
+
+test views-9.2 {a 0.20 um area gives one centred 0.19 um cut} -body {
+    lassign [in_scratch [scratch] {puts [kadet::via_cut {3.93 4.28 4.13 4.48} cell_a.mag]}] status stdout
+    list $status [lmap value [string trim $stdout] {format %.3f $value}]
+} -result {0 {3.935 4.285 4.125 4.475}}
+
+test views-9.3 {an area 0.005 um past 0.20 fails} -body {
+    lassign [in_scratch [scratch] {kadet::via_cut {0 0 0.205 0.20} cell_a.mag}] status stdout stderr
+    list $status [string trim $stderr]
+} -result {1 {kadet: via1 area 0.205 x 0.200 at (0.000, 0.000) is not one 0.20 um via in cell_a.mag}}
+
+test views-9.4 {an area 0.005 um short of 0.20 fails} -body {
+    lassign [in_scratch [scratch] {kadet::via_cut {0 0 0.20 0.195} cell_a.mag}] status stdout stderr
+    list $status [string trim $stderr]
+} -result {1 {kadet: via1 area 0.200 x 0.195 at (0.000, 0.000) is not one 0.20 um via in cell_a.mag}}
+
+test views-9.5 {an L-shaped via1 area fails} -setup {
+    set folder [via_case [string map {"rect 822 856 826 892" "rect 822 856 826 880"} $via_mag] $via_lef]
+} -body {
+    lassign [in_scratch $folder {kadet::via_areas [kadet::path cell_a.mag]}] status stdout stderr
+    list $status [string trim $stderr]
+} -result {1 {kadet: via1 area at (3.930, 4.280) is not a rectangle in cell_a.mag}}
+
+test views-9.6 {a garbled via1 line fails} -setup {
+    set folder [via_case [string map {"rect 76 456 116 496" "rect 76 456 116"} $via_mag] $via_lef]
+} -body {
+    lassign [in_scratch $folder {kadet::via_areas [kadet::path cell_a.mag]}] status stdout stderr
+    list $status [string trim $stderr]
+} -result {1 {kadet: unreadable via1 line 'rect 76 456 116' in cell_a.mag}}
+
+test views-9.7 {each cut goes under the port or obstruction whose Metal2 holds it} -setup {
+    set folder [via_case $via_mag $via_lef]
+} -body {
+    lassign [in_scratch $folder {puts [kadet::add_via_cuts [kadet::path cell_a.lef] [kadet::path cell_a.mag]]}] status stdout
+    list $status [string trim $stdout] [read_file $folder/cell_a.lef]
+} -result {0 2 {VERSION 5.7 ;
+MACRO cell_a
+  SIZE 4.800 BY 5.040 ;
+  PIN A
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 2.235 0.580 2.525 ;
+      LAYER Metal2 ;
+        RECT 0.335 2.280 1.705 2.480 ;
+      LAYER Via1 ;
+        RECT 0.385 2.285 0.575 2.475 ;
+    END
+  END A
+  OBS
+      LAYER Metal2 ;
+        RECT 3.885 4.280 6.785 4.480 ;
+      LAYER Via1 ;
+        RECT 3.935 4.285 4.125 4.475 ;
+  END
+END cell_a
+END LIBRARY
+}}
+
+test views-9.8 {a cut under no Metal2 of the LEF fails and leaves the LEF} -setup {
+    set lef [string map {"RECT 3.885 4.280 6.785 4.480" "RECT 4.885 4.280 6.785 4.480"} $via_lef]
+    set folder [via_case $via_mag $lef]
+} -body {
+    lassign [in_scratch $folder {kadet::add_via_cuts [kadet::path cell_a.lef] [kadet::path cell_a.mag]}] status stdout stderr
+    list $status [string trim $stderr] [expr {[read_file $folder/cell_a.lef] eq $lef}]
+} -result {1 {kadet: Via1 at (3.935, 4.285) lies under no Metal2 of cell_a.lef} 1}
+
+test views-9.9 {a missing layout fails} -setup {
+    set folder [via_case $via_mag $via_lef]
+    file delete $folder/cell_a.mag
+} -body {
+    lassign [in_scratch $folder {kadet::add_via_cuts [kadet::path cell_a.lef] [kadet::path cell_a.mag]}] status stdout stderr
+    list $status [string trim $stderr]
+} -result {1 {kadet: layout is missing: cell_a.mag}}
+
+test views-9.10 {a layout without via1 leaves the LEF as it was} -setup {
+    set folder [via_case [string map {"<< via1 >>\n" "" "rect 786 892 826 896\n" "" "rect 786 856 790 892\n" "" "rect 790 856 822 892\n" "" "rect 822 856 826 892\n" "" "rect 76 456 116 496\n" ""} $via_mag] $via_lef]
+} -body {
+    lassign [in_scratch $folder {puts [kadet::add_via_cuts [kadet::path cell_a.lef] [kadet::path cell_a.mag]]}] status stdout
+    list $status [string trim $stdout] [expr {[read_file $folder/cell_a.lef] eq $via_lef}]
+} -result {0 0 1}
+
 remove_scratch
 cleanupTests

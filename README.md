@@ -10,10 +10,13 @@ layout, LEF and a Verilog model of each cell, and Liberty at the typical and
 slow corners with a one-page datasheet for each characterised cell. The drawn
 cells are the pulsed DETFF `detff_pe_x1`, the single-latch DETFF
 `detff_jk_x1`, `inv_x2`, `buf_x4`, `tiehilo`, the row fillers `fill_1` and
-`fill_2`, and the antenna diode `antenna_3`. Every row gap of a block must be filled with a filler or an
-antenna cell (template specification, section 10). The other DETFFs, the fast
-corner and the routed demonstrator block come in later releases, and
-`signoff/pending` lists every one of them.
+`fill_2`, and the antenna diode `antenna_3`. Every row gap of a block must be
+filled with a filler or an antenna cell (template specification, section 10).
+A register pipeline that uses every row cell is placed and routed by
+OpenROAD-flow-scripts on the library's own platform, and its merged GDS passes
+the sign-off's DRC and LVS (KADET routed block). The other DETFFs, the fast
+corner, the block's timing sign-off and the demonstrator block come in later
+releases, and `signoff/pending` lists every one of them.
 
 ## 1. Tools
 
@@ -28,7 +31,8 @@ When `PDK_ROOT` is unset or empty, the Makefile and `kadet.tcl` take
 | netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh benches/sizing/sizing.tcl [--cell detff_jk_x1]`, and the hold trial case, `bash tests/cases/hold/generate.sh`, none of which CI runs |
 | tclsh 8.6 with tcllib | `kadet.tcl` and the unit tests |
 | ngspice 45 | the characteriser, `kadet.tcl char`, with the kit's PSP models |
-| OpenROAD | the pin-access and antenna-diode trials, `bash tests/pin_access/run.sh` and `bash tests/antenna/run.sh`, which CI does not run |
+| OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout | the routed block, `kadet.tcl block`, from `$FLOW_HOME` (`/opt/orfs/flow` when unset); OpenROAD alone also runs the pin-access and antenna-diode trials, `bash tests/pin_access/run.sh` and `bash tests/antenna/run.sh`, which CI does not run |
+| OpenSTA and Icarus Verilog 13 | the SDF and the gate-level run of the routed block, `tclsh block/simulate.tcl` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadet.toml` means
 that the library is signed off. `SIGNOFF OPEN` means that everything that
@@ -47,9 +51,10 @@ then writes GDS, LEF and CDL from the committed `.mag` and runs
 `build/extracted/CELL.spice`. `make test` runs the unit tests (closing line
 `N passed, N failed`), rebuilds every view, checks every cell's height and
 width against the specification and every LEF pin for its Via1 landing,
-characterises the cells at both corners (`make char`), runs the tests of
-`tests/runs/` that compare characterised figures with second simulations, and
-runs `signoff run signoff/kadet.toml`.
+characterises the cells at both corners (`make char`), routes the register
+pipeline (`make block`) and runs it in Icarus (`make simulate`), runs the tests
+of `tests/runs/` that compare characterised figures with second simulations or
+plant faults in the routed netlist, and runs `signoff run signoff/kadet.toml`.
 `.ci/run` runs both commands on a clean clone, each in an empty environment
 with an empty home, and prints the pending list.
 
@@ -82,6 +87,8 @@ line and exit status 1.
 | `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row (for `antenna_3`, which has no row, the one height that all the rows give), and its width against the site |
 | `tclsh kadet.tcl pins` | each committed LEF: every signal pin has a Metal1 rectangle that holds a Via1 on a Metal2 track, and no Metal1 obstruction touches a port |
 | `tclsh kadet.tcl char --corner typ,slow [--cells CELL,...] [--jobs N] [--write-only]` | one ngspice session for each cell and corner in `build/char/CORNER/CELL/`, the sessions spread over `--jobs` workers (default: one a core); each session's figures are stored in its `results` file, and the Liberty `build/lib/kadet_typ_1p20V_25C.lib` or `build/lib/kadet_slow_1p08V_125C.lib` is written from the stored results of every characterised cell, then the Verilog models `build/verilog/CELL.v` from the typical results and the datasheets `build/doc/CELL.md` when both corners are stored. `--write-only` writes these from the stored results without simulating |
+| `tclsh kadet.tcl block` (`make block`) | the register pipeline of `block/` through OpenROAD-flow-scripts with the platform `platform/kadet`, one progress line a step (synth, floorplan, place, cts, route, finish), in `build/run/block/`; its database, GDS, DEF, netlist, SDC and SPEF are moved to `build/block/pipeline.*` only when every step has worked, and `signoff run --only routed` then runs under the run name `kadet-block` |
+| `tclsh block/simulate.tcl` (`make simulate`) | the SDF of the routed block from OpenSTA at typ, and the Icarus testbench `block/pipeline_tb.v` on the routed netlist with the cells' Verilog models, in `build/block/sim/`; closing line `N passed, N failed` |
 | `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds, and the Liberty, Verilog models and datasheets into `lib/`, `verilog/` and `doc/datasheets/`; it copies nothing unless every cell has complete views in `build/` |
 
 Every generator writes only under `build/`. CI never runs `install`, so the
@@ -109,6 +116,8 @@ made while it holds a row.
 | `spice/`, `mag/`, `lef/`, `verilog/`, `lib/` | schematic netlists, layouts with their painting scripts, LEF, Verilog models, Liberty |
 | `cells/` | the characteriser's description of each cell: pins, function, arcs, `max_capacitance`, `max_transition` and search brackets |
 | `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4) and `capture_detff_pe_x1.sp`, and `hold_detff_jk_x1.sp`, which makes the hold trial case; `sizing/` the DETFF sizing driver |
+| `block/` | the register pipeline's RTL, SDC, flow configuration, antenna-diode step, SDF script and Icarus testbench |
+| `platform/kadet/` | the OpenROAD-flow-scripts platform of the library: views, site, power grid, tie, buffer and fill cells |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
 | `doc/` | template specification (`doc/template.rst`), design review (`doc/design_review.rst`), cell documents (`doc/cells/`), the characteriser's description (`doc/characterisation.rst`) and datasheets (`doc/datasheets/`) |
 | `tests/` | unit tests, `runs/` the tests that compare characterised figures with second simulations after `char`, `cases/` written by the project, `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
