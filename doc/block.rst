@@ -6,9 +6,9 @@
 KADET routed block
 =====================
 
-------------------
+---------
 1. Design
-------------------
+---------
 
 The first routed block of KADET is a 4-bit register pipeline that uses
 every row cell of the library. Register A is built of detff_jk_x1 and takes
@@ -88,9 +88,10 @@ M2.c1 in four places, so the views step now writes every cut into the LEF
 3. Results
 ----------
 
-The figures below come from ``make block`` in an empty environment on a
-machine of 8 cores, with the project at commit 89f5ddf and the changes of
-this release in the work tree. The flow used all 8 cores.
+The figures below come from ``make block`` in the continuous integration
+run of a clean clone at commit 428316a, on a machine of 8 cores, all of
+which the flow used. An earlier run of the same sources in the work tree
+wrote the same DEF, byte for byte.
 
 ==========================  ================================================
 Figure                      Value
@@ -104,8 +105,8 @@ buf_x4                      18: 10 in the RTL, 3 in the clock tree, 5 for hold
 inv_x2                      2: 1 in the RTL, 1 clock-tree load
 tiehilo, antenna_3          1 and 1
 fill_1, fill_2              13 and 239
-Flow time                   47 s (synth 4, floorplan 6, place 9, cts 4,
-                            route 13, finish 11)
+Flow time                   48 s (synth 5, floorplan 6, place 8, cts 4,
+                            route 13, finish 12)
 Routed check                11 s
 ==========================  ================================================
 
@@ -127,8 +128,8 @@ block at 10 MHz for 64 edges with data from a fixed seed, changed 25 ns
 after each edge. At 20 ns after every edge it checks each bit of register A,
 register B, both ready registers, ``q`` and ``ready`` against a reference
 model, and it fails a run in which any lane misses either value on either
-edge. The run in section 3 gave 950 passed and 0 failed, with 10 checks
-skipped at the first edge, before the registers held known values.
+edge. In the run of section 3 it gave 950 passed and 0 failed, with 10
+checks skipped at the first edge, before the registers held known values.
 
 Three workarounds are needed for Icarus 13, and each is checked by the
 script:

@@ -492,9 +492,9 @@ the same form.
      - Listed as a miss of detff_pe_x1 (``detff_pe_x1`` cell document,
        section 8, and KADET characterisation, section 3).
 
--------------------------------------------
+--------------------------------------------
 7. Findings of the review of the first block
--------------------------------------------
+--------------------------------------------
 
 A probe routed a two-bit pipeline of detff_jk_x1 into detff_pe_x1 on KADET
 rows and ran the sign-off's block kind on it, and a reviewer then read the
