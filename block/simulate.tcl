@@ -3,37 +3,20 @@
 #-----------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+namespace eval kadet [list variable root $root]
+source [file join $root tcl library.tcl]
+foreach name {read_text write_text relative} {
+    interp alias {} $name {} kadet::$name
+}
 
 proc fail {message} {
     puts stderr "simulate: $message"
     exit 1
 }
 
-proc relative {path} {
-    global root
-    set prefix $root/
-    if {[string first $prefix $path] == 0} {
-        return [string range $path [string length $prefix] end]
-    }
-    return $path
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # First line of a log that matches pattern, else its last line.
 proc log_line {log pattern} {
-    set lines [split [string trim [read_text $log]] \n]
+    set lines [split [string trim [read_text $log log]] \n]
     foreach line $lines {
         if {[regexp $pattern $line]} {
             return [string trim $line]
@@ -107,7 +90,7 @@ if {[catch {exec sta -no_splash -exit $script >& $log}] || ![file isfile $sdf]} 
 # Icarus 13 splits an SDF instance name at every dot, escaped or not,
 # so it cannot reach \lane[0].reg_a.  The simulation runs on copies of
 # the netlist and the SDF in which every escaped name is made plain.
-set text [read_text $netlist]
+set text [read_text $netlist netlist]
 set names [dict create]
 foreach {-> name} [regexp -all -inline {\\(\S+)} $text] {
     dict set names $name [plain $name]
@@ -127,7 +110,7 @@ foreach name [lsort -command longest_first [dict keys $names]] {
 set plain_netlist [file join $folder plain.v]
 write_text $plain_netlist [string map $map $text]
 
-set text [read_text $sdf]
+set text [read_text $sdf SDF]
 if {[regexp -line {^\s*\((IOPATH|INTERCONNECT) .*\([^():]*::[^():]*\).*$} $text line]} {
     fail "SDF delay without a typical value, which Icarus skips: [string trim $line] (file: [relative $sdf])"
 }
@@ -165,7 +148,7 @@ if {[catch {exec vvp -n $program -sdf-warn +sdf=$plain_sdf >& $log}]} {
 
 # Icarus 13 has no SDF timing checks and warns once a TIMINGCHECK
 # block; those warnings are expected, any other SDF message fails.
-set output [read_text $log]
+set output [read_text $log "run log"]
 set checks 0
 foreach line [split $output \n] {
     if {[regexp {^SDF WARNING: .*: TIMINGCHECK not supported\.$} $line]} {

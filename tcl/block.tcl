@@ -55,7 +55,6 @@ proc kadet::block {} {
     variable block_design
     variable block_steps
     variable block_views
-    global env
 
     # inputs
     set flow [flow_home]
@@ -105,8 +104,9 @@ proc kadet::block {} {
     set log [path build block signoff.log]
     set status [catch {exec signoff run [path signoff kadet.toml] --only routed \
                            -D run=block >& $log}]
-    set verdict [string trim [lindex [split [string trim [read_text $log "sign-off log"]] \n] end]]
-    foreach line [split [read_text $log "sign-off log"] \n] {
+    set text [string trim [read_text $log "sign-off log"]]
+    set verdict [lindex [split $text \n] end]
+    foreach line [split $text \n] {
         if {[regexp {^\S+\s+routed\s} $line]} {
             puts "block routed: [string trim $line]"
         }

@@ -187,7 +187,6 @@ proc kadet::normalise_lef {lef} {
 # makes in it: under the port whose Metal2 holds it, or as an obstruction.
 namespace eval kadet {
     variable via_area 0.20
-    variable via_cut  0.19
 }
 
 # Via1 areas of a Magic layout in um, each as x0 y0 x1 y1.  Magic keeps
@@ -258,13 +257,13 @@ proc kadet::via_areas {mag} {
 # stops the step rather than guess its cut array.
 proc kadet::via_cut {area mag} {
     variable via_area
-    variable via_cut
+    variable via1_cut
     lassign $area x0 y0 x1 y1
     if {abs($x1 - $x0 - $via_area) > 1e-6 || abs($y1 - $y0 - $via_area) > 1e-6} {
         fail [format "via1 area %.3f x %.3f at (%.3f, %.3f) is not one %.2f um via in %s" \
             [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 $via_area [relative $mag]] 1
     }
-    set border [expr {($via_area - $via_cut) / 2.0}]
+    set border [expr {($via_area - $via1_cut) / 2.0}]
     return [list [expr {$x0 + $border}] [expr {$y0 + $border}] \
                  [expr {$x1 - $border}] [expr {$y1 - $border}]]
 }
@@ -289,33 +288,37 @@ proc kadet::add_via_cuts {lef mag} {
     # line that closes it
     set holders {}
     set layer ""
-    set block ""
-    set closing ""
+    set inside 0
     set index 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
-        set word [lindex $words 0]
-        switch -- $word {
-            PORT { set block port; set layer "" }
-            OBS  { set block obs; set layer "" }
-            LAYER { set layer [lindex $words 1] }
+        switch -- [lindex $words 0] {
+            PORT - OBS {
+                set inside 1
+                set layer ""
+                set metal2 {}
+            }
+            LAYER {
+                set layer [lindex $words 1]
+            }
             RECT {
-                if {$block ne "" && $layer eq "Metal2"} {
-                    dict lappend pending $block [lrange $words 1 4]
+                set rect [lrange $words 1 4]
+                if {[llength $words] != 6 || [lindex $words 5] ne ";"} {
+                    fail "unreadable RECT at line [expr {$index + 1}] of [relative $lef]" 1
+                }
+                foreach value $rect {
+                    if {![string is double -strict $value]} {
+                        fail "unreadable RECT at line [expr {$index + 1}] of [relative $lef]" 1
+                    }
+                }
+                if {$inside && $layer eq "Metal2"} {
+                    lappend metal2 $rect
                 }
             }
             END {
-                if {$block ne "" && [llength $words] == 1} {
-                    if {[info exists pending] && [dict exists $pending $block]} {
-                        dict set holders $index [dict get $pending $block]
-                    } else {
-                        dict set holders $index {}
-                    }
-                    if {$block eq "obs"} {
-                        set closing $index
-                    }
-                    unset -nocomplain pending
-                    set block ""
+                if {$inside && [llength $words] == 1} {
+                    dict set holders $index $metal2
+                    set inside 0
                 }
             }
         }

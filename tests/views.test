@@ -525,6 +525,14 @@ test views-9.8 {a cut under no Metal2 of the LEF fails and leaves the LEF} -setu
     list $status [string trim $stderr] [expr {[read_file $folder/cell_a.lef] eq $lef}]
 } -result {1 {kadet: Via1 at (3.935, 4.285) lies under no Metal2 of cell_a.lef} 1}
 
+test views-9.11 {a garbled RECT in the LEF fails and leaves the LEF} -setup {
+    set lef [string map {"RECT 0.335 2.280 1.705 2.480 ;" "RECT 0.335 2.280 1.705 ;"} $via_lef]
+    set folder [via_case $via_mag $lef]
+} -body {
+    lassign [in_scratch $folder {kadet::add_via_cuts [kadet::path cell_a.lef] [kadet::path cell_a.mag]}] status stdout stderr
+    list $status [string trim $stderr] [expr {[read_file $folder/cell_a.lef] eq $lef}]
+} -result {1 {kadet: unreadable RECT at line 9 of cell_a.lef} 1}
+
 test views-9.9 {a missing layout fails} -setup {
     set folder [via_case $via_mag $via_lef]
     file delete $folder/cell_a.mag

@@ -4,11 +4,11 @@
 
 export PROCESS = 130
 
-# The flow reads the committed LEF and Liberty views of the library and
-# the GDS that Magic writes from the committed layouts into build/gds.
+# The flow reads the committed LEF and Liberty views of every drawn cell
+# and the GDS that Magic writes from its layout into build/gds.
 KADET_ROOT     := $(abspath $(PLATFORM_DIR)/../..)
 KADET_KIT      := $(PDK_ROOT)/ihp-sg13g2
-KADET_CELLS    := detff_jk_x1 detff_pe_x1 inv_x2 buf_x4 tiehilo fill_1 fill_2 antenna_3
+KADET_CELLS    := $(basename $(notdir $(wildcard $(KADET_ROOT)/mag/*.mag)))
 KADET_ORFS_IHP := $(FLOW_HOME)/platforms/ihp-sg13g2
 
 # ----------------------------------------------------------------------
