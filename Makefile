@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
-.PHONY: all views unit heights pins char block simulate runs signoff test drc install clean
+.PHONY: all views unit heights pins char block simulate runs signoff study test drc install clean
 
 all: views
 
@@ -51,14 +51,18 @@ heights: views
 pins: views
 	$(TCLSH) kadet.tcl pins
 
-# characterised figures against second simulations
-runs: char block
-	$(TCLSH) tests/all.tcl tests/runs
-
 signoff: views char block
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit heights pins char block simulate runs signoff
+# figures of char and of the whole sign-off run against second simulations
+runs: char block signoff
+	$(TCLSH) tests/all.tcl tests/runs
+
+# comparison table from the whole sign-off run
+study: signoff
+	$(TCLSH) kadet.tcl study
+
+test: unit heights pins char block simulate signoff runs study
 
 clean:
 	rm -rf build

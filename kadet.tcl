@@ -17,9 +17,10 @@ source [file join $kadet::root tcl liberty.tcl]
 source [file join $kadet::root tcl specify.tcl]
 source [file join $kadet::root tcl datasheet.tcl]
 source [file join $kadet::root tcl block.tcl]
+source [file join $kadet::root tcl study.tcl]
 
 proc kadet::usage {} {
-    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | block | install"
+    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | block | study | install"
 }
 
 proc kadet::main {argv} {
@@ -102,6 +103,9 @@ proc kadet::main {argv} {
             }
             take_lock
             block
+        }
+        study {
+            study::command $words
         }
         install {
             if {[llength $words]} {

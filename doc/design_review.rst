@@ -148,9 +148,10 @@ that is not built yet is held by the named rows of the pending list.
        accepts only a whole run's report that holds every expected figure of
        every cell at every corner, and otherwise exits non-zero and names the
        first missing figure.
-     - Not built yet. The study command and two reports in ``tests/cases``
-       that it must refuse (one from a drc-only run, one whole report with a
-       figure removed) are held by ``brief:study:table``.
+     - Built. ``kadet.tcl study`` refuses a partial report and one that
+       lacks a figure, naming it, and ``tests/study.test`` holds both reports
+       of ``tests/cases/study`` (one from a drc-only run, one whole report
+       with a figure removed) with the refusals that they must draw.
    * - 7
      - The kit's flip-flop can't be measured by the DETFF edges bench.
        sg13g2_dfrbpq_1 has only rising-edge arcs. At a 10 ns period the first
@@ -162,8 +163,10 @@ that is not built yet is held by the named rows of the pending list.
        It measures ``tcq_rr_ps`` and ``tcq_rf_ps`` and fits the supply slope
        over those two arcs. The comparison table shows its mismatch as not
        applicable.
-     - Not built yet. The reference's edges bench is held by
-       ``brief:study:reference_dff``.
+     - Built. The bench ``edges_sg13g2_dfrbpq_1`` measures the two
+       rising-edge arcs of the kit's flip-flop on the netlist that the
+       sign-off extracts, and the study table shows its mismatch as not
+       applicable (KADET DETFF comparison, section 2).
    * - 8
      - Uncontacted inner ring sides break the latch-up rules on wide cells.
        LU.d and LU.d1 of the SG13G2 Layout Rules allow no point of tie Activ
@@ -218,11 +221,14 @@ that is not built yet is held by the named rows of the pending list.
        at typ, 7.0 at slow), so a DETFF meets them when it is no more
        supply-sensitive than the flip-flop it would replace. Stretch rows at
        2.8 and 5.6 show the ambition, and misses are listed.
-     - Not built yet. The spec rows ``CELL_supply_typ`` and
-       ``CELL_supply_slow`` are held by ``kadet:spec:detff_pe_x1_supply*``
-       and ``kadet:spec:detff_jk_x1_supply*``, and the reference's edges
-       bench by
-       ``brief:study:reference_dff``.
+     - Built, and both DETFFs miss. On the edges benches of the whole
+       sign-off run the kit's flip-flop moves by 2.96 ps per 10 mV at typ and
+       5.92 at slow, below the review's trial figures, which this project has
+       not repeated. detff_jk_x1 moves by 5.50 and 11.12, detff_pe_x1 by
+       11.22 and 24.76. The misses are listed under
+       ``kadet:spec:detff_jk_x1_supply*`` and
+       ``kadet:spec:detff_pe_x1_supply*``, and the static runs of
+       ``tests/runs/edges.test`` agree with the ramp's slopes within 5%.
    * - 11
      - The template gives less device width than the kit's shorter cells. It
        allows NMOS up to 0.80 um and PMOS up to 1.08 um, while the kit's
@@ -238,8 +244,8 @@ that is not built yet is held by the named rows of the pending list.
        the kit is reported for each cell.
      - Built for the drawn cells. The lvs check reports the area of inv_x2,
        buf_x4 and tiehilo, and the template specification gives their widths
-       in sites and areas beside the kit's cells. The study table that sets
-       every cell beside the kit is held by ``brief:study:table``.
+       in sites and areas beside the kit's cells. The study table sets each
+       DETFF's area beside the kit's flip-flop (KADET DETFF comparison, sections 3 and 4).
 
 ----------------------------
 2. Cases of a second review

@@ -56,24 +56,8 @@ proc kadet::datasheet::ff {pf} {
 # between a number and its unit.
 proc kadet::datasheet::paragraph {text} {
     variable width
-    set lines {}
-    set line ""
     set spans [lmap {span} [regexp -all -inline {`[^`]*`} $text] {list $span [string map {" " \x01} $span]}]
-    set text [string map [concat {*}$spans] $text]
-    regsub -all {([0-9]) (ps|ns|fF|pF|fJ|pW|um2|V|C)\M} $text "\\1\x01\\2" text
-    foreach word [split $text " "] {
-        set word [string map {\x01 " "} $word]
-        if {$line ne "" && [string length "$line $word"] > $width} {
-            lappend lines $line
-            set line $word
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " $word"
-        }
-    }
-    lappend lines $line
-    return [list {*}$lines ""]
+    return [list {*}[kadet::wrap [string map [concat {*}$spans] $text] $width] ""]
 }
 
 # Markdown table with its columns padded; align holds l or r for each.

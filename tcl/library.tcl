@@ -249,3 +249,25 @@ proc kadet::commit {pairs} {
         file rename -force $from $to
     }
 }
+
+# Paragraph broken at spaces into lines of at most width characters,
+# never between a number and its unit.  A \x01 in text is a space that
+# must not break.
+proc kadet::wrap {text width} {
+    set lines {}
+    set line ""
+    regsub -all {([0-9]) (ps|ns|fF|pF|fJ|pW|mV|MHz|Mb/s|um2|V|C)\M} $text "\\1\x01\\2" text
+    foreach word [split $text " "] {
+        set word [string map {\x01 " "} $word]
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    return $lines
+}

@@ -454,10 +454,19 @@ proc kadet::install {} {
         lappend copies $from $to
     }
 
+    # study document, once study has read a whole sign-off run
+    set study [path build doc study.rst]
+    if {[file isfile $study]} {
+        lappend copies $study [path doc study.rst]
+    }
+
     foreach {from to} $copies {
         file mkdir [file dirname $to]
         file copy -force $from $to
         puts "install [relative $from] -> [relative $to]"
+    }
+    if {![file isfile $study]} {
+        puts "install: doc/study.rst kept, no build/doc/study.rst; run 'study' after the whole sign-off run"
     }
     foreach cell $kept {
         puts "install: lef/$cell.lef kept, build/lef/$cell.lef was made from another layout; run 'views $cell' and 'install' again"

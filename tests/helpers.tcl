@@ -106,3 +106,81 @@ proc in_scratch {scratch body} {
     "
     return [child $script]
 }
+
+#-----------------------------------------------------------------------
+# ngspice runs and the whole sign-off report
+#-----------------------------------------------------------------------
+
+# ngspice folder of the kit, from PDK_ROOT as kadet.tcl takes it.
+proc kit_spice {} {
+    global env
+    set pdk_root /opt/pdk
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        set pdk_root $env(PDK_ROOT)
+    }
+    return [file join $pdk_root ihp-sg13g2 libs.tech ngspice]
+}
+
+# Runs a deck in a scratch folder with one ngspice thread; returns the
+# log, or fails on an ngspice error.
+proc spice {deck} {
+    set kit [kit_spice]
+    set folder [scratch]
+    set lines [list "set num_threads=1"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend lines "osdi '[file join $kit osdi $model.osdi]'"
+    }
+    write_file $folder/.spiceinit [join $lines \n]\n
+    write_file $folder/deck.sp $deck
+    set status [catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1"} log]
+    if {$status} {
+        error "ngspice failed in $folder"
+    }
+    return $log
+}
+
+# Value that ngspice printed as NAME = VALUE; -1 for a failed measure.
+proc printed {log name} {
+    if {[regexp -line "^$name\\s+=\\s+(\\S+)" $log -> value]} {
+        return $value
+    }
+    if {[regexp -line "meas.* $name .*failed" $log]} {
+        return -1
+    }
+    error "ngspice printed no $name"
+}
+
+# Value of a row of a sign-off spec table (spec/values.csv) at one
+# corner, in unit.
+proc spec_value {csv row where unit} {
+    if {![file isfile $csv]} {
+        error "no spec table $csv"
+    }
+    set lines [split [string trim [read_file $csv]] \n]
+    set header [split [lindex $lines 0] ,]
+    foreach column {row where value unit} {
+        set at($column) [lsearch -exact $header $column]
+        if {$at($column) < 0} {
+            error "spec table $csv has no column $column"
+        }
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields $at(row)] eq $row && [lindex $fields $at(where)] eq $where} {
+            lappend found $fields
+        }
+    }
+    if {[llength $found] != 1} {
+        error "spec table $csv has [llength $found] rows $row at $where"
+    }
+    set fields [lindex $found 0]
+    set value [lindex $fields $at(value)]
+    if {![string is double -strict $value]} {
+        error "row $row at $where holds '$value', not a number"
+    }
+    if {[lindex $fields $at(unit)] ne $unit} {
+        error "row $row at $where is in '[lindex $fields $at(unit)]', not $unit"
+    }
+    return $value
+}

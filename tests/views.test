@@ -394,6 +394,24 @@ test views-7.4 {a newly drawn layout is installed, and the LEF of the old one is
         [lindex [split [string trim [lindex $child 1]] \n] end]
 } -result {0 {committed lef} 1 {install: lef/inv_x2.lef kept, build/lef/inv_x2.lef was made from another layout; run 'views inv_x2' and 'install' again}}
 
+test views-7.5 {install copies the study document when study has written it} -setup {
+    write_file $whole/build/doc/study.rst "stand-in study"
+    file delete $whole/doc/study.rst
+} -body {
+    set child [child [file join $whole kadet.tcl] install]
+    list [lindex $child 0] [read_file $whole/doc/study.rst] \
+        [regexp {install build/doc/study.rst -> doc/study.rst} [lindex $child 1]]
+} -result {0 {stand-in study} 1}
+
+test views-7.6 {install keeps the study document when study has not run} -setup {
+    file delete $whole/build/doc/study.rst
+    write_file $whole/doc/study.rst "committed study"
+} -body {
+    set child [child [file join $whole kadet.tcl] install]
+    list [lindex $child 0] [read_file $whole/doc/study.rst] \
+        [regexp -line {^install: doc/study.rst kept, no build/doc/study.rst; run 'study' after the whole sign-off run$} [lindex $child 1]]
+} -result {0 {committed study} 1}
+
 #-----------------------------------------------------------------------
 # library GDS for the drc command
 #-----------------------------------------------------------------------

@@ -15,7 +15,7 @@ source [file join $root tcl library.tcl]
 source [file join $root tcl char.tcl]
 source [file join $root tcl results.tcl]
 
-set kit [file join [kadet::pdk_root] ihp-sg13g2 libs.tech ngspice]
+set kit [kit_spice]
 
 # Capacitors of an extracted netlist that touch a net, F.
 proc wire_capacitance {netlist net} {
@@ -28,35 +28,6 @@ proc wire_capacitance {netlist net} {
         }
     }
     return $total
-}
-
-# Runs a deck in a scratch folder with one ngspice thread; returns the
-# log, or fails on an ngspice error.
-proc spice {deck} {
-    global kit
-    set folder [scratch]
-    set lines [list "set num_threads=1"]
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        lappend lines "osdi '[file join $kit osdi $model.osdi]'"
-    }
-    write_file $folder/.spiceinit [join $lines \n]\n
-    write_file $folder/deck.sp $deck
-    set status [catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1"} log]
-    if {$status} {
-        error "ngspice failed in $folder"
-    }
-    return $log
-}
-
-# Value that ngspice printed as NAME = VALUE; -1 for a failed measure.
-proc printed {log name} {
-    if {[regexp -line "^$name\\s+=\\s+(\\S+)" $log -> value]} {
-        return $value
-    }
-    if {[regexp -line "meas.* $name .*failed" $log]} {
-        return -1
-    }
-    error "ngspice printed no $name"
 }
 
 proc header {corner netlist} {

@@ -52,9 +52,10 @@ then writes GDS, LEF and CDL from the committed `.mag` and runs
 `N passed, N failed`), rebuilds every view, checks every cell's height and
 width against the specification and every LEF pin for its Via1 landing,
 characterises the cells at both corners (`make char`), routes the register
-pipeline (`make block`) and runs it in Icarus (`make simulate`), runs the tests
-of `tests/runs/` that compare characterised figures with second simulations or
-plant faults in the routed netlist, and runs `signoff run signoff/kadet.toml`.
+pipeline (`make block`) and runs it in Icarus (`make simulate`), runs
+`signoff run signoff/kadet.toml`, then the tests of `tests/runs/` that compare
+characterised and bench figures with second simulations or plant faults in the
+routed netlist, and last prints the study's table (`make study`).
 `.ci/run` runs both commands on a clean clone, each in an empty environment
 with an empty home, and prints the pending list.
 
@@ -89,7 +90,8 @@ line and exit status 1.
 | `tclsh kadet.tcl char --corner typ,slow [--cells CELL,...] [--jobs N] [--write-only]` | one ngspice session for each cell and corner in `build/char/CORNER/CELL/`, the sessions spread over `--jobs` workers (default: one a core); each session's figures are stored in its `results` file, and the Liberty `build/lib/kadet_typ_1p20V_25C.lib` or `build/lib/kadet_slow_1p08V_125C.lib` is written from the stored results of every characterised cell, then the Verilog models `build/verilog/CELL.v` from the typical results and the datasheets `build/doc/CELL.md` when both corners are stored. `--write-only` writes these from the stored results without simulating |
 | `tclsh kadet.tcl block` (`make block`) | the register pipeline of `block/` through OpenROAD-flow-scripts with the platform `platform/kadet`, one progress line a step (synth, floorplan, place, cts, route, finish), in `build/run/block/`; its database, GDS, DEF, netlist, SDC and SPEF are moved to `build/block/pipeline.*` only when every step has worked, and `signoff run --only routed` then runs under the run name `kadet-block` |
 | `tclsh block/simulate.tcl` (`make simulate`) | the SDF of the routed block from OpenSTA at typ, and the Icarus testbench `block/pipeline_tb.v` on the routed netlist with the cells' Verilog models, in `build/block/sim/`; closing line `N passed, N failed` |
-| `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds, and the Liberty, Verilog models and datasheets into `lib/`, `verilog/` and `doc/datasheets/`; it copies nothing unless every cell has complete views in `build/` |
+| `tclsh kadet.tcl study` (`make study`) | the comparison table of the DETFFs beside the kit's sg13g2_dfrbpq_1 at each corner (the four clock-to-Q delays, edge mismatch, supply sensitivity, capture, retention, energy per bit and area) and the list of cells that miss their targets, read from the whole sign-off run's report in `build/signoff/kadet-whole/`; it writes `build/doc/study.rst`, and it refuses a partial report or one that lacks any expected figure, naming the first one missing |
+| `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds, and the Liberty, Verilog models and datasheets into `lib/`, `verilog/` and `doc/datasheets/`, and the study document into `doc/study.rst` when `study` has written it; it copies nothing unless every cell has complete views in `build/` |
 
 Every generator writes only under `build/`. CI never runs `install`, so the
 sign-off's rebuilt check compares each committed `.mag`, LEF, Liberty file,
@@ -115,9 +117,9 @@ made while it holds a row.
 | `tcl/` | build steps, checks and the Magic template procedures |
 | `spice/`, `mag/`, `lef/`, `verilog/`, `lib/` | schematic netlists, layouts with their painting scripts, LEF, Verilog models, Liberty |
 | `cells/` | the characteriser's description of each cell: pins, function, arcs, `max_capacitance`, `max_transition` and search brackets |
-| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4) and `capture_detff_pe_x1.sp`, and `hold_detff_jk_x1.sp`, which makes the hold trial case; `sizing/` the DETFF sizing driver |
+| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4), `capture_detff_pe_x1.sp` and the study's `edges_CELL.sp` and `power_CELL.sp`, the fit of the edges benches `edges.tcl`, the data generator of the power benches `prbs.tcl`, and `hold_detff_jk_x1.sp`, which makes the hold trial case; `sizing/` the DETFF sizing driver |
 | `block/` | the register pipeline's RTL, SDC, flow configuration, antenna-diode step, SDF script and Icarus testbench |
 | `platform/kadet/` | the OpenROAD-flow-scripts platform of the library: views, site, power grid, tie, buffer and fill cells |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
-| `doc/` | template specification (`doc/template.rst`), design review (`doc/design_review.rst`), cell documents (`doc/cells/`), the characteriser's description (`doc/characterisation.rst`) and datasheets (`doc/datasheets/`) |
-| `tests/` | unit tests, `runs/` the tests that compare characterised figures with second simulations after `char`, `cases/` written by the project, `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
+| `doc/` | template specification (`doc/template.rst`), design review (`doc/design_review.rst`), cell documents (`doc/cells/`), the characteriser's description (`doc/characterisation.rst`), the study of the DETFFs beside the kit's flip-flop (`doc/study.rst`, written by `study`) and datasheets (`doc/datasheets/`) |
+| `tests/` | unit tests, `runs/` the tests that compare characterised and bench figures with second simulations after `char` and the whole sign-off run, `cases/` written by the project (`cases/study/` the reports that `study` must accept or refuse), `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
