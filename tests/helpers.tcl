@@ -150,37 +150,18 @@ proc printed {log name} {
     error "ngspice printed no $name"
 }
 
-# Value of a row of a sign-off spec table (spec/values.csv) at one
-# corner, in unit.
-proc spec_value {csv row where unit} {
-    if {![file isfile $csv]} {
-        error "no spec table $csv"
-    }
-    set lines [split [string trim [read_file $csv]] \n]
-    set header [split [lindex $lines 0] ,]
-    foreach column {row where value unit} {
-        set at($column) [lsearch -exact $header $column]
-        if {$at($column) < 0} {
-            error "spec table $csv has no column $column"
-        }
-    }
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[lindex $fields $at(row)] eq $row && [lindex $fields $at(where)] eq $where} {
-            lappend found $fields
-        }
-    }
-    if {[llength $found] != 1} {
-        error "spec table $csv has [llength $found] rows $row at $where"
-    }
-    set fields [lindex $found 0]
-    set value [lindex $fields $at(value)]
-    if {![string is double -strict $value]} {
-        error "row $row at $where holds '$value', not a number"
-    }
-    if {[lindex $fields $at(unit)] ne $unit} {
-        error "row $row at $where is in '[lindex $fields $at(unit)]', not $unit"
-    }
-    return $value
+# Header of a second simulation's deck: the kit's MOS models at the
+# corner, its temperature and VDD, and the netlist.
+proc spice_header {corner netlist} {
+    return [join [list "* second simulation" \
+                      ".lib [file join [kit_spice] models cornerMOSlv.lib] mos_[dict get $corner process]" \
+                      ".temp [dict get $corner temp]" \
+                      ".param vdd=[dict get $corner vdd]" \
+                      ".include $netlist"] \n]
+}
+
+# Value of a spec row at a corner in a sign-off report folder, in unit,
+# read as kadet.tcl study reads it (tcl/study.tcl must be sourced).
+proc spec_value {report row corner unit} {
+    kadet::study::figure [kadet::study::read_values $report] $row $corner $unit
 }

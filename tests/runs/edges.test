@@ -17,19 +17,10 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] h
 namespace eval kadet { variable root $::root }
 source [file join $root tcl library.tcl]
 source [file join $root tcl char.tcl]
+source [file join $root tcl study.tcl]
 
-set kit [kit_spice]
-set values [file join $root build signoff kadet-whole spec values.csv]
+set report [file join $root build signoff kadet-whole]
 set supplies {lo -0.05 mid 0 hi 0.05}
-
-proc header {corner netlist} {
-    global kit
-    return [join [list "* static supply runs" \
-                      ".lib [file join $kit models cornerMOSlv.lib] mos_[dict get $corner process]" \
-                      ".temp [dict get $corner temp]" \
-                      ".param vdd=[dict get $corner vdd]" \
-                      ".include $netlist"] \n]
-}
 
 # Edge of 50 ps, centred on t ns, from level a to level b.
 proc edge {t a b} {
@@ -41,7 +32,7 @@ proc edge {t a b} {
 # stores 1, then gives rf and fr.
 proc detff_deck {cell corner} {
     global supplies
-    set lines [list [header $corner [kadet::path build extracted $cell.spice]]]
+    set lines [list [spice_header $corner [kadet::path build extracted $cell.spice]]]
     foreach {name offset} $supplies {
         set v "{vdd+$offset}"
         set clock "PWL(0 0 [edge 5 0 $v] [edge 10 $v 0] [edge 15 0 $v] [edge 20 $v 0])"
@@ -66,7 +57,7 @@ proc detff_deck {cell corner} {
 # 15 ns (rr) and 0 at 25 ns (rf).
 proc reference_deck {netlist corner} {
     global supplies
-    set lines [list [header $corner $netlist]]
+    set lines [list [spice_header $corner $netlist]]
     foreach {name offset} $supplies {
         set v "{vdd+$offset}"
         set clock "PWL(0 0 [edge 5 0 $v] [edge 10 $v 0] [edge 15 0 $v] [edge 20 $v 0] [edge 25 0 $v])"
@@ -105,25 +96,25 @@ proc static_figures {log arcs} {
 # Compares the static figures with the bench's rows at typ; returns the
 # failures, or {}.
 proc compare {figures tcq_rows supply_row {mismatch_row ""}} {
-    global values
+    global report
     set failures {}
     set worst 0.0
     foreach {arc row} $tcq_rows {
-        set bench [spec_value $values $row typ ps]
+        set bench [spec_value $report $row typ ps]
         set static [dict get $figures $arc tcq]
         if {abs($bench / $static - 1) > 0.02} {
             lappend failures [format "%s %.2f ps, static %.2f ps" $row $bench $static]
         }
         set worst [expr {max($worst, abs([dict get $figures $arc slope]))}]
     }
-    set bench [spec_value $values $supply_row typ ps/10mV]
+    set bench [spec_value $report $supply_row typ ps/10mV]
     if {abs($bench / $worst - 1) > 0.05} {
         lappend failures [format "%s %.3f ps/10mV, static %.3f ps/10mV" $supply_row $bench $worst]
     }
     if {$mismatch_row ne ""} {
         set static [expr {max(abs([dict get $figures rr tcq] - [dict get $figures fr tcq]),
                               abs([dict get $figures rf tcq] - [dict get $figures ff tcq]))}]
-        set bench [spec_value $values $mismatch_row typ ps]
+        set bench [spec_value $report $mismatch_row typ ps]
         if {abs($bench - $static) > 1.0} {
             lappend failures [format "%s %.2f ps, static %.2f ps" $mismatch_row $bench $static]
         }

@@ -15,8 +15,6 @@ source [file join $root tcl library.tcl]
 source [file join $root tcl char.tcl]
 source [file join $root tcl results.tcl]
 
-set kit [kit_spice]
-
 # Capacitors of an extracted netlist that touch a net, F.
 proc wire_capacitance {netlist net} {
     set total 0.0
@@ -28,15 +26,6 @@ proc wire_capacitance {netlist net} {
         }
     }
     return $total
-}
-
-proc header {corner netlist} {
-    global kit
-    return [join [list "* second simulation" \
-                      ".lib [file join $kit models cornerMOSlv.lib] mos_[dict get $corner process]" \
-                      ".temp [dict get $corner temp]" \
-                      ".param vdd=[dict get $corner vdd]" \
-                      ".include $netlist"] \n]
 }
 
 #-----------------------------------------------------------------------
@@ -82,7 +71,7 @@ proc constraint_trial {kind stated} {
 
     # CK falls at 1 ns to store the other value, and rises at 4 ns
     set clock "PWL(0 {vdd} [expr {1 - $ramp / 2}]n {vdd} [expr {1 + $ramp / 2}]n 0 [expr {4 - $ramp / 2}]n 0 [expr {4 + $ramp / 2}]n {vdd})"
-    set lines [list [header $corner [kadet::char::netlist detff_jk_x1]]]
+    set lines [list [spice_header $corner [kadet::char::netlist detff_jk_x1]]]
     foreach name {reference safe short} offset [list 1.5 [expr {$stated + $margin}] [expr {$stated - $margin}]] {
         if {$kind eq "hold"} {
             # captured 0: D falls at 2.5 ns and rises offset after the edge
