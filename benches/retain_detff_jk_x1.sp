@@ -18,7 +18,8 @@ KADET detff_jk_x1 retention with the clock stopped high and low
 *   4      3 000 045 ns          fall         1         CK low
 *
 * Q is judged 1 ns before each hold ends, within 10% of the rail of
-* the value written.
+* the value written.  Q 1, 10 and 100 us into each hold is printed and
+* not judged.
 
 .param slew=50p
 .param hold=1m
@@ -48,6 +49,20 @@ Cl   q 0 10f
 .meas tran q_low0  find v(q) at={t2+hold-1n}
 .meas tran q_high0 find v(q) at={t4-1n}
 .meas tran q_low1  find v(q) at={tend-1n}
+
+* Q 1, 10 and 100 us into each hold, for the leakage time scale
+.meas tran q_high1_1us   find v(q) at={t1+1u}
+.meas tran q_high1_10us  find v(q) at={t1+10u}
+.meas tran q_high1_100us find v(q) at={t1+100u}
+.meas tran q_low0_1us    find v(q) at={t2+1u}
+.meas tran q_low0_10us   find v(q) at={t2+10u}
+.meas tran q_low0_100us  find v(q) at={t2+100u}
+.meas tran q_high0_1us   find v(q) at={t3+1u}
+.meas tran q_high0_10us  find v(q) at={t3+10u}
+.meas tran q_high0_100us find v(q) at={t3+100u}
+.meas tran q_low1_1us    find v(q) at={t4+1u}
+.meas tran q_low1_10us   find v(q) at={t4+10u}
+.meas tran q_low1_100us  find v(q) at={t4+100u}
 
 * pass marks, within 10% of the rail
 .meas tran ok_high1 param='q_high1 > 0.9*vdd'

@@ -110,7 +110,7 @@ that is not built yet is held by the named rows of the pending list.
        value's rail at the end of the half period.
      - Built. The characteriser's trials apply this rule (KADET
        characterisation, section 4). ``tests/cases/hold`` holds the figures
-       of the hold testbench on detff_jk_x1's extracted netlist at typ, with
+       of the hold trial deck on detff_jk_x1's extracted netlist at typ, with
        their verdicts. With D returning 300 ps after the edge, Q switches on
        time (288 ps), falls back at 438 ps and ends at 0 (``detff_jk_x1``
        cell document, section 4), and a unit test judges that trial a
@@ -504,10 +504,10 @@ the same form.
 
 A probe routed a two-bit pipeline of detff_jk_x1 into detff_pe_x1 on KADET
 rows and ran the sign-off's block kind on it, and a reviewer then read the
-plan's changes. The three findings below bear on the first routed block. The
-other findings of that review (21, 23, 24 and 25) belong to the fast corner,
-the retention benches, the characterisation budget and the pulse-width
-limit, and are entered with those parts.
+plan's changes. Findings 20, 22 and 26 below bear on the first routed block,
+and finding 23 on the retention benches. The other findings of that review
+(21, 24 and 25) belong to the fast corner, the characterisation budget and
+the pulse-width limit, and are entered with those parts.
 
 .. list-table:: Findings of the review of the first block
    :header-rows: 1
@@ -545,6 +545,22 @@ limit, and are entered with those parts.
      - Built. The routed check's DRC on the register pipeline passes, and
        unit tests hold the cut placement, a via area just past and just
        short of 0.20 um, and a cut under no Metal2.
+   * - 23
+     - A 1 us retention bench passes a dynamic latch. At slow with 10 fF,
+       each value written on each edge and held with the clock still and D
+       at the opposite value, detff_pe_x1 with M17's gate at VSS lost its
+       stored 0 within 1 us, while detff_jk_x1 without I12 kept a 1 for
+       over 10 us and lost it before 100 us.
+     - high
+     - Each value is held for 1 ms with a 1 us maximum step between edges,
+       and two planted faults, M17's gate at VSS and I12 removed, must fail
+       the retention rows.
+     - Built. ``retain_detff_pe_x1`` and ``retain_detff_jk_x1`` hold each
+       value for 1 ms and meet ``detff_pe_x1_retention`` and
+       ``detff_jk_x1_retention`` at typ and slow. The faults
+       ``pe_m17_gate_low`` and ``jk_feedback_removed`` change the schematic
+       and the layout together, so lvs passes, and the fault check requires
+       each to fail its cell's retention row. The probe below shows them.
    * - 26
      - Icarus Verilog ignores ``$setup`` and ``$hold`` ("Timing checks are
        not supported"), so a pipeline that misses hold by 0.5 ns passes an
@@ -556,3 +572,28 @@ limit, and are entered with those parts.
      - The Icarus run of the register pipeline is built and checks function
        only (KADET routed block, section 4). The block's timing is not
        built, held by ``brief:block:timing`` and ``pipeline:*``.
+
+The faults of finding 23 were run with the retention testbenches, which
+print Q 1, 10 and 100 us into each hold as well as at its end. The number
+of the four held values that had left the 10% band of their rail by each
+time is given in the following table. Each line comes from one run of
+``signoff sim signoff/kadet.toml retain_CELL --corner CORNER`` on the
+extracted netlist, in a copy of the project with the fault's patch applied
+for the faulted lines.
+
+=========================  ======  ====  =====  ======  ====
+Netlist                    Corner  1 us  10 us  100 us  1 ms
+=========================  ======  ====  =====  ======  ====
+detff_pe_x1 as drawn       typ     0     0      0       0
+detff_pe_x1 as drawn       slow    0     0      0       0
+``pe_m17_gate_low``        typ     0     0      2       2
+``pe_m17_gate_low``        slow    1     2      2       2
+detff_jk_x1 as drawn       typ     0     0      0       0
+detff_jk_x1 as drawn       slow    0     0      0       0
+``jk_feedback_removed``    typ     0     0      2       4
+``jk_feedback_removed``    slow    1     2      4       4
+=========================  ======  ====  =====  ======  ====
+
+The M17 fault loses only the held 0s, and the I12 fault loses all four
+held values by 1 ms. The locked row text of both retention rows still reads 1 us, and the
+testbenches hold 1 ms, which is the stricter test.

@@ -134,8 +134,10 @@ capture testbench writes each value on each edge from the opposite stored
 value, at 10 fF with 50 ps clock edges and at ``max_capacitance`` with clock
 edges of ``max_transition``. Q must end each half period within 10% of VDD
 from the rail of the value written. The retention testbench holds both
-values for 1 us with CK stopped high and then low. The pulse width is taken
-on pb from its 50% fall to its 50% rise.
+values for 1 ms with CK stopped high and then low, each written from the
+opposite stored value. The sizing driver ran with an earlier version whose
+holds lasted 1 us. The pulse width is taken on pb from its 50% fall to its
+50% rise.
 
 3.2 Pulse width
 ~~~~~~~~~~~~~~~
@@ -306,8 +308,14 @@ is 660 ps from 20% to 80%. The capture testbench drives its
 3.7 Retention
 ~~~~~~~~~~~~~
 
-Q ended every 1 us hold on its rail, to 1 mV, on the schematic and on the
-extracted netlist at typ, slow and fast.
+Q ended every 1 us hold of the sizing run on its rail, to 1 mV, on the
+schematic and on the extracted netlist at typ, slow and fast. With the
+current 1 ms holds, Q ended every hold on its rail, to 0.1 mV, on the
+schematic and on the extracted netlist at typ and slow, in one run of
+``signoff sim signoff/kadet.toml retain_detff_jk_x1 --corner CORNER`` for
+each netlist and corner (``--schematic`` for the schematic). The fast
+corner is not in the sign-off configuration yet, so the 1 ms holds were not
+run there.
 
 3.8 Chosen sizing
 ~~~~~~~~~~~~~~~~~
@@ -352,15 +360,19 @@ slow, so the hold time is at least that long. A late D change passes to Q on
 time and is then stored wrong, so a push-out criterion alone gives about
 half the real hold time (finding 4 of the Design review of the KADET plan).
 
-The hold testbench ``benches/hold_detff_jk_x1.sp`` shows this case on the
-extracted netlist at typ. D moves to 1 well before a CK edge, from a stored
-0, and returns to 0 300 ps after the edge's 50% point. The results of
-``signoff sim signoff/kadet.toml hold_detff_jk_x1 --corner typ``, kept in
-``tests/cases/hold/detff_jk_x1_typ.out`` by its generator
-``tests/cases/hold/generate.sh``, are given in the following table, in ps
-from the 50% point of CK. The verdicts, labelled by reading each record
-against the trial rule of KADET architecture (section 7), are kept beside
-them in ``tests/cases/hold/detff_jk_x1_typ.expected``.
+The hold trial deck ``tests/cases/hold/hold_detff_jk_x1.sp`` shows this
+case on the extracted netlist at typ. D moves to 1 well before a CK edge,
+from a stored 0, and returns to 0 300 ps after the edge's 50% point. Its
+generator ``tests/cases/hold/generate.sh`` runs it with ngspice on the
+netlist that ``make views`` writes and keeps the figures, with the
+netlist's hash, in ``tests/cases/hold/detff_jk_x1_typ.out``. They are
+given in the following table, in ps from the 50% point of CK. The verdicts,
+labelled by reading each record against the trial rule of KADET
+architecture (section 7), are kept beside them in
+``tests/cases/hold/detff_jk_x1_typ.expected``. The unit test char-7.12
+judges the stored figures with the characteriser's own rule, and
+``make runs`` reruns the deck (``generate.sh --check``) and fails when the
+stored case no longer matches the current netlist.
 
 ==============  ====  ======  ============  ============  =======
 D               Edge  Q rise  Q falls back  Q at the end  Trial
@@ -383,11 +395,12 @@ Edge balance. The match of the two CK edges rests on the narrow M8, which
 was set on the extracted netlist (section 3.4). A change to the wiring of
 n1, CK or p must repeat the balance sweep.
 
-Retention testbench. The 1 us holds can't tell the static latch from a
-dynamic node. With both devices of I12 deleted from the extracted netlist,
-the cell still captured every value and retained both values at typ and
-slow, in a probe run outside the sign-off that was not kept. Only lvs
-guards I12 against being lost.
+Retention. I12 makes the latch static. Without it node a floats between
+pulses, and the cell still captures every value, so only a long hold can
+see it. With I12 removed (the planted fault ``jk_feedback_removed`` of
+section 8) two held values were lost within 100 us and all four within
+1 ms at typ, and all four within 100 us at slow (design review, finding
+23).
 
 Output settling. Q is driven by one inverter, I21, so a large load slows Q
 but can't disturb the latch. The load limit is set by Q settling within a
@@ -463,8 +476,9 @@ original   equal to no kit cell
 logic      the Verilog function at typ and slow, on the extracted netlist
 rebuilt    committed .mag and LEF equal the rebuilt ones
 capture    ``detff_jk_x1_capture`` met, 1 at typ and slow
-retention  ``detff_jk_x1_retention`` met, 1 at typ and slow
-faults     ``jk_long_stage_short`` caught by ``detff_jk_x1_capture``
+retention  ``detff_jk_x1_retention`` met with 1 ms holds, 1 at typ and slow
+faults     ``jk_long_stage_short`` caught by ``detff_jk_x1_capture``,
+           ``jk_feedback_removed`` by ``detff_jk_x1_retention``
 =========  =================================================================
 
 The planted fault ``jk_long_stage_short`` is a patch in ``tests/faults``
@@ -473,13 +487,18 @@ so lvs passes. Its pulse lasts about 110 ps at slow, no 1 is written, and
 the capture row fails at typ and slow. The patch also leaves out the tap
 islands at x 3.40, because the shorter chain puts the n3 bar where they
 stood. The fault check applies the patch to a copy and runs the capture
-testbench there. In the clean-clone CI run the fault check took 33 s for
+testbench there. ``jk_feedback_removed`` leaves I12 out of the schematic
+and the layout alike. The painter draws I21 alone where it stood beside
+I12, and I12's diffusion, gate, Metal1, Via1s and Metal2 are gone, so lvs
+passes and only the retention row can see the fault. With the patch
+applied in a copy, ``signoff sim`` gave ``retained`` 0 and ``captured`` 1
+at typ and slow. In the clean-clone CI run the fault check took 33 s for
 all six faults of the library.
 
-The hold testbench has no row, so the whole run does not run it. Its case is
-made by ``tests/cases/hold/generate.sh`` (section 4). The specification's
-height row stays on the pending list with a 'tool:' reason, as for every
-cell (template specification, section 7), and ``tclsh kadet.tcl heights``
+The hold trial deck is not a sign-off bench. Its verdicts are checked by
+the unit tests and its case is kept current by ``make runs`` (section 4).
+The specification's height row stays on the pending list with a 'tool:'
+reason, as for every cell (template specification, section 7), and ``tclsh kadet.tcl heights``
 passes the LEF's 5.04 um. The Liberty, the characterised arcs and the
 edge-match and supply rows come later and are held by the pending list.
 

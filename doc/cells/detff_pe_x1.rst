@@ -146,12 +146,18 @@ when all six half periods of both instances pass. The pulse width is taken
 on pb of the 10 fF instance from its 50% fall to its 50% rise, and
 clock-to-Q from the 50% point of CK to the 50% point of Q.
 
-The retention testbench writes a 1 on a rising edge and holds it for 1 us
+The retention testbench writes a 1 on a rising edge and holds it for 1 ms
 with CK high, then a 0 on a falling edge held with CK low, a 0 held with CK
-high and a 1 held with CK low. D moves to the opposite value 5 ns after each
-edge and stays there through the hold. Q is judged 1 ns before each hold
-ends, with the same 10% rule, and ``retained`` is 1 only when all four holds
-pass.
+high and a 1 held with CK low. Two short edges before the first and the
+third hold store the opposite value, so that each value is written from the
+opposite stored value. D moves to the opposite value 5 ns after each
+written edge and stays there through the hold. Q is judged 1 ns before each
+hold ends, with the same 10% rule, and ``retained`` is 1 only when all four
+holds pass. Q 1, 10 and 100 us into each hold is printed as well and is not
+judged. The maximum time step is 1 us, and the sources' breakpoints still
+give the edges fine steps. A run takes about 2 s. The sizing driver of
+sections 3.2 to 3.6 ran with an earlier version of this testbench, whose
+holds lasted 1 us.
 
 The driver reads the Q values that each run prints and judges them again.
 A run whose own ``captured`` or ``retained`` disagrees, an ngspice error or
@@ -311,7 +317,8 @@ after a falling edge, which is what fails.
 3.6 Retention
 ~~~~~~~~~~~~~
 
-Q at the end of each 1 us hold is given in the following table, in V.
+Q at the end of each 1 us hold of the sizing run is given in the following
+table, in V.
 
 =========  ======  ==========  =========  ==========  =========  ========
 Netlist    Corner  1, CK high  0, CK low  0, CK high  1, CK low  Retained
@@ -323,6 +330,27 @@ extracted  typ     1.200       0.000      0.000       1.200      yes
 extracted  slow    1.080       0.000      0.000       1.080      yes
 extracted  fast    1.320       0.000      0.000       1.320      yes
 =========  ======  ==========  =========  ==========  =========  ========
+
+Q at the end of each 1 ms hold of the current retention testbench is given
+in the following table, in V. Each line is one run of ``signoff sim
+signoff/kadet.toml retain_detff_pe_x1 --corner CORNER``, with
+``--schematic`` for the schematic. The fast corner is not in the sign-off
+configuration yet, so the 1 ms holds were not run there.
+
+=========  ======  ==========  =========  ==========  =========  ========
+Netlist    Corner  1, CK high  0, CK low  0, CK high  1, CK low  Retained
+=========  ======  ==========  =========  ==========  =========  ========
+schematic  typ     1.200       0.000      0.000       1.200      yes
+schematic  slow    1.080       0.000      0.000       1.080      yes
+extracted  typ     1.200       0.000      0.000       1.200      yes
+extracted  slow    1.080       0.000      0.000       1.080      yes
+=========  ======  ==========  =========  ==========  =========  ========
+
+M17 holds node b to Q while PB is high, so the latch is static. With M17's
+gate tied to VSS (the planted fault ``pe_m17_gate_low`` of section 6), node b
+floats and the stored 0 is lost within 100 us at typ and within 10 us at
+slow, so the 1 ms holds catch it at both corners (design review, finding
+23).
 
 3.7 Chosen sizing
 ~~~~~~~~~~~~~~~~~
@@ -451,8 +479,9 @@ original   equal to no kit cell
 logic      the Verilog function at typ and slow, on the extracted netlist
 rebuilt    committed .mag and LEF equal the rebuilt ones
 capture    ``detff_pe_x1_capture`` met, 1 at typ and slow
-retention  ``detff_pe_x1_retention`` met, 1 at typ and slow
-faults     ``d_ck_swapped`` and ``xor_m18_node_cut`` caught by lvs
+retention  ``detff_pe_x1_retention`` met with 1 ms holds, 1 at typ and slow
+faults     ``d_ck_swapped`` and ``xor_m18_node_cut`` caught by lvs,
+           ``pe_m17_gate_low`` caught by ``detff_pe_x1_retention``
 =========  =================================================================
 
 The two planted faults of the cell are patches in ``tests/faults``.
@@ -461,7 +490,12 @@ and lvs catches it because the port order no longer matches the
 configuration. The logic check can't see it, because it simulates the
 extracted netlist, which the patch does not touch. ``xor_m18_node_cut``
 removes the Metal2 strap that carries the XOR output p to I18, and lvs
-catches the extra net. The specification's height row stays on the pending
+catches the extra net. ``pe_m17_gate_low`` ties the gates of M17 to VSS in
+the schematic, the painter and the layout alike. The N-row poly of M17 gets
+its own pad, joined by Metal1 to the middle ptap island, so lvs passes and
+only the retention row can see the fault. With the patch applied in a copy,
+``signoff sim`` gave ``retained`` 0 at typ and slow and ``captured`` 1 at
+both. The specification's height row stays on the pending
 list with a 'tool:' reason, as for every cell (template specification,
 section 7), and ``tclsh kadet.tcl heights`` passes the LEF's 5.04 um. The
 Liberty, the characterised arcs and the edge-match and supply rows come

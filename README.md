@@ -28,7 +28,7 @@ When `PDK_ROOT` is unset or empty, the Makefile and `kadet.tcl` take
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults |
 | Magic 8.3 | layout painting, GDS, LEF and CDL output |
-| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh benches/sizing/sizing.tcl [--cell detff_jk_x1]`, and the hold trial case, `bash tests/cases/hold/generate.sh`, none of which CI runs |
+| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh benches/sizing/sizing.tcl [--cell detff_jk_x1]`, none of which CI runs; ngspice also writes the hold trial case, `bash tests/cases/hold/generate.sh`, which `make runs` reruns with `--check` against the extracted netlist |
 | tclsh 8.6 with tcllib | `kadet.tcl` and the unit tests |
 | ngspice 45 | the characteriser, `kadet.tcl char`, with the kit's PSP models |
 | OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout | the routed block, `kadet.tcl block`, from `$FLOW_HOME` (`/opt/orfs/flow` when unset); OpenROAD alone also runs the pin-access and antenna-diode trials, `bash tests/pin_access/run.sh` and `bash tests/antenna/run.sh`, which CI does not run |
@@ -54,8 +54,8 @@ width against the specification and every LEF pin for its Via1 landing,
 characterises the cells at both corners (`make char`), routes the register
 pipeline (`make block`) and runs it in Icarus (`make simulate`), runs
 `signoff run signoff/kadet.toml`, then the tests of `tests/runs/` that compare
-characterised and bench figures with second simulations or plant faults in the
-routed netlist, and last prints the study's table (`make study`).
+characterised and bench figures with second simulations, plant faults in the
+routed netlist or rerun the hold trial case on the extracted netlist, and last prints the study's table (`make study`).
 `.ci/run` runs both commands on a clean clone, each in an empty environment
 with an empty home, and prints the pending list.
 
@@ -117,9 +117,9 @@ made while it holds a row.
 | `tcl/` | build steps, checks and the Magic template procedures |
 | `spice/`, `mag/`, `lef/`, `verilog/`, `lib/` | schematic netlists, layouts with their painting scripts, LEF, Verilog models, Liberty |
 | `cells/` | the characteriser's description of each cell: pins, function, arcs, `max_capacitance`, `max_transition` and search brackets |
-| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4), `capture_detff_pe_x1.sp` and the study's `edges_CELL.sp` and `power_CELL.sp`, the fit of the edges benches `edges.tcl`, the data generator of the power benches `prbs.tcl`, and `hold_detff_jk_x1.sp`, which makes the hold trial case; `sizing/` the DETFF sizing driver |
+| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4), `capture_detff_pe_x1.sp` and the study's `edges_CELL.sp` and `power_CELL.sp`, the fit of the edges benches `edges.tcl`, and the data generator of the power benches `prbs.tcl`; `sizing/` the DETFF sizing driver |
 | `block/` | the register pipeline's RTL, SDC, flow configuration, antenna-diode step, SDF script and Icarus testbench |
 | `platform/kadet/` | the OpenROAD-flow-scripts platform of the library: views, site, power grid, tie, buffer and fill cells |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
 | `doc/` | template specification (`doc/template.rst`), design review (`doc/design_review.rst`), cell documents (`doc/cells/`), the characteriser's description (`doc/characterisation.rst`), the study of the DETFFs beside the kit's flip-flop (`doc/study.rst`, written by `study`) and datasheets (`doc/datasheets/`) |
-| `tests/` | unit tests, `runs/` the tests that compare characterised and bench figures with second simulations after `char` and the whole sign-off run, `cases/` written by the project (`cases/study/` the reports that `study` must accept or refuse), `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
+| `tests/` | unit tests, `runs/` the tests that compare characterised and bench figures with second simulations after `char` and the whole sign-off run, `cases/` written by the project (`cases/study/` the reports that `study` must accept or refuse, `cases/hold/` the hold trial deck of detff_jk_x1 with its figures and verdicts), `faults/` planted faults, `pin_access/` and `antenna/` the OpenROAD trials of pin access and of `repair_antennas`, `fill/` the row-fill trial |
