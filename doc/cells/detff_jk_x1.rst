@@ -492,15 +492,17 @@ and the layout alike. The painter draws I21 alone where it stood beside
 I12, and I12's diffusion, gate, Metal1, Via1s and Metal2 are gone, so lvs
 passes and only the retention row can see the fault. With the patch
 applied in a copy, ``signoff sim`` gave ``retained`` 0 and ``captured`` 1
-at typ and slow. In the clean-clone CI run the fault check took 33 s for
-all six faults of the library.
+at typ and slow. In the CI run of a clean clone at 2d74d04 the fault check
+took 22 s for all nine faults of the library.
 
 The hold trial deck is not a sign-off bench. Its verdicts are checked by
 the unit tests and its case is kept current by ``make runs`` (section 4).
 The specification's height row stays on the pending list with a 'tool:'
-reason, as for every cell (template specification, section 7), and ``tclsh kadet.tcl heights``
-passes the LEF's 5.04 um. The Liberty, the characterised arcs and the
-edge-match and supply rows come later and are held by the pending list.
+reason, as for every cell (template specification, section 7), and
+``tclsh kadet.tcl heights`` passes the LEF's 5.04 um. The edge-match row
+is met and both supply rows are missed at typ and slow. These rows and the
+Liberty are reported in KADET DETFF comparison (sections 3 to 5) and in
+section 8, and the supply rows are held by the pending list.
 
 Two checks of the sizing study's limits were run a second time through the
 sign-off's own simulation of the extracted netlist. ``signoff sim

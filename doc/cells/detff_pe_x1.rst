@@ -498,8 +498,9 @@ only the retention row can see the fault. With the patch applied in a copy,
 both. The specification's height row stays on the pending
 list with a 'tool:' reason, as for every cell (template specification,
 section 7), and ``tclsh kadet.tcl heights`` passes the LEF's 5.04 um. The
-Liberty, the characterised arcs and the edge-match and supply rows come
-later and are held by the pending list.
+edge-match row is met and both supply rows are missed at typ and slow, as
+reported in KADET DETFF comparison (sections 3 to 5). The supply rows are
+held by the pending list.
 
 ---------------------------------
 7. Beside sg13g2_dfrbpq_1
