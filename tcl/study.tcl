@@ -310,23 +310,11 @@ proc kadet::study::misses {report cells} {
 # ran in ...".
 proc kadet::study::revision {} {
     set root [kadet::root]
-    if {[auto_execok git] eq ""} {
-        return "a folder whose commit is not known, because git is not on PATH"
-    }
-    if {[catch {exec git -C $root rev-parse --show-toplevel 2>@1} top]} {
-        if {[string match "*not a git repository*" $top]} {
-            return "a folder that is no git work tree, so the commit is not known"
-        }
-        return "a folder whose commit git did not give ([lindex [split $top \n] 0])"
-    }
-    if {[file normalize $top] ne [file normalize $root]} {
-        return "a folder that is no git work tree of its own, so the commit is not known"
-    }
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
-        return "a git work tree with no commit"
-    }
-    if {[catch {exec git -C $root status --porcelain 2>@1} changes]} {
-        return "the work tree at commit $commit, whose changes git did not list"
+    if {[catch {exec git -C $root rev-parse --show-toplevel 2>@1} top]
+        || [file normalize $top] ne [file normalize $root]
+        || [catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]
+        || [catch {exec git -C $root status --porcelain 2>@1} changes]} {
+        return "a folder that is no git work tree, so the commit is not known"
     }
     if {[string trim $changes] ne ""} {
         return "the work tree at commit $commit, which has uncommitted changes"

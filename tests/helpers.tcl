@@ -111,26 +111,12 @@ proc in_scratch {scratch body} {
 # ngspice runs and the whole sign-off report
 #-----------------------------------------------------------------------
 
-# ngspice folder of the kit, from PDK_ROOT as kadet.tcl takes it.
-proc kit_spice {} {
-    global env
-    set pdk_root /opt/pdk
-    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
-        set pdk_root $env(PDK_ROOT)
-    }
-    return [file join $pdk_root ihp-sg13g2 libs.tech ngspice]
-}
-
-# Runs a deck in a scratch folder with one ngspice thread; returns the
-# log, or fails on an ngspice error.
+# Runs a deck in a scratch folder with the characteriser's ngspice
+# start-up (tcl/char.tcl must be sourced); returns the log, or fails on
+# an ngspice error.
 proc spice {deck} {
-    set kit [kit_spice]
     set folder [scratch]
-    set lines [list "set num_threads=1"]
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        lappend lines "osdi '[file join $kit osdi $model.osdi]'"
-    }
-    write_file $folder/.spiceinit [join $lines \n]\n
+    kadet::char::spiceinit $folder
     write_file $folder/deck.sp $deck
     set status [catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1"} log]
     if {$status} {
@@ -154,7 +140,7 @@ proc printed {log name} {
 # corner, its temperature and VDD, and the netlist.
 proc spice_header {corner netlist} {
     return [join [list "* second simulation" \
-                      ".lib [file join [kit_spice] models cornerMOSlv.lib] mos_[dict get $corner process]" \
+                      [kadet::char::models [dict get $corner process]] \
                       ".temp [dict get $corner temp]" \
                       ".param vdd=[dict get $corner vdd]" \
                       ".include $netlist"] \n]

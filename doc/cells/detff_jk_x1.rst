@@ -363,7 +363,7 @@ half the real hold time (finding 4 of the Design review of the KADET plan).
 The hold trial deck ``tests/cases/hold/hold_detff_jk_x1.sp`` shows this
 case on the extracted netlist at typ. D moves to 1 well before a CK edge,
 from a stored 0, and returns to 0 300 ps after the edge's 50% point. Its
-generator ``tests/cases/hold/generate.sh`` runs it with ngspice on the
+generator ``tests/cases/hold/generate.tcl`` runs it with ngspice on the
 netlist that ``make views`` writes and keeps the figures, with the
 netlist's hash, in ``tests/cases/hold/detff_jk_x1_typ.out``. They are
 given in the following table, in ps from the 50% point of CK. The verdicts,
@@ -371,7 +371,7 @@ labelled by reading each record against the trial rule of KADET
 architecture (section 7), are kept beside them in
 ``tests/cases/hold/detff_jk_x1_typ.expected``. The unit test char-7.12
 judges the stored figures with the characteriser's own rule, and
-``make runs`` reruns the deck (``generate.sh --check``) and fails when the
+``make runs`` reruns the deck (``generate.tcl --check``) and fails when the
 stored case no longer matches the current netlist.
 
 ==============  ====  ======  ============  ============  =======

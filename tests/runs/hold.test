@@ -8,17 +8,17 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] h
 
 # The unit test char-7.12 judges the stored figures of the hold case,
 # so the case must be the one that the extracted netlist of 'make
-# views' gives.  generate.sh --check reruns the deck on that netlist
+# views' gives.  generate.tcl --check reruns the deck on that netlist
 # and compares every line, the netlist's hash included.
 
-set generator [file join $root tests cases hold generate.sh]
+set generator [file join $root tests cases hold generate.tcl]
 set case      [file join $root tests cases hold detff_jk_x1_typ.out]
 set netlist   [file join $root build extracted detff_jk_x1.spice]
 
 # Runs the generator; returns {status output}.
 proc generate {args} {
     global generator
-    set status [catch {exec bash $generator {*}$args 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $generator {*}$args 2>@1} output]
     return [list $status $output]
 }
 
@@ -68,13 +68,13 @@ test hold-3.1 {a missing case file fails} -body {
 
 test hold-3.2 {a missing netlist fails} -body {
     generate --check --netlist [file join [scratch] none.spice]
-} -match glob -result {1 *no /*none.spice*}
+} -match glob -result {1 *no netlist /*none.spice*}
 
 test hold-3.3 {a netlist without the cell fails} -body {
     set garbled [file join [scratch] garbled.spice]
     write_file $garbled "* no cell here\n.subckt other A B\nR1 A B 1k\n.ends other\n"
     generate --check --netlist $garbled
-} -match glob -result {1 *generate.sh: *}
+} -match glob -result {1 *generate.tcl: *}
 
 test hold-3.4 {an unknown argument fails} -body {
     generate --corner slow

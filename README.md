@@ -28,7 +28,7 @@ When `PDK_ROOT` is unset or empty, the Makefile and `kadet.tcl` take
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults |
 | Magic 8.3 | layout painting, GDS, LEF and CDL output |
-| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh benches/sizing/sizing.tcl [--cell detff_jk_x1]`, none of which CI runs; ngspice also writes the hold trial case, `bash tests/cases/hold/generate.sh`, which `make runs` reruns with `--check` against the extracted netlist |
+| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh benches/sizing/sizing.tcl [--cell detff_jk_x1]`, none of which CI runs; ngspice also writes the hold trial case, `tclsh tests/cases/hold/generate.tcl`, which `make runs` reruns with `--check` against the extracted netlist |
 | tclsh 8.6 with tcllib | `kadet.tcl` and the unit tests |
 | ngspice 45 | the characteriser, `kadet.tcl char`, with the kit's PSP models |
 | OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout | the routed block, `kadet.tcl block`, from `$FLOW_HOME` (`/opt/orfs/flow` when unset); OpenROAD alone also runs the pin-access and antenna-diode trials, `bash tests/pin_access/run.sh` and `bash tests/antenna/run.sh`, which CI does not run |
