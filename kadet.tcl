@@ -11,6 +11,7 @@ source [file join $kadet::root tcl library.tcl]
 source [file join $kadet::root tcl views.tcl]
 source [file join $kadet::root tcl heights.tcl]
 source [file join $kadet::root tcl pins.tcl]
+source [file join $kadet::root tcl ngspice.tcl]
 source [file join $kadet::root tcl char.tcl]
 source [file join $kadet::root tcl results.tcl]
 source [file join $kadet::root tcl liberty.tcl]
@@ -18,9 +19,10 @@ source [file join $kadet::root tcl specify.tcl]
 source [file join $kadet::root tcl datasheet.tcl]
 source [file join $kadet::root tcl block.tcl]
 source [file join $kadet::root tcl study.tcl]
+source [file join $kadet::root tcl sizing.tcl]
 
 proc kadet::usage {} {
-    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | block | study | install"
+    return "usage: tclsh kadet.tcl \[--kit ihp-sg13g2\] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | block | study | size CELL | install"
 }
 
 proc kadet::main {argv} {
@@ -106,6 +108,9 @@ proc kadet::main {argv} {
         }
         study {
             study::command $words
+        }
+        size {
+            sizing::command $words
         }
         install {
             if {[llength $words]} {

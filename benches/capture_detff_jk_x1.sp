@@ -23,8 +23,8 @@ KADET detff_jk_x1 capture of each value on each clock edge
 * max_capacitance is the largest load that captured at the slow corner
 * on the extracted netlist (380 fF) less 30%, rounded down to 5 fF,
 * and max_transition the slowest clock edge that captured at that load
-* at every corner (1600 ps) less 30%, rounded down to 50 ps.  The sizing
-* driver stops when max_capacitance and its own result differ.
+* at every corner (1600 ps) less 30%, rounded down to 50 ps.  `tclsh
+* kadet.tcl size` stops when max_capacitance and its own result differ.
 .param max_capacitance=265f
 .param max_transition=1100p
 .param slew=50p

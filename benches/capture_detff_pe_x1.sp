@@ -24,8 +24,8 @@ KADET detff_pe_x1 capture of each value on each clock edge
 * on the extracted netlist (150 fF) less 30%, rounded down to 5 fF, and
 * max_transition the slowest clock edge that captured at that load at
 * every corner (800 ps) less 30%, rounded down to 50 ps.  Its 20% to 80%
-* time is 330 ps.  The sizing driver stops when max_capacitance and its
-* own result differ.
+* time is 330 ps.  `tclsh kadet.tcl size` stops when max_capacitance and
+* its own result differ.
 .param max_capacitance=105f
 .param max_transition=550p
 .param slew=50p

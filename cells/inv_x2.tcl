@@ -1,6 +1,11 @@
 #-----------------------------------------------------------------------
-# inv_x2.tcl   inverter, characterisation description
+# inv_x2.tcl   inverter, cell description
 #-----------------------------------------------------------------------
+
+title       "inverter"
+banner      "inverter, two fingers"
+sentence    "inv_x2 drives Y to the complement of A through a two-finger output stage."
+footprint   inv
 
 kind        combinational
 ports       {A Y VDD VSS}

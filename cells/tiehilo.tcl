@@ -1,6 +1,11 @@
 #-----------------------------------------------------------------------
-# tiehilo.tcl   tie cell, characterisation description
+# tiehilo.tcl   tie cell, cell description
 #-----------------------------------------------------------------------
+
+title       "tie cell"
+banner      "tie-high and tie-low outputs"
+sentence    "tiehilo holds HI at VDD and LO at VSS, so that a constant input is tied to a cell output rather than to a rail."
+footprint   tiehilo
 
 kind        tie
 ports       {HI LO VDD VSS}

@@ -40,76 +40,27 @@ library (kadet_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : kadet_slow_1p08V_125C;
-  lu_table_template (delay_inv_x2) {
+  lu_table_template (timing_delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
-  power_lut_template (energy_inv_x2) {
+  power_lut_template (power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
-  lu_table_template (delay_buf_x4) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
-  }
-  power_lut_template (energy_buf_x4) {
+  power_lut_template (passive_power_7x1) {
     variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
-  lu_table_template (delay_detff_jk_x1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
-    index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
-  }
-  power_lut_template (energy_detff_jk_x1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
-    index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
-  }
-  power_lut_template (pin_energy_detff_jk_x1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
-  }
-  lu_table_template (constraint_detff_jk_x1) {
+  lu_table_template (constraint_3x3) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1108, 0.66");
-    index_2 ("0.0186, 0.1108, 0.66");
   }
-  lu_table_template (delay_detff_pe_x1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
-    index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
-  }
-  power_lut_template (energy_detff_pe_x1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
-    index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
-  }
-  power_lut_template (pin_energy_detff_pe_x1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
-  }
-  lu_table_template (constraint_detff_pe_x1) {
+  lu_table_template (mpw_constraint_1) {
     variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.07835, 0.33");
-    index_2 ("0.0186, 0.07835, 0.33");
   }
   cell (inv_x2) {
     area : 12.096;
+    cell_footprint : "inv";
     cell_leakage_power : 599.918;
     leakage_power () {
       value : 291.505;
@@ -146,7 +97,9 @@ library (kadet_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_inv_x2) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.02528, 0.12761, 0.1973, 0.3126, 0.5056, 0.8273, 1.3634", \
             "0.05291, 0.1623, 0.2324, 0.3478, 0.541, 0.8628, 1.399", \
@@ -157,7 +110,9 @@ library (kadet_slow_1p08V_125C) {
             "0.1863, 0.7429, 0.9609, 1.2301, 1.5619, 1.9668, 2.508" \
           );
         }
-        rise_transition (delay_inv_x2) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.01642, 0.16014, 0.2599, 0.4247, 0.701, 1.1615, 1.9292", \
             "0.03282, 0.16049, 0.2597, 0.4246, 0.701, 1.1616, 1.9292", \
@@ -168,7 +123,9 @@ library (kadet_slow_1p08V_125C) {
             "0.2719, 0.6211, 0.7451, 0.8947, 1.0829, 1.3857, 2.0105" \
           );
         }
-        cell_fall (delay_inv_x2) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.02193, 0.09855, 0.15108, 0.23782, 0.38309, 0.6252, 1.0288", \
             "0.04812, 0.13397, 0.18618, 0.27307, 0.41837, 0.6605, 1.0641", \
@@ -179,7 +136,9 @@ library (kadet_slow_1p08V_125C) {
             "0.1777, 0.6888, 0.883, 1.121, 1.4125, 1.7664, 2.2021" \
           );
         }
-        fall_transition (delay_inv_x2) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.01152, 0.11305, 0.18369, 0.29979, 0.49472, 0.8195, 1.3611", \
             "0.02782, 0.11314, 0.18368, 0.29985, 0.49471, 0.8196, 1.3611", \
@@ -193,7 +152,9 @@ library (kadet_slow_1p08V_125C) {
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_inv_x2) {
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.00576012, 0.00627448, 0.00632825, 0.00636361, 0.0063824, 0.00638672, 0.00636224", \
             "0.00556881, 0.00599104, 0.00612203, 0.0062209, 0.00628613, 0.00632393, 0.00632213", \
@@ -204,7 +165,9 @@ library (kadet_slow_1p08V_125C) {
             "0.0132582, 0.00976396, 0.00898861, 0.00826915, 0.00763131, 0.00713127, 0.00679575" \
           );
         }
-        fall_power (energy_inv_x2) {
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "-0.00113138, -0.000659708, -0.000633133, -0.000611756, -0.000605587, -0.000599136, -0.000594844", \
             "-0.00138972, -0.00085313, -0.000765499, -0.000708903, -0.000664908, -0.000636349, -0.000618969", \
@@ -220,6 +183,7 @@ library (kadet_slow_1p08V_125C) {
   }
   cell (buf_x4) {
     area : 21.7728;
+    cell_footprint : "buf";
     cell_leakage_power : 1738.9;
     leakage_power () {
       value : 1986.44;
@@ -256,7 +220,9 @@ library (kadet_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_buf_x4) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.09811, 0.20763, 0.2778, 0.39331, 0.5865, 0.9082, 1.4444", \
             "0.13291, 0.24215, 0.31241, 0.428, 0.6212, 0.943, 1.4792", \
@@ -267,7 +233,9 @@ library (kadet_slow_1p08V_125C) {
             "0.6273, 0.7948, 0.8661, 0.9796, 1.1705, 1.4903, 2.0248" \
           );
         }
-        rise_transition (delay_buf_x4) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.03121, 0.16773, 0.26696, 0.43176, 0.708, 1.1685, 1.9361", \
             "0.03118, 0.1678, 0.26691, 0.4318, 0.7079, 1.1686, 1.9361", \
@@ -278,7 +246,9 @@ library (kadet_slow_1p08V_125C) {
             "0.1202, 0.2197, 0.2984, 0.4486, 0.7169, 1.1741, 1.9391" \
           );
         }
-        cell_fall (delay_buf_x4) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.0728, 0.157, 0.2098, 0.2968, 0.4422, 0.6845, 1.088", \
             "0.10737, 0.1917, 0.2446, 0.3316, 0.4771, 0.7193, 1.1229", \
@@ -289,7 +259,9 @@ library (kadet_slow_1p08V_125C) {
             "0.3737, 0.5156, 0.5727, 0.6592, 0.8028, 1.0431, 1.4451" \
           );
         }
-        fall_transition (delay_buf_x4) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.02309, 0.1209, 0.1909, 0.3069, 0.5019, 0.8267, 1.3683", \
             "0.02335, 0.1209, 0.1911, 0.3071, 0.5019, 0.8268, 1.3682", \
@@ -303,7 +275,9 @@ library (kadet_slow_1p08V_125C) {
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_buf_x4) {
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.009967, 0.0112164, 0.0114009, 0.0115023, 0.0115698, 0.0115981, 0.0116136", \
             "0.00960388, 0.010689, 0.0109176, 0.0110698, 0.0111665, 0.0112229, 0.0112567", \
@@ -314,7 +288,9 @@ library (kadet_slow_1p08V_125C) {
             "0.0160629, 0.014725, 0.0147906, 0.014919, 0.0150881, 0.0152622, 0.0154224" \
           );
         }
-        fall_power (energy_buf_x4) {
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.0166815, 0.0177779, 0.0178465, 0.0178876, 0.0179011, 0.0179176, 0.0179276", \
             "0.0162615, 0.0173464, 0.0174622, 0.0175319, 0.0175788, 0.0176168, 0.0176365", \
@@ -330,6 +306,7 @@ library (kadet_slow_1p08V_125C) {
   }
   cell (tiehilo) {
     area : 12.096;
+    cell_footprint : "tiehilo";
     cell_leakage_power : 9.39365;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -354,6 +331,7 @@ library (kadet_slow_1p08V_125C) {
   }
   cell (detff_jk_x1) {
     area : 65.3184;
+    cell_footprint : "detff_jk";
     cell_leakage_power : 2891.87;
     leakage_power () {
       value : 3316.81;
@@ -426,14 +404,18 @@ library (kadet_slow_1p08V_125C) {
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
-        rise_constraint (constraint_detff_jk_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "-0.308447, -0.352447, -0.532447", \
             "-0.248447, -0.290447, -0.482447", \
             "0.143553, 0.0915527, -0.104447" \
           );
         }
-        fall_constraint (constraint_detff_jk_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "-0.329297, -0.373297, -0.553297", \
             "-0.283297, -0.325297, -0.511297", \
@@ -444,14 +426,18 @@ library (kadet_slow_1p08V_125C) {
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
-        rise_constraint (constraint_detff_jk_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "-0.311182, -0.351182, -0.589182", \
             "-0.249182, -0.281182, -0.547182", \
             "0.142818, 0.0968184, -0.169182" \
           );
         }
-        fall_constraint (constraint_detff_jk_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "-0.32998, -0.36998, -0.60798", \
             "-0.28398, -0.31998, -0.57198", \
@@ -462,14 +448,18 @@ library (kadet_slow_1p08V_125C) {
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
-        rise_constraint (constraint_detff_jk_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "0.543555, 0.579555, 0.741555", \
             "0.517555, 0.555555, 0.711555", \
             "0.797555, 0.829555, 0.979555" \
           );
         }
-        fall_constraint (constraint_detff_jk_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "0.791406, 0.827406, 0.989406", \
             "0.759406, 0.797406, 0.953406", \
@@ -480,14 +470,18 @@ library (kadet_slow_1p08V_125C) {
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
-        rise_constraint (constraint_detff_jk_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "0.682422, 0.720422, 0.876422", \
             "0.650422, 0.690422, 0.840422", \
             "0.794422, 0.824422, 1.03442" \
           );
         }
-        fall_constraint (constraint_detff_jk_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "0.8125, 0.8505, 1.0065", \
             "0.7785, 0.8185, 0.9685", \
@@ -506,14 +500,32 @@ library (kadet_slow_1p08V_125C) {
       fall_capacitance : 0.00827107;
       max_transition : 0.66;
       internal_power () {
-        rise_power (pin_energy_detff_jk_x1) {
+        rise_power (passive_power_7x1) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
           values ( \
             "0.0275788, 0.0278233, 0.0276474, 0.0274519, 0.0274698, 0.0276458, 0.028306" \
           );
         }
-        fall_power (pin_energy_detff_jk_x1) {
+        fall_power (passive_power_7x1) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
           values ( \
             "0.0447184, 0.0441666, 0.0439428, 0.0437395, 0.0435739, 0.0435205, 0.0435552" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ( \
+            "0.222869" \
+          );
+        }
+        fall_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ( \
+            "0.257409" \
           );
         }
       }
@@ -528,7 +540,9 @@ library (kadet_slow_1p08V_125C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_detff_jk_x1) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.41455, 0.50805, 0.57011, 0.67234, 0.8427, 1.127, 1.6005", \
             "0.42262, 0.51613, 0.57817, 0.68033, 0.8512, 1.1351, 1.6086", \
@@ -539,7 +553,9 @@ library (kadet_slow_1p08V_125C) {
             "0.6201, 0.7135, 0.7755, 0.8776, 1.0483, 1.3325, 1.806" \
           );
         }
-        rise_transition (delay_detff_jk_x1) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.02876, 0.15034, 0.23788, 0.38322, 0.6272, 1.0341, 1.7123", \
             "0.02877, 0.15033, 0.23788, 0.38324, 0.6274, 1.0341, 1.7123", \
@@ -550,7 +566,9 @@ library (kadet_slow_1p08V_125C) {
             "0.0288, 0.15, 0.2378, 0.3832, 0.6274, 1.0341, 1.7123" \
           );
         }
-        cell_fall (delay_detff_jk_x1) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.4236, 0.5008, 0.5478, 0.6249, 0.7532, 0.9673, 1.3238", \
             "0.4314, 0.5087, 0.5557, 0.6326, 0.7611, 0.9751, 1.3317", \
@@ -561,7 +579,9 @@ library (kadet_slow_1p08V_125C) {
             "0.6288, 0.7059, 0.753, 0.83, 0.9585, 1.1724, 1.5289" \
           );
         }
-        fall_transition (delay_detff_jk_x1) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0277, 0.1116, 0.1725, 0.2748, 0.4466, 0.7336, 1.2119", \
             "0.0277, 0.1116, 0.1728, 0.2747, 0.4465, 0.7335, 1.212", \
@@ -577,7 +597,9 @@ library (kadet_slow_1p08V_125C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (delay_detff_jk_x1) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.4134, 0.5068, 0.5688, 0.6708, 0.8415, 1.1257, 1.5993", \
             "0.4181, 0.5115, 0.5734, 0.6756, 0.8464, 1.1305, 1.6041", \
@@ -588,7 +610,9 @@ library (kadet_slow_1p08V_125C) {
             "0.6754, 0.7688, 0.8308, 0.9329, 1.1034, 1.3878, 1.8614" \
           );
         }
-        rise_transition (delay_detff_jk_x1) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0287, 0.1501, 0.2375, 0.3832, 0.6273, 1.0342, 1.7121", \
             "0.0287, 0.1501, 0.2375, 0.3832, 0.6273, 1.0342, 1.7122", \
@@ -599,7 +623,9 @@ library (kadet_slow_1p08V_125C) {
             "0.0288, 0.1498, 0.2377, 0.3829, 0.6273, 1.0341, 1.7124" \
           );
         }
-        cell_fall (delay_detff_jk_x1) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.42523, 0.5024, 0.5493, 0.6264, 0.7549, 0.969, 1.3254", \
             "0.4301, 0.5072, 0.5542, 0.6311, 0.7596, 0.9737, 1.3301", \
@@ -610,7 +636,9 @@ library (kadet_slow_1p08V_125C) {
             "0.685, 0.7623, 0.8093, 0.8862, 1.0147, 1.2288, 1.5852" \
           );
         }
-        fall_transition (delay_detff_jk_x1) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.02771, 0.1116, 0.1724, 0.2745, 0.4465, 0.7336, 1.212", \
             "0.02772, 0.1116, 0.1724, 0.2746, 0.4465, 0.7336, 1.2119", \
@@ -624,7 +652,9 @@ library (kadet_slow_1p08V_125C) {
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (energy_detff_jk_x1) {
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0380631, 0.0382492, 0.0383192, 0.0385018, 0.0384333, 0.0376042, 0.0351175", \
             "0.0378079, 0.0380641, 0.0381274, 0.0381347, 0.0380767, 0.0374901, 0.035093", \
@@ -635,7 +665,9 @@ library (kadet_slow_1p08V_125C) {
             "0.0376203, 0.037925, 0.0379965, 0.038015, 0.0380421, 0.0380171, 0.0375958" \
           );
         }
-        fall_power (energy_detff_jk_x1) {
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0487195, 0.049249, 0.0489291, 0.049159, 0.0489772, 0.0491613, 0.0493546", \
             "0.0485442, 0.0488911, 0.0489273, 0.0490715, 0.0489753, 0.0489876, 0.0488865", \
@@ -651,6 +683,7 @@ library (kadet_slow_1p08V_125C) {
   }
   cell (detff_pe_x1) {
     area : 62.8992;
+    cell_footprint : "detff_pe";
     cell_leakage_power : 3854.83;
     leakage_power () {
       value : 3025.31;
@@ -723,14 +756,18 @@ library (kadet_slow_1p08V_125C) {
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
-        rise_constraint (constraint_detff_pe_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "-0.268115, -0.296115, -0.398115", \
             "-0.236115, -0.260115, -0.374115", \
             "-0.0801152, -0.110115, -0.218115" \
           );
         }
-        fall_constraint (constraint_detff_pe_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "-0.305029, -0.333029, -0.441029", \
             "-0.321029, -0.349029, -0.457029", \
@@ -741,14 +778,18 @@ library (kadet_slow_1p08V_125C) {
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
-        rise_constraint (constraint_detff_pe_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "-0.262988, -0.286988, -0.406988", \
             "-0.230988, -0.250988, -0.376988", \
             "-0.0689883, -0.0989883, -0.224988" \
           );
         }
-        fall_constraint (constraint_detff_pe_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "-0.298193, -0.320193, -0.440193", \
             "-0.314193, -0.338193, -0.458193", \
@@ -759,14 +800,18 @@ library (kadet_slow_1p08V_125C) {
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
-        rise_constraint (constraint_detff_pe_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "0.811182, 0.835182, 0.925182", \
             "0.783182, 0.809182, 0.893182", \
             "0.705182, 0.725182, 0.815182" \
           );
         }
-        fall_constraint (constraint_detff_pe_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "0.551465, 0.575465, 0.659465", \
             "0.577465, 0.599465, 0.683465", \
@@ -777,14 +822,18 @@ library (kadet_slow_1p08V_125C) {
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
-        rise_constraint (constraint_detff_pe_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "0.862158, 0.886158, 0.982158", \
             "0.838158, 0.866158, 0.956158", \
             "0.754158, 0.776158, 0.872158" \
           );
         }
-        fall_constraint (constraint_detff_pe_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "0.604199, 0.628199, 0.724199", \
             "0.622199, 0.650199, 0.740199", \
@@ -803,14 +852,32 @@ library (kadet_slow_1p08V_125C) {
       fall_capacitance : 0.00838723;
       max_transition : 0.33;
       internal_power () {
-        rise_power (pin_energy_detff_pe_x1) {
+        rise_power (passive_power_7x1) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
           values ( \
             "0.0249452, 0.0248569, 0.0246042, 0.0246651, 0.0246248, 0.0246102, 0.0247441" \
           );
         }
-        fall_power (pin_energy_detff_pe_x1) {
+        fall_power (passive_power_7x1) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
           values ( \
             "0.0419608, 0.0416806, 0.0413068, 0.0412581, 0.0410935, 0.0410019, 0.040979" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ( \
+            "0.303777" \
+          );
+        }
+        fall_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ( \
+            "0.314659" \
           );
         }
       }
@@ -825,7 +892,9 @@ library (kadet_slow_1p08V_125C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_detff_pe_x1) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.40219, 0.43855, 0.46393, 0.50525, 0.57386, 0.6879, 0.8759", \
             "0.40811, 0.44435, 0.46988, 0.51103, 0.57965, 0.6937, 0.8815", \
@@ -836,7 +905,9 @@ library (kadet_slow_1p08V_125C) {
             "0.5242, 0.5605, 0.586, 0.6272, 0.6959, 0.8099, 0.9975" \
           );
         }
-        rise_transition (delay_detff_pe_x1) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.04657, 0.08875, 0.12271, 0.17898, 0.27438, 0.4316, 0.6964", \
             "0.04659, 0.08892, 0.12229, 0.17909, 0.27452, 0.43162, 0.6965", \
@@ -847,7 +918,9 @@ library (kadet_slow_1p08V_125C) {
             "0.04675, 0.0888, 0.1225, 0.1791, 0.2744, 0.4314, 0.6965" \
           );
         }
-        cell_fall (delay_detff_pe_x1) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.5881, 0.6365, 0.6635, 0.7008, 0.7558, 0.8436, 0.9994", \
             "0.5939, 0.642, 0.6691, 0.7064, 0.7616, 0.8494, 1.0065", \
@@ -858,7 +931,9 @@ library (kadet_slow_1p08V_125C) {
             "0.7092, 0.7579, 0.7848, 0.8223, 0.8776, 0.966, 1.1278" \
           );
         }
-        fall_transition (delay_detff_pe_x1) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.0791, 0.1061, 0.1247, 0.1569, 0.218, 0.3411, 0.6943", \
             "0.0793, 0.1063, 0.1249, 0.1572, 0.2178, 0.3427, 0.702", \
@@ -874,7 +949,9 @@ library (kadet_slow_1p08V_125C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (delay_detff_pe_x1) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.3976, 0.434, 0.4594, 0.5007, 0.5693, 0.6834, 0.8728", \
             "0.401, 0.4373, 0.4628, 0.5041, 0.5727, 0.6868, 0.8761", \
@@ -885,7 +962,9 @@ library (kadet_slow_1p08V_125C) {
             "0.5283, 0.5646, 0.5899, 0.6312, 0.6998, 0.814, 1.003" \
           );
         }
-        rise_transition (delay_detff_pe_x1) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.0466, 0.0886, 0.1225, 0.1791, 0.275, 0.4323, 0.6965", \
             "0.0466, 0.0886, 0.1223, 0.1792, 0.275, 0.4324, 0.6965", \
@@ -896,7 +975,9 @@ library (kadet_slow_1p08V_125C) {
             "0.0466, 0.0886, 0.1226, 0.179, 0.2748, 0.4314, 0.6966" \
           );
         }
-        cell_fall (delay_detff_pe_x1) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.58855, 0.63785, 0.6652, 0.7029, 0.7576, 0.8433, 0.9903", \
             "0.5918, 0.6412, 0.6686, 0.7062, 0.7609, 0.8467, 0.9936", \
@@ -907,7 +988,9 @@ library (kadet_slow_1p08V_125C) {
             "0.7191, 0.7686, 0.7959, 0.8335, 0.8881, 0.974, 1.1234" \
           );
         }
-        fall_transition (delay_detff_pe_x1) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.08308, 0.1104, 0.1285, 0.1599, 0.2171, 0.3445, 0.6263", \
             "0.0831, 0.1104, 0.1285, 0.1598, 0.2168, 0.3436, 0.6252", \
@@ -921,7 +1004,9 @@ library (kadet_slow_1p08V_125C) {
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (energy_detff_pe_x1) {
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.0361351, 0.0363594, 0.0364426, 0.0365983, 0.036669, 0.0366954, 0.0364457", \
             "0.0358957, 0.0362188, 0.0363168, 0.036565, 0.0365155, 0.0365451, 0.0364893", \
@@ -932,7 +1017,9 @@ library (kadet_slow_1p08V_125C) {
             "0.0357107, 0.0358507, 0.035905, 0.0359918, 0.0359987, 0.0359964, 0.036087" \
           );
         }
-        fall_power (energy_detff_pe_x1) {
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.0450593, 0.0453934, 0.0455567, 0.0459297, 0.0461978, 0.0463328, 0.0478841", \
             "0.0451329, 0.0451724, 0.0454319, 0.0456091, 0.0460027, 0.0462723, 0.0475801", \

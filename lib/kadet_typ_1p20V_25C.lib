@@ -40,76 +40,27 @@ library (kadet_typ_1p20V_25C) {
     voltage : 1.20;
   }
   default_operating_conditions : kadet_typ_1p20V_25C;
-  lu_table_template (delay_inv_x2) {
+  lu_table_template (timing_delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
-  power_lut_template (energy_inv_x2) {
+  power_lut_template (power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
-  lu_table_template (delay_buf_x4) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
-  }
-  power_lut_template (energy_buf_x4) {
+  power_lut_template (passive_power_7x1) {
     variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
-  lu_table_template (delay_detff_jk_x1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
-    index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
-  }
-  power_lut_template (energy_detff_jk_x1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
-    index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
-  }
-  power_lut_template (pin_energy_detff_jk_x1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
-  }
-  lu_table_template (constraint_detff_jk_x1) {
+  lu_table_template (constraint_3x3) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1108, 0.66");
-    index_2 ("0.0186, 0.1108, 0.66");
   }
-  lu_table_template (delay_detff_pe_x1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
-    index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
-  }
-  power_lut_template (energy_detff_pe_x1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
-    index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
-  }
-  power_lut_template (pin_energy_detff_pe_x1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
-  }
-  lu_table_template (constraint_detff_pe_x1) {
+  lu_table_template (mpw_constraint_1) {
     variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.07835, 0.33");
-    index_2 ("0.0186, 0.07835, 0.33");
   }
   cell (inv_x2) {
     area : 12.096;
+    cell_footprint : "inv";
     cell_leakage_power : 91.2715;
     leakage_power () {
       value : 77.5704;
@@ -146,7 +97,9 @@ library (kadet_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_inv_x2) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.01866, 0.08436, 0.1288, 0.2024, 0.3256, 0.5309, 0.8732", \
             "0.03845, 0.1174, 0.1621, 0.236, 0.3593, 0.5647, 0.907", \
@@ -157,7 +110,9 @@ library (kadet_typ_1p20V_25C) {
             "0.12, 0.5232, 0.6923, 0.9097, 1.1866, 1.5314, 1.9582" \
           );
         }
-        rise_transition (delay_inv_x2) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.01101, 0.10445, 0.1686, 0.275, 0.4537, 0.7517, 1.2485", \
             "0.02827, 0.10489, 0.1685, 0.2751, 0.4537, 0.7516, 1.2484", \
@@ -168,7 +123,9 @@ library (kadet_typ_1p20V_25C) {
             "0.2228, 0.5, 0.6107, 0.7483, 0.9191, 1.1338, 1.4749" \
           );
         }
-        cell_fall (delay_inv_x2) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.01638, 0.06238, 0.09397, 0.14582, 0.23279, 0.3777, 0.6192", \
             "0.03504, 0.09715, 0.12871, 0.18062, 0.26761, 0.4126, 0.6541", \
@@ -179,7 +136,9 @@ library (kadet_typ_1p20V_25C) {
             "0.1138, 0.4888, 0.6398, 0.8301, 1.0687, 1.3619, 1.7206" \
           );
         }
-        fall_transition (delay_inv_x2) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.00779, 0.06824, 0.11094, 0.1814, 0.29898, 0.4949, 0.8218", \
             "0.02363, 0.0714, 0.11132, 0.18147, 0.29898, 0.4949, 0.8219", \
@@ -193,7 +152,9 @@ library (kadet_typ_1p20V_25C) {
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_inv_x2) {
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.00710118, 0.00766504, 0.00790297, 0.00799291, 0.00804561, 0.00807785, 0.00809677", \
             "0.00719394, 0.00717458, 0.00753682, 0.00772169, 0.00785359, 0.00794342, 0.00800075", \
@@ -204,7 +165,9 @@ library (kadet_typ_1p20V_25C) {
             "0.0276283, 0.0205206, 0.018527, 0.0165026, 0.0145261, 0.0127199, 0.011216" \
           );
         }
-        fall_power (energy_inv_x2) {
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "-0.00174462, -0.00102316, -0.000971584, -0.000932962, -0.000918521, -0.000906115, -0.000898466", \
             "-0.00178337, -0.0013201, -0.00119026, -0.00109221, -0.00101832, -0.000968958, -0.000938264", \
@@ -220,6 +183,7 @@ library (kadet_typ_1p20V_25C) {
   }
   cell (buf_x4) {
     area : 21.7728;
+    cell_footprint : "buf";
     cell_leakage_power : 317.073;
     leakage_power () {
       value : 374.033;
@@ -256,7 +220,9 @@ library (kadet_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_buf_x4) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.06295, 0.13312, 0.17787, 0.25169, 0.375, 0.5804, 0.9226", \
             "0.09742, 0.16731, 0.21227, 0.2861, 0.4094, 0.6149, 0.9572", \
@@ -267,7 +233,9 @@ library (kadet_typ_1p20V_25C) {
             "0.4723, 0.5894, 0.6377, 0.711, 0.8328, 1.0369, 1.3778" \
           );
         }
-        rise_transition (delay_buf_x4) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.01972, 0.10891, 0.17267, 0.27917, 0.4579, 0.7558, 1.2526", \
             "0.02005, 0.1085, 0.17287, 0.2793, 0.4578, 0.7558, 1.2526", \
@@ -278,7 +246,9 @@ library (kadet_typ_1p20V_25C) {
             "0.0905, 0.1591, 0.2065, 0.2983, 0.4685, 0.762, 1.2563" \
           );
         }
-        cell_fall (delay_buf_x4) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.04885, 0.1003, 0.1322, 0.1842, 0.2713, 0.4163, 0.6578", \
             "0.08031, 0.1321, 0.1639, 0.216, 0.3031, 0.4481, 0.6897", \
@@ -289,7 +259,9 @@ library (kadet_typ_1p20V_25C) {
             "0.2207, 0.321, 0.3599, 0.4146, 0.5014, 0.6458, 0.8864" \
           );
         }
-        fall_transition (delay_buf_x4) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.0146, 0.0736, 0.1159, 0.1862, 0.3035, 0.4996, 0.8265", \
             "0.01638, 0.0737, 0.1158, 0.1861, 0.3036, 0.4996, 0.8264", \
@@ -303,7 +275,9 @@ library (kadet_typ_1p20V_25C) {
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_buf_x4) {
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.0122887, 0.0134667, 0.0140125, 0.0142209, 0.0143474, 0.0144075, 0.0144427", \
             "0.0118783, 0.0126843, 0.0133176, 0.0136316, 0.0138313, 0.013955, 0.0140347", \
@@ -314,7 +288,9 @@ library (kadet_typ_1p20V_25C) {
             "0.0295701, 0.0252985, 0.0254495, 0.0254814, 0.0256116, 0.0258024, 0.0260081" \
           );
         }
-        fall_power (energy_buf_x4) {
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
             "0.0208844, 0.022334, 0.0224377, 0.022494, 0.022523, 0.0225412, 0.0225505", \
             "0.0203939, 0.0217741, 0.0219594, 0.022106, 0.0221917, 0.0222467, 0.0222833", \
@@ -330,6 +306,7 @@ library (kadet_typ_1p20V_25C) {
   }
   cell (tiehilo) {
     area : 12.096;
+    cell_footprint : "tiehilo";
     cell_leakage_power : 37.469;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -354,6 +331,7 @@ library (kadet_typ_1p20V_25C) {
   }
   cell (detff_jk_x1) {
     area : 65.3184;
+    cell_footprint : "detff_jk";
     cell_leakage_power : 552.423;
     leakage_power () {
       value : 564.024;
@@ -426,14 +404,18 @@ library (kadet_typ_1p20V_25C) {
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
-        rise_constraint (constraint_detff_jk_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "-0.186426, -0.226426, -0.358426", \
             "-0.124426, -0.166426, -0.304426", \
             "0.281574, 0.223574, 0.0675742" \
           );
         }
-        fall_constraint (constraint_detff_jk_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "-0.19873, -0.23873, -0.37073", \
             "-0.14673, -0.18673, -0.32473", \
@@ -444,14 +426,18 @@ library (kadet_typ_1p20V_25C) {
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
-        rise_constraint (constraint_detff_jk_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "-0.189502, -0.229502, -0.439502", \
             "-0.125502, -0.163502, -0.387502", \
             "0.280498, 0.222498, -0.015502" \
           );
         }
-        fall_constraint (constraint_detff_jk_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "-0.201465, -0.241465, -0.437465", \
             "-0.149465, -0.179465, -0.403465", \
@@ -462,14 +448,18 @@ library (kadet_typ_1p20V_25C) {
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
-        rise_constraint (constraint_detff_jk_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "0.329541, 0.363541, 0.489541", \
             "0.299541, 0.337541, 0.457541", \
             "0.649541, 0.675541, 0.771541" \
           );
         }
-        fall_constraint (constraint_detff_jk_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "0.471484, 0.505484, 0.631484", \
             "0.431484, 0.465484, 0.585484", \
@@ -480,14 +470,18 @@ library (kadet_typ_1p20V_25C) {
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
-        rise_constraint (constraint_detff_jk_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "0.425781, 0.461781, 0.551781", \
             "0.383781, 0.421781, 0.523781", \
             "0.649781, 0.675781, 0.831781" \
           );
         }
-        fall_constraint (constraint_detff_jk_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.1108, 0.66");
+          index_2 ("0.0186, 0.1108, 0.66");
           values ( \
             "0.506641, 0.542641, 0.632641", \
             "0.462641, 0.498641, 0.588641", \
@@ -506,14 +500,32 @@ library (kadet_typ_1p20V_25C) {
       fall_capacitance : 0.00788607;
       max_transition : 0.66;
       internal_power () {
-        rise_power (pin_energy_detff_jk_x1) {
+        rise_power (passive_power_7x1) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
           values ( \
             "0.0346234, 0.0345845, 0.0344792, 0.0344495, 0.0346364, 0.0352821, 0.0368241" \
           );
         }
-        fall_power (pin_energy_detff_jk_x1) {
+        fall_power (passive_power_7x1) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
           values ( \
             "0.0553948, 0.0553571, 0.0550083, 0.0546989, 0.0547376, 0.0549369, 0.0547814" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ( \
+            "0.136284" \
+          );
+        }
+        fall_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ( \
+            "0.159941" \
           );
         }
       }
@@ -528,7 +540,9 @@ library (kadet_typ_1p20V_25C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_detff_jk_x1) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.25452, 0.31432, 0.35391, 0.4191, 0.528, 0.7095, 1.0118", \
             "0.26152, 0.32142, 0.36099, 0.4262, 0.535, 0.7165, 1.0188", \
@@ -539,7 +553,9 @@ library (kadet_typ_1p20V_25C) {
             "0.4113, 0.4711, 0.5107, 0.5759, 0.6848, 0.8663, 1.1686" \
           );
         }
-        rise_transition (delay_detff_jk_x1) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.01818, 0.09689, 0.15355, 0.24745, 0.4056, 0.6688, 1.1077", \
             "0.01819, 0.09706, 0.15356, 0.24742, 0.4056, 0.6688, 1.1077", \
@@ -550,7 +566,9 @@ library (kadet_typ_1p20V_25C) {
             "0.0182, 0.0969, 0.1535, 0.2474, 0.4056, 0.6689, 1.1078" \
           );
         }
-        cell_fall (delay_detff_jk_x1) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.2597, 0.3071, 0.3354, 0.3815, 0.4584, 0.5866, 0.8", \
             "0.2666, 0.314, 0.3424, 0.3885, 0.4654, 0.5935, 0.8069", \
@@ -561,7 +579,9 @@ library (kadet_typ_1p20V_25C) {
             "0.4158, 0.4633, 0.4916, 0.5377, 0.6146, 0.7427, 0.9561" \
           );
         }
-        fall_transition (delay_detff_jk_x1) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0173, 0.068, 0.1046, 0.1661, 0.2697, 0.4432, 0.7319", \
             "0.0173, 0.068, 0.1046, 0.1661, 0.2698, 0.4432, 0.7319", \
@@ -577,7 +597,9 @@ library (kadet_typ_1p20V_25C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (delay_detff_jk_x1) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.2562, 0.3159, 0.3555, 0.4208, 0.5298, 0.7112, 1.0135", \
             "0.2616, 0.3213, 0.3609, 0.4262, 0.5352, 0.7166, 1.0189", \
@@ -588,7 +610,9 @@ library (kadet_typ_1p20V_25C) {
             "0.4865, 0.5463, 0.5859, 0.6512, 0.76, 0.9415, 1.2439" \
           );
         }
-        rise_transition (delay_detff_jk_x1) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0182, 0.0966, 0.1533, 0.2474, 0.4056, 0.6688, 1.1076", \
             "0.0182, 0.0966, 0.1533, 0.2475, 0.4056, 0.6689, 1.1077", \
@@ -599,7 +623,9 @@ library (kadet_typ_1p20V_25C) {
             "0.0182, 0.0965, 0.1532, 0.2476, 0.4056, 0.6689, 1.1077" \
           );
         }
-        cell_fall (delay_detff_jk_x1) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.26204, 0.3094, 0.3377, 0.3838, 0.4608, 0.589, 0.8023", \
             "0.26739, 0.3148, 0.3431, 0.3892, 0.4662, 0.5944, 0.8077", \
@@ -610,7 +636,9 @@ library (kadet_typ_1p20V_25C) {
             "0.4885, 0.5359, 0.5642, 0.6103, 0.6873, 0.8154, 1.0288" \
           );
         }
-        fall_transition (delay_detff_jk_x1) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0173, 0.0679, 0.1045, 0.166, 0.2697, 0.4432, 0.7319", \
             "0.0173, 0.0679, 0.1045, 0.166, 0.2697, 0.4431, 0.7319", \
@@ -624,7 +652,9 @@ library (kadet_typ_1p20V_25C) {
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (energy_detff_jk_x1) {
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0474557, 0.0478422, 0.0479454, 0.0476926, 0.0479643, 0.0477569, 0.0478972", \
             "0.0470613, 0.0474699, 0.0475492, 0.047662, 0.0476919, 0.0478571, 0.0476307", \
@@ -635,7 +665,9 @@ library (kadet_typ_1p20V_25C) {
             "0.0479681, 0.0484036, 0.0484218, 0.0484242, 0.0484863, 0.0485273, 0.0485314" \
           );
         }
-        fall_power (energy_detff_jk_x1) {
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.03372, 0.06112, 0.1108, 0.2008, 0.3641, 0.66");
+          index_2 ("0.001, 0.02067, 0.03445, 0.05724, 0.0954, 0.159, 0.265");
           values ( \
             "0.0606321, 0.0607951, 0.0612813, 0.061102, 0.0613534, 0.0611227, 0.0613645", \
             "0.0604912, 0.0608925, 0.0609326, 0.0607345, 0.0609953, 0.0608808, 0.0608897", \
@@ -651,6 +683,7 @@ library (kadet_typ_1p20V_25C) {
   }
   cell (detff_pe_x1) {
     area : 62.8992;
+    cell_footprint : "detff_pe";
     cell_leakage_power : 1103.09;
     leakage_power () {
       value : 578;
@@ -723,14 +756,18 @@ library (kadet_typ_1p20V_25C) {
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
-        rise_constraint (constraint_detff_pe_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "-0.162842, -0.188842, -0.266842", \
             "-0.128842, -0.156842, -0.240842", \
             "0.0391582, 0.0031582, -0.0868418" \
           );
         }
-        fall_constraint (constraint_detff_pe_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "-0.185742, -0.211742, -0.295742", \
             "-0.193742, -0.221742, -0.305742", \
@@ -741,14 +778,18 @@ library (kadet_typ_1p20V_25C) {
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
-        rise_constraint (constraint_detff_pe_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "-0.160107, -0.186107, -0.288107", \
             "-0.126107, -0.152107, -0.260107", \
             "0.0358926, 0.00789258, -0.106107" \
           );
         }
-        fall_constraint (constraint_detff_pe_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "-0.182324, -0.206324, -0.314324", \
             "-0.190324, -0.214324, -0.322324", \
@@ -759,14 +800,18 @@ library (kadet_typ_1p20V_25C) {
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
-        rise_constraint (constraint_detff_pe_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "0.480273, 0.502273, 0.568273", \
             "0.456273, 0.478273, 0.544273", \
             "0.394273, 0.416273, 0.488273" \
           );
         }
-        fall_constraint (constraint_detff_pe_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "0.359863, 0.381863, 0.447863", \
             "0.379863, 0.401863, 0.467863", \
@@ -777,14 +822,18 @@ library (kadet_typ_1p20V_25C) {
       timing () {
         related_pin : "CK";
         timing_type : hold_falling;
-        rise_constraint (constraint_detff_pe_x1) {
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "0.534326, 0.558326, 0.630326", \
             "0.512326, 0.538326, 0.604326", \
             "0.446326, 0.468326, 0.540326" \
           );
         }
-        fall_constraint (constraint_detff_pe_x1) {
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.07835, 0.33");
+          index_2 ("0.0186, 0.07835, 0.33");
           values ( \
             "0.41084, 0.43484, 0.50684", \
             "0.42484, 0.45084, 0.51684", \
@@ -803,14 +852,32 @@ library (kadet_typ_1p20V_25C) {
       fall_capacitance : 0.00858242;
       max_transition : 0.33;
       internal_power () {
-        rise_power (pin_energy_detff_pe_x1) {
+        rise_power (passive_power_7x1) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
           values ( \
             "0.0318958, 0.0313991, 0.0313016, 0.0313325, 0.0311914, 0.0313287, 0.031758" \
           );
         }
-        fall_power (pin_energy_detff_pe_x1) {
+        fall_power (passive_power_7x1) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
           values ( \
             "0.052774, 0.0523882, 0.0519158, 0.051742, 0.0516586, 0.0517574, 0.0520808" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ( \
+            "0.177447" \
+          );
+        }
+        fall_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ( \
+            "0.192588" \
           );
         }
       }
@@ -825,7 +892,9 @@ library (kadet_typ_1p20V_25C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_detff_pe_x1) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.24649, 0.26975, 0.286, 0.31238, 0.35628, 0.42915, 0.5486", \
             "0.25173, 0.27496, 0.29122, 0.31766, 0.3615, 0.43437, 0.5538", \
@@ -836,7 +905,9 @@ library (kadet_typ_1p20V_25C) {
             "0.34576, 0.369, 0.3853, 0.4116, 0.4556, 0.5284, 0.6477" \
           );
         }
-        rise_transition (delay_detff_pe_x1) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.02903, 0.05646, 0.07804, 0.11521, 0.17678, 0.27757, 0.45", \
             "0.029, 0.05642, 0.0784, 0.11493, 0.17662, 0.27756, 0.45", \
@@ -847,7 +918,9 @@ library (kadet_typ_1p20V_25C) {
             "0.02896, 0.0562, 0.0781, 0.115, 0.1764, 0.2771, 0.45" \
           );
         }
-        cell_fall (delay_detff_pe_x1) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.3272, 0.354, 0.3691, 0.3904, 0.4226, 0.4743, 0.5623", \
             "0.3323, 0.3592, 0.3742, 0.3956, 0.4278, 0.4795, 0.5677", \
@@ -858,7 +931,9 @@ library (kadet_typ_1p20V_25C) {
             "0.4265, 0.4532, 0.4683, 0.4896, 0.5219, 0.5737, 0.6634" \
           );
         }
-        fall_transition (delay_detff_pe_x1) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.0419, 0.0584, 0.0701, 0.0903, 0.1276, 0.1967, 0.3729", \
             "0.042, 0.0585, 0.0701, 0.0904, 0.1276, 0.1969, 0.3746", \
@@ -874,7 +949,9 @@ library (kadet_typ_1p20V_25C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (delay_detff_pe_x1) {
+        cell_rise (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.2445, 0.2677, 0.2839, 0.3104, 0.3543, 0.4273, 0.548", \
             "0.2485, 0.2717, 0.2879, 0.3144, 0.3582, 0.4313, 0.552", \
@@ -885,7 +962,9 @@ library (kadet_typ_1p20V_25C) {
             "0.364, 0.3873, 0.4035, 0.4298, 0.4737, 0.5466, 0.6663" \
           );
         }
-        rise_transition (delay_detff_pe_x1) {
+        rise_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.029, 0.0565, 0.0784, 0.1152, 0.1771, 0.2783, 0.4497", \
             "0.029, 0.0564, 0.0784, 0.1152, 0.177, 0.2782, 0.4498", \
@@ -896,7 +975,9 @@ library (kadet_typ_1p20V_25C) {
             "0.0291, 0.0562, 0.0784, 0.1151, 0.177, 0.2764, 0.4498" \
           );
         }
-        cell_fall (delay_detff_pe_x1) {
+        cell_fall (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.32695, 0.35435, 0.3696, 0.3912, 0.4234, 0.4748, 0.56", \
             "0.33092, 0.3583, 0.3735, 0.3952, 0.4274, 0.4788, 0.5639", \
@@ -907,7 +988,9 @@ library (kadet_typ_1p20V_25C) {
             "0.4469, 0.4741, 0.4894, 0.5109, 0.543, 0.5941, 0.6802" \
           );
         }
-        fall_transition (delay_detff_pe_x1) {
+        fall_transition (timing_delay_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.04347, 0.0598, 0.0716, 0.0918, 0.1278, 0.1935, 0.3431", \
             "0.04329, 0.0599, 0.0716, 0.0918, 0.1279, 0.1935, 0.3429", \
@@ -921,7 +1004,9 @@ library (kadet_typ_1p20V_25C) {
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (energy_detff_pe_x1) {
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.0454195, 0.0455919, 0.0459043, 0.0457785, 0.045822, 0.0460775, 0.0459833", \
             "0.0450841, 0.0453951, 0.045322, 0.0454353, 0.0454833, 0.0457859, 0.0459107", \
@@ -932,7 +1017,9 @@ library (kadet_typ_1p20V_25C) {
             "0.0452276, 0.0453877, 0.0454676, 0.0455678, 0.0455863, 0.0455664, 0.0457098" \
           );
         }
-        fall_power (energy_detff_pe_x1) {
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.03004, 0.04851, 0.07835, 0.1265, 0.2043, 0.33");
+          index_2 ("0.001, 0.00819, 0.01365, 0.02268, 0.0378, 0.063, 0.105");
           values ( \
             "0.0575571, 0.0571453, 0.0574397, 0.0575162, 0.0574359, 0.0581752, 0.0593241", \
             "0.0571375, 0.0571604, 0.0573727, 0.0574534, 0.0574754, 0.0579636, 0.0591246", \

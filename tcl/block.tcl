@@ -78,7 +78,7 @@ proc kadet::block {} {
 
     # flow steps
     set work [run_folder block]
-    set cores [char::cores]
+    set cores [ngspice::cores]
     set pdk_root [pdk_root]
     foreach step $block_steps {
         set started [clock seconds]

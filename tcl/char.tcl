@@ -23,6 +23,10 @@ namespace eval kadet::char {
     variable pushout      1.10
     variable end_share    0.10
 
+    # longest CK level tried for min_pulse_width, ns; the shortest is
+    # two ramps, so that the level has a top
+    variable pulse_top    2.0
+
     # ngspice
     variable max_step 20p
     variable options {
@@ -31,16 +35,22 @@ namespace eval kadet::char {
     }
 
 
-    # cells that the characteriser knows, in Liberty order
-    variable cells {inv_x2 buf_x4 tiehilo detff_jk_x1 detff_pe_x1}
-
-    # keys that each kind of description must hold
+    # keys of every description, and those of each kind
+    variable common {kind title ports}
     variable required {
-        combinational {kind ports inputs outputs function arcs drive}
-        tie           {kind ports inputs outputs function}
-        detff         {kind ports inputs outputs clock data storage max_capacitance
-                       max_transition setup_bracket hold_bracket}
+        combinational {banner sentence footprint inputs outputs function arcs drive}
+        tie           {banner sentence footprint inputs outputs function}
+        detff         {banner sentence footprint inputs outputs clock data storage
+                       max_capacitance max_transition setup_bracket hold_bracket}
+        fill          {}
+        antenna       {}
     }
+    variable optional {
+        detff {sizing}
+    }
+
+    # kinds that the characteriser measures
+    variable measured {combinational tie detff}
 }
 
 #-----------------------------------------------------------------------
@@ -49,54 +59,126 @@ namespace eval kadet::char {
 
 # A description is a Tcl list of keys and values, with comment lines.
 proc kadet::char::description {cell {folder ""}} {
+    variable common
     variable required
+    variable optional
     if {$folder eq ""} {
         set folder [kadet::path cells]
     }
     set file [file join $folder $cell.tcl]
+    set name [kadet::relative $file]
     set text [kadet::read_text $file "description of $cell"]
     set lines [lmap line [split $text \n] {
         if {[string match #* [string trim $line]]} continue
         set line
     }]
-    set body [join $lines \n]
-    if {[catch {llength $body} count] || $count % 2} {
-        kadet::fail "[kadet::relative $file]: not a list of keys and values" 1
-    }
-    set found [dict create {*}$body]
+    set found [kadet::pairs [join $lines \n] "" $name]
     if {![dict exists $found kind] || ![dict exists $required [dict get $found kind]]} {
-        kadet::fail "[kadet::relative $file]: kind is one of [join [dict keys $required] {, }]" 1
+        kadet::fail "$name: kind is one of [join [dict keys $required] {, }]" 1
     }
-    foreach key [dict get $required [dict get $found kind]] {
+    set kind [dict get $found kind]
+    set keys [concat $common [dict get $required $kind]]
+    foreach key $keys {
         if {![dict exists $found $key]} {
-            kadet::fail "[kadet::relative $file]: $key is missing" 1
+            kadet::fail "$name: $key is missing" 1
         }
     }
-    if {[dict get $found kind] eq "detff"} {
+    set allowed [concat $keys [expr {[dict exists $optional $kind] ? [dict get $optional $kind] : {}}]]
+    foreach key [dict keys $found] {
+        if {$key ni $allowed} {
+            kadet::fail "$name: $key is no key of a $kind description" 1
+        }
+    }
+    check_ports $found $name
+    if {$kind eq "detff"} {
         foreach key {max_capacitance max_transition} {
             set value [dict get $found $key]
             if {![string is double -strict $value] || $value <= 0} {
-                kadet::fail "[kadet::relative $file]: $key is no positive number" 1
+                kadet::fail "$name: $key is no positive number" 1
             }
         }
         set storage [dict get $found storage]
         if {[catch {llength $storage} count] || $count == 0 || $count % 2} {
-            kadet::fail "[kadet::relative $file]: storage is a list of node and Q or !Q" 1
+            kadet::fail "$name: storage is a list of node and Q or !Q" 1
         }
         foreach {node sense} $storage {
             if {$sense ni {Q !Q}} {
-                kadet::fail "[kadet::relative $file]: storage gives node $node the level '$sense', not Q or !Q" 1
+                kadet::fail "$name: storage gives node $node the level '$sense', not Q or !Q" 1
             }
         }
         foreach key {setup_bracket hold_bracket} {
             lassign [dict get $found $key] low high
             if {[llength [dict get $found $key]] != 2 || ![string is double -strict $low]
                 || ![string is double -strict $high] || $low >= $high} {
-                kadet::fail "[kadet::relative $file]: $key is {low high}, ns" 1
+                kadet::fail "$name: $key is {low high}, ns" 1
+            }
+        }
+        foreach key {clock data} {
+            if {[dict get $found $key] ni [dict get $found inputs]} {
+                kadet::fail "$name: the $key pin [dict get $found $key] is no input" 1
             }
         }
     }
     dict set found cell $cell
+    return $found
+}
+
+# Ports in schematic order: VDD, VSS and every input and output once,
+# and nothing else.
+proc kadet::char::check_ports {found name} {
+    set ports [dict get $found ports]
+    if {[catch {llength $ports} count] || $count == 0} {
+        kadet::fail "$name: ports is no list of pin names" 1
+    }
+    set signals {}
+    foreach key {inputs outputs} {
+        if {[dict exists $found $key]} {
+            lappend signals {*}[dict get $found $key]
+        }
+    }
+    foreach pin [list {*}$signals VDD VSS] {
+        if {[llength [lsearch -all -exact $ports $pin]] != 1} {
+            kadet::fail "$name: ports must name $pin once" 1
+        }
+    }
+    if {[dict get $found kind] in {fill antenna}} {
+        return
+    }
+    foreach port $ports {
+        if {$port ni [list {*}$signals VDD VSS]} {
+            kadet::fail "$name: port $port is neither an input, an output nor a supply" 1
+        }
+    }
+}
+
+# Instance line of a cell from its ports in schematic order.  A port's
+# node is its name in lower case, VSS is ground and VDD the node vdd;
+# nodes maps a port to another node.
+proc kadet::char::instance {name description {nodes {}}} {
+    set line [list X$name]
+    foreach port [dict get $description ports] {
+        if {[dict exists $nodes $port]} {
+            lappend line [dict get $nodes $port]
+        } elseif {$port eq "VSS"} {
+            lappend line 0
+        } else {
+            lappend line [string tolower $port]
+        }
+    }
+    lappend line [dict get $description cell]
+    return [join $line " "]
+}
+
+# Cells that the characteriser measures, in the library's order, which
+# is also the order of the Liberty.
+proc kadet::char::cells {} {
+    variable measured
+    set found {}
+    foreach cell $kadet::cells {
+        if {[dict get [description $cell] kind] in $measured} {
+            lappend found $cell
+        }
+    }
     return $found
 }
 
@@ -156,37 +238,9 @@ proc kadet::char::grids {description} {
 # corners and netlists
 #-----------------------------------------------------------------------
 
-# Corners of the locked limits file: name, process, vdd and temp.
-proc kadet::char::corners {{file ""}} {
-    if {$file eq ""} {
-        set file [kadet::path signoff kadet.limits.toml]
-    }
-    set text [kadet::read_text $file "limits file"]
-    set found {}
-    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
-        set entry {}
-        foreach line [split $block \n] {
-            if {[regexp {^\s*(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-                dict set entry $key $value
-            }
-        }
-        foreach key {name process vdd temp} {
-            if {![dict exists $entry $key]} {
-                kadet::fail "[kadet::relative $file]: a corner has no $key" 1
-            }
-        }
-        dict set found [dict get $entry name] $entry
-    }
-    return $found
-}
-
+# A corner of the runner's table, checked against the limits file.
 proc kadet::char::corner {name} {
-    set all [corners]
-    if {![dict exists $all $name]} {
-        kadet::fail "unknown corner '$name' (corners: [join [dict keys $all] {, }])"
-    }
-    return [dict get $all $name]
+    return [kadet::ngspice::corner $name]
 }
 
 # The netlist that signoff extract wrote.  It must come from the layout
@@ -215,24 +269,6 @@ proc kadet::char::netlist {cell} {
 # deck pieces
 #-----------------------------------------------------------------------
 
-proc kadet::char::models {process} {
-    set file [file join [kadet::pdk_root] ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    if {![file exists $file]} {
-        kadet::fail "the kit's device models are missing: $file" 1
-    }
-    return ".lib $file mos_$process"
-}
-
-proc kadet::char::spiceinit {folder} {
-    set osdi [file join [kadet::pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
-    set lines [list "* ngspice start-up for one characterisation session" \
-                   "set num_threads=1" "set ngbehavior=hsa"]
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        lappend lines "osdi '[file join $osdi $model.osdi]'"
-    }
-    kadet::write_text [file join $folder .spiceinit] [join $lines \n]\n
-}
-
 # Circuit file: header, the cell, its sources and load.  Delay and
 # leakage circuits take the tighter options, since a 20% to 80% slew of
 # under 20 ps at a light load came out 8 ps long with ngspice's default
@@ -240,14 +276,12 @@ proc kadet::char::spiceinit {folder} {
 proc kadet::char::circuit {folder name title corner netlist params body} {
     variable options
     set kind [expr {[string match trial_* $name] ? "trial" : "delay"}]
-    set lines [list "* $title" [models [dict get $corner process]] \
-                   ".option [dict get $options $kind]" \
-                   ".temp [dict get $corner temp]" \
-                   ".param vdd=[dict get $corner vdd]"]
+    set lines [list "* $title" {*}[kadet::ngspice::header $corner [list $netlist]] \
+                   ".option [dict get $options $kind]"]
     foreach {key value} $params {
         lappend lines ".param $key=$value"
     }
-    lappend lines ".include $netlist" {*}$body ".end"
+    lappend lines {*}$body ".end"
     kadet::write_text [file join $folder $name] [join $lines \n]\n
 }
 
@@ -353,23 +387,21 @@ proc kadet::char::deck_combinational {folder description corner netlist grids} {
     set cell   [dict get $description cell]
     set input  [lindex [dict get $description inputs] 0]
     set output [lindex [dict get $description outputs] 0]
-    set ports  [dict get $description ports]
-    set nodes  [lmap port $ports {string tolower $port}]
-    set nodes  [lmap node $nodes {expr {$node eq "vdd" ? "vdd" : $node eq "vss" ? "0" : $node}}]
+    set dut    [instance dut $description]
     set in [string tolower $input]
     set out [string tolower $output]
 
     set body [list \
         "Vvdd vdd 0 {vdd}" \
         [pwl $in $in 0 {hp 1 2*hp 0} ramp] \
-        "Xdut [join $nodes { }] $cell" \
+        $dut \
         "Cload $out 0 {load}"]
     circuit $folder delay.cir "$cell delays" $corner $netlist \
         {ramp 100p hp 4n load 1f} $body
 
     foreach bit {0 1} {
         state_circuit $folder leakage_$bit.cir "$cell leakage, $input at $bit" $corner $netlist \
-            [list "Vvdd vdd 0 {vdd}" "Xdut [join $nodes { }] $cell"] [list $in $bit] {}
+            [list "Vvdd vdd 0 {vdd}" $dut] [list $in $bit] {}
     }
 
     set vdd [dict get $corner vdd]
@@ -420,12 +452,8 @@ proc kadet::char::deck_combinational {folder description corner netlist grids} {
 
 proc kadet::char::deck_tie {folder description corner netlist grids} {
     set cell [dict get $description cell]
-    set nodes [lmap port [dict get $description ports] {
-        set node [string tolower $port]
-        expr {$node eq "vss" ? "0" : $node}
-    }]
     state_circuit $folder leakage_0.cir "$cell leakage" $corner $netlist \
-        [list "Vvdd vdd 0 {vdd}" "Xdut [join $nodes { }] $cell"] {} {}
+        [list "Vvdd vdd 0 {vdd}" [instance dut $description]] {} {}
     set lines [preamble $cell $corner {} {}]
     lappend lines "source leakage_0.cir" "tran 1u 400u 0 20u" \
         "meas tran i0 avg i(vvdd) from=360u to=400u"
@@ -457,7 +485,8 @@ proc kadet::char::deck_detff {folder description corner netlist grids} {
     variable leakage_states
     set cell [dict get $description cell]
     set vdd  [dict get $corner vdd]
-    set dut  "Xdut d ck q vdd 0 $cell"
+    set dut  [instance dut $description [list [dict get $description clock] ck \
+                  [dict get $description data] d [lindex [dict get $description outputs] 0] q]]
 
     # delays, slews, energies and pin charges
     set clock {}
@@ -517,9 +546,35 @@ proc kadet::char::deck_detff {folder description corner netlist grids} {
         }
     }
 
+    # pulse-width trials at the first constraint slew: instance a writes
+    # 1 and b writes 0 at the edge at tt, which opens a level of width w;
+    # the edge at t0 stored the other values
+    variable pulse_top
+    set ramp [expr {[lindex [dict get $grids constraint] 0] / 0.6}]
+    set pulse(t0) [format %.4g [expr {0.1 + $ramp / 2}]]
+    set pulse(td) [format %.4g [expr {$pulse(t0) + $far_hold}]]
+    set pulse(tt) [format %.4g [expr {$pulse(td) + $far_setup}]]
+    set pulse(stop) [format %.4g [expr {$pulse(tt) + $pulse_top + 3.0}]]
+    set pulse(low) [format %.4g [expr {2 * $ramp}]]
+    set pulse(ramp) [format %.6g $ramp]
+    set load [lindex [dict get $grids loads] 0]p
+    foreach level {high low} {
+        set start [expr {$level eq "high" ? 1 : 0}]
+        set clock [list $pulse(t0)n [expr {1 - $start}] $pulse(tt)n $start "$pulse(tt)n+w" [expr {1 - $start}]]
+        set body [list "Vvdd vdd 0 {vdd}" [pwl ck ck $start $clock ramp]]
+        foreach name {a b} value {1 0} {
+            lappend body [pwl d$name d$name [expr {1 - $value}] [list $pulse(td)n $value] dramp] \
+                [instance $name $description [list [dict get $description clock] ck \
+                    [dict get $description data] d$name [lindex [dict get $description outputs] 0] q$name]] \
+                "C$name q$name 0 $load"
+        }
+        circuit $folder trial_pulse_$level.cir "$cell trial, CK $level for w" $corner $netlist \
+            [list ramp $pulse(ramp)n dramp 100p w [expr {$pulse_top + 1.0}]n] $body
+    }
+
     set lines [preamble $cell $corner $grids {
         si li ramp load hp stop dramp point at di ci dr from ref refok trials low high
-        steps width widened bracketed x pass good_high step found}]
+        steps width widened bracketed x pass good_high step found refa refb}]
     lappend lines "let const.dramp = [expr {$quick / 0.6}]e-9"
     lappend lines {*}[detff_delays $vdd]
     lappend lines {*}[detff_leakage]
@@ -531,6 +586,9 @@ proc kadet::char::deck_detff {folder description corner netlist grids} {
                                            far_setup $far_setup far_hold $far_hold]]
             }
         }
+    }
+    foreach level {high low} {
+        lappend lines {*}[detff_pulse $level $vdd [array get pulse]]
     }
     lappend lines "echo \"KADET end\"" "quit" ".endc" ".end"
     kadet::write_text [file join $folder char.sp] [join $lines \n]\n
@@ -702,18 +760,7 @@ proc kadet::char::detff_constraint {description kind test edge vdd times} {
         "      end" \
         "    end" \
         "  end" \
-        "  let const.step = 0" \
-        "  while (const.step < const.steps) & (const.bracketed = 1)" \
-        "    let const.x = (const.low + const.high) / 2"
-    lappend lines {*}$trial
-    lappend lines \
-        "    if const.pass = 1" \
-        "      let const.high = const.x" \
-        "    else" \
-        "      let const.low = const.x" \
-        "    end" \
-        "    let const.step = const.step + 1" \
-        "  end" \
+        {*}[bisection const.steps $trial "  "] \
         "  let const.found = const.high" \
         "  echo \"KADET constraint $name \$&const.di \$&const.ci \$&const.found \$&const.low \$&const.bracketed \$&const.step \$&const.trials \$&const.ref \$&const.refok\"" \
         "  let const.point = const.point + 1" \
@@ -721,107 +768,110 @@ proc kadet::char::detff_constraint {description kind test edge vdd times} {
     return $lines
 }
 
+# Control lines of a bisection while the search is bracketed: count
+# steps, each a trial at the middle that moves const.high on a pass and
+# const.low on a failure.  The trial lines come as they are.
+proc kadet::char::bisection {count trial indent} {
+    set lines [list "${indent}let const.step = 0" \
+                   "${indent}while (const.step < $count) & (const.bracketed = 1)" \
+                   "$indent  let const.x = (const.low + const.high) / 2"]
+    lappend lines {*}$trial
+    foreach line {
+        "if const.pass = 1" "  let const.high = const.x" "else" "  let const.low = const.x" "end"
+        "let const.step = const.step + 1"
+    } {
+        lappend lines "$indent  $line"
+    }
+    lappend lines "${indent}end"
+    return $lines
+}
+
+# Search for the shortest CK level of one kind, high or low, at which
+# the edge that opens it still writes both values by the trial rule,
+# bisected by count between two ramps and pulse_top.  A pulsed cell's
+# own pulse is cut short by the edge that closes the level, so it
+# writes late or not at all below the limit.
+proc kadet::char::detff_pulse {level vdd times} {
+    variable max_step
+    variable first_steps
+    variable pulse_top
+    variable pushout
+    dict with times {}
+    set from [format %.6ge-9 [expr {$tt - $ramp / 2}]]
+    set name pulse_$level
+    set final_a "qa_end >= [bound high $vdd]"
+    set final_b "qb_end <= [bound low $vdd]"
+
+    # crossings of both instances after the test edge
+    set measures {}
+    foreach q {qa qb} sense {rise fall} {
+        lappend measures \
+            "  let ${q}_mid = -1" \
+            "  meas tran ${q}_mid when v($q)=[expr {$vdd / 2}] $sense=1 from=$from" \
+            "  let ${q}_again = -1" \
+            "  meas tran ${q}_again when v($q)=[expr {$vdd / 2}] cross=2 from=$from" \
+            "  let ${q}_end = -1" \
+            "  meas tran ${q}_end find v($q) at=${stop}n"
+    }
+
+    # one trial at const.x; sets const.pass
+    set trial [list \
+        "    alterparam w = \$&const.x" \
+        "    reset" \
+        "    tran 1p ${stop}n 0 $max_step" \
+        {*}[lmap line $measures {string cat "  " $line}] \
+        "    let late_a = qa_mid - ${tt}e-9" \
+        "    let push_a = $pushout * const.refa - late_a" \
+        "    let settle_a = qa_end - [bound high $vdd]" \
+        "    let late_b = qb_mid - ${tt}e-9" \
+        "    let push_b = $pushout * const.refb - late_b" \
+        "    let settle_b = [bound low $vdd] - qb_end" \
+        "    let const.pass = 0" \
+        "    if (qa_mid > 0) & (push_a >= 0) & (qa_again < 0) & (settle_a >= 0) & (qb_mid > 0) & (push_b >= 0) & (qb_again < 0) & (settle_b >= 0)" \
+        "      let const.pass = 1" \
+        "    end" \
+        "    echo \"KADET ptrial $name \$&const.x \$&late_a \$&push_a \$&qa_again \$&settle_a \$&late_b \$&push_b \$&qb_again \$&settle_b \$&const.pass\"" \
+        "    destroy all" \
+        "    let const.trials = const.trials + 1"]
+
+    set lines [list "* $name" "source trial_$name.cir" "setplot const" \
+                   "alterparam w = [expr {$pulse_top + 1.0}]e-9" \
+                   "reset" \
+                   "tran 1p ${stop}n 0 $max_step" \
+                   {*}$measures \
+                   "let const.refa = qa_mid - ${tt}e-9" \
+                   "let const.refb = qb_mid - ${tt}e-9" \
+                   "let const.refok = 0" \
+                   "if (qa_mid > 0) & (qb_mid > 0) & (qa_again < 0) & (qb_again < 0) & ($final_a) & ($final_b)" \
+                   "  let const.refok = 1" \
+                   "end" \
+                   "destroy all" \
+                   "let const.trials = 0" \
+                   "let const.low = ${low}e-9" \
+                   "let const.high = ${pulse_top}e-9" \
+                   "let const.bracketed = -1" \
+                   "let const.x = const.high"]
+    lappend lines {*}$trial
+    lappend lines "let const.good_high = const.pass" "let const.x = const.low"
+    lappend lines {*}$trial
+    lappend lines \
+        "if (const.good_high = 1) & (const.pass = 0)" \
+        "  let const.bracketed = 1" \
+        "end" \
+        {*}[bisection $first_steps $trial ""] \
+        "echo \"KADET pulse $name \$&const.high \$&const.low \$&const.bracketed \$&const.step \$&const.trials \$&const.refa \$&const.refb \$&const.refok\""
+    return $lines
+}
+
 #-----------------------------------------------------------------------
 # sessions
 #-----------------------------------------------------------------------
 
-namespace eval kadet::char {
-    variable queue   {}
-    variable running 0
-    variable done    0
-    variable total   0
-    variable failed  {}
-    variable started
-    variable logs
-}
-
-proc kadet::char::cores {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
-        return $count
-    }
-    return 1
-}
-
-# Runs every session, at most jobs at a time, and returns the failures
-# as {session message}.
-proc kadet::char::run_sessions {sessions jobs} {
-    global env
-    variable queue $sessions
-    variable running 0
-    variable done 0
-    variable total [llength $sessions]
-    variable failed {}
-    set env(OMP_NUM_THREADS) 1
-    while {$running < $jobs && [llength $queue]} {
-        launch
-    }
-    while {$running} {
-        vwait kadet::char::running
-    }
-    return $failed
-}
-
-# ngspice's output comes through the pipe and is copied into the run
-# folder's ngspice.out.  A shell redirection would close the pipe at the
-# start, and the close that waits for the process would then hold up
-# every other session.
-proc kadet::char::launch {} {
-    variable queue
-    variable running
-    variable started
-    variable logs
-    set queue [lassign $queue session]
-    set folder [dict get $session folder]
-    set here [pwd]
-    cd $folder
-    set pipe [open [list | ngspice -b char.sp 2>@1] r]
-    cd $here
-    set logs($pipe) [open [file join $folder ngspice.out] w]
-    fconfigure $pipe -blocking 0 -translation binary
-    fconfigure $logs($pipe) -translation binary
-    set started($pipe) [clock milliseconds]
-    fileevent $pipe readable [list kadet::char::finished $pipe $session]
-    incr running
-}
-
-proc kadet::char::finished {pipe session} {
-    variable queue
-    variable running
-    variable done
-    variable total
-    variable failed
-    variable started
-    variable logs
-    puts -nonewline $logs($pipe) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    close $logs($pipe)
-    unset logs($pipe)
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe} message]
-    set seconds [expr {([clock milliseconds] - $started($pipe)) / 1000}]
-    unset started($pipe)
-    set name "[dict get $session cell] at [dict get $session corner]"
-    if {$status} {
-        lappend failed $session "ngspice failed ([lindex [split $message \n] 0]); see [kadet::relative [dict get $session folder]]/ngspice.out"
-    } elseif {[catch {collect $session} message options]} {
-        lappend failed $session [lindex [kadet::failure $message $options] 1]
-    }
-    incr done
-    puts "char: $done of $total done ($name, $seconds s)"
-    flush stdout
-    if {[llength $queue]} {
-        launch
-    }
-    incr running -1
-}
-
 # Results of a finished session, stored beside its deck.
-proc kadet::char::collect {session} {
+proc kadet::char::collect {session log} {
     set folder [dict get $session folder]
-    set where [kadet::relative $folder]/ngspice.out
-    set text [kadet::read_text [file join $folder ngspice.out] "ngspice output"]
+    set where [kadet::relative $log]
+    set text [kadet::read_text $log "ngspice output"]
     set found [results $text [dict get $session description] [dict get $session corner_facts] \
                    [dict get $session grids] $where]
     dict set found netlist [kadet::relative [dict get $session netlist]]
@@ -859,10 +909,10 @@ proc kadet::char::usage {} {
 }
 
 proc kadet::char::command {argv} {
-    variable cells
+    set cells [cells]
     set chosen_corners {}
     set chosen $cells
-    set jobs [cores]
+    set jobs [kadet::ngspice::cores]
     set write_only 0
     while {[llength $argv]} {
         set argv [lassign $argv word]
@@ -922,17 +972,18 @@ proc kadet::char::command {argv} {
                 set netlist [netlist $cell]
                 set grids [grids $description]
                 set folder [session_folder $corner $cell]
-                spiceinit $folder
+                kadet::ngspice::spiceinit $folder
                 deck_[dict get $description kind] $folder $description [dict get $facts $corner] $netlist $grids
                 lappend sessions [dict create cell $cell corner $corner corner_facts [dict get $facts $corner] \
-                                      folder $folder description $description grids $grids netlist $netlist]
+                                      folder $folder deck char.sp label "$cell at $corner" \
+                                      description $description grids $grids netlist $netlist]
             }
         }
         # DETFFs first, since they take the longest
         set sessions [lsort -command kadet::char::longest_first $sessions]
         puts "char: [llength $sessions] sessions at [join $chosen_corners {, }], $jobs at a time"
         flush stdout
-        set failed [run_sessions $sessions $jobs]
+        set failed [kadet::ngspice::pool $sessions $jobs kadet::char::collect char]
         if {[llength $failed]} {
             foreach {session message} $failed {
                 puts stderr "char: [dict get $session cell] at [dict get $session corner]: $message"
@@ -956,7 +1007,7 @@ proc kadet::char::command {argv} {
 # Verilog models from the typical results and the datasheets, when the
 # results of both corners are there.
 proc kadet::char::write_views {corner results} {
-    variable cells
+    set cells [cells]
     set name [kadet::liberty::name $corner]
     set file [kadet::path build lib $name.lib]
     file mkdir [file dirname $file]
@@ -964,4 +1015,74 @@ proc kadet::char::write_views {corner results} {
     file rename -force $file.new $file
     puts "char: wrote [kadet::relative $file]"
     views_after $corner $results
+}
+
+#-----------------------------------------------------------------------
+# views after a corner
+#-----------------------------------------------------------------------
+
+# Verilog models from the typical results; datasheets once the results
+# of both corners are stored.
+proc kadet::char::views_after {corner results} {
+    set cells [cells]
+    if {$corner eq "typ"} {
+        set files {}
+        foreach cell $cells {
+            set found [results_of $results $corner $cell]
+            lappend files [kadet::path build verilog $cell.v] \
+                [kadet::verilog::model [description $cell] $found]
+        }
+        publish $files
+        puts "char: wrote [llength $cells] Verilog models in build/verilog"
+    }
+
+    set both {}
+    foreach name {typ slow} {
+        if {$name eq $corner} {
+            dict set both $name $results
+            continue
+        }
+        foreach cell $cells {
+            if {![file isfile [results_file $name $cell]]} {
+                puts "char: datasheets wait for the $name results"
+                return
+            }
+        }
+        foreach cell $cells {
+            dict set both $name $cell [load $name $cell]
+        }
+    }
+    set files {}
+    foreach cell $cells {
+        lappend files [kadet::path build doc $cell.md] \
+            [kadet::datasheet::page [description $cell] \
+                 [results_of [dict get $both typ] typ $cell] \
+                 [results_of [dict get $both slow] slow $cell]]
+    }
+    publish $files
+    puts "char: wrote [llength $cells] datasheets in build/doc"
+}
+
+proc kadet::char::results_of {results corner cell} {
+    if {![dict exists $results $cell]} {
+        kadet::fail "no stored results of $cell at $corner were handed on" 1
+    }
+    set found [dict get $results $cell]
+    if {[catch {dict get $found cell} name] || $name ne $cell
+            || [catch {dict get $found corner} stored] || $stored ne $corner} {
+        kadet::fail "[kadet::relative [results_file $corner $cell]]: the stored results are not those of $cell at $corner" 1
+    }
+    return $found
+}
+
+# Writes {file text ...} once every text is made, each through a
+# temporary file, so that a failed cell leaves the last set whole.
+proc kadet::char::publish {files} {
+    foreach {file text} $files {
+        file mkdir [file dirname $file]
+        kadet::write_text $file.new $text
+    }
+    foreach {file text} $files {
+        file rename -force $file.new $file
+    }
 }

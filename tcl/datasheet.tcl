@@ -3,30 +3,6 @@
 #-----------------------------------------------------------------------
 
 namespace eval kadet::datasheet {
-    # title and function sentence of each cell
-    variable about {
-        inv_x2 {
-            title    "inverter"
-            function "inv_x2 drives Y to the complement of A through a two-finger output stage."
-        }
-        buf_x4 {
-            title    "buffer"
-            function "buf_x4 drives X to the level of A through an x4 output stage."
-        }
-        tiehilo {
-            title    "tie cell"
-            function "tiehilo holds HI at VDD and LO at VSS, so that a constant input is tied to a cell output rather than to a rail."
-        }
-        detff_jk_x1 {
-            title    "single-latch DETFF"
-            function "detff_jk_x1 is a single-latch double-edge-triggered flip-flop (DETFF), and Q takes the value of D at both edges of CK."
-        }
-        detff_pe_x1 {
-            title    "pulsed DETFF"
-            function "detff_pe_x1 is a pulsed double-edge-triggered flip-flop (DETFF), and Q takes the value of D at both edges of CK."
-        }
-    }
-
     # line length of the paragraphs
     variable width 76
 }
@@ -137,12 +113,8 @@ proc kadet::datasheet::point {typ slow} {
 #-----------------------------------------------------------------------
 
 proc kadet::datasheet::page {description typ slow} {
-    variable about
     set cell [dict get $description cell]
     set kind [dict get $description kind]
-    if {![dict exists $about $cell]} {
-        kadet::fail "no datasheet title for $cell" 1
-    }
     foreach found [list $typ $slow] {
         if {[kadet::char::field $found kind] ne $kind} {
             kadet::fail "[kadet::char::where $found]: the stored results are of kind [dict get $found kind] and the description of $cell is $kind" 1
@@ -155,9 +127,9 @@ proc kadet::datasheet::page {description typ slow} {
 
     # title and function
     set number 0
-    set lines [list "# $cell [dict get $about $cell title]" ""]
+    set lines [list "# $cell [dict get $description title]" ""]
     lappend lines {*}[heading [incr number] Function]
-    lappend lines {*}[paragraph "[dict get $about $cell function] The cell occupies [fixed [kadet::liberty::area $cell] 2] um2, the area of its LEF outline. Every figure of this datasheet is given at two corners: [join $corners { and }]."]
+    lappend lines {*}[paragraph "[dict get $description sentence] The cell occupies [fixed [kadet::liberty::area $cell] 2] um2, the area of its LEF outline. Every figure of this datasheet is given at two corners: [join $corners { and }]."]
 
     lappend lines {*}[heading [incr number] Pins] {*}[pins $description $typ $slow]
     if {$kind ne "tie"} {
@@ -167,6 +139,7 @@ proc kadet::datasheet::page {description typ slow} {
     }
     if {$kind eq "detff"} {
         lappend lines {*}[heading [incr number] "Setup and hold"] {*}[constraints $description $typ $slow]
+        lappend lines {*}[heading [incr number] "Pulse width"] {*}[pulse_widths $description $typ $slow]
     }
     lappend lines {*}[heading [incr number] Power]
     if {$kind ne "tie"} {
@@ -219,8 +192,7 @@ proc kadet::datasheet::pins {description typ slow} {
                           {l l r r l} $rows]
     switch -- $kind {
         detff {
-            variable about
-            set title "$cell [dict get $about $cell title]"
+            set title "$cell [dict get $description title]"
             lappend lines {*}[paragraph "The limits come from the sizing study of the cell document \"$title\", section 3, and the delay tables end at them."]
         }
         combinational {
@@ -316,6 +288,32 @@ proc kadet::datasheet::constraints {description typ slow} {
     set lines [paragraph "Each entry of the following table is the greatest of its constraint table, which runs over $data and $clock slews from [ps [lindex $slews 0]] ps to [ps [lindex $slews end]] ps."]
     lappend lines {*}[table [list Constraint "$clock edge" "$data edge" "Typ (ps)" "Slow (ps)"] \
                           {l l l r r} $rows]
+    return $lines
+}
+
+proc kadet::datasheet::pulse_widths {description typ slow} {
+    set clock [dict get $description clock]
+    set rows {}
+    foreach level {high low} {
+        set row [list $level]
+        foreach found [list $typ $slow] {
+            lappend row [ps [kadet::char::pulse_width $found $level]]
+        }
+        lappend rows $row
+    }
+    set slews {}
+    foreach found [list $typ $slow] {
+        set slew [kadet::char::field $found pulse_slew]
+        if {![kadet::char::number $slew] || $slew <= 0} {
+            kadet::fail "[kadet::char::where $found]: pulse_slew is no positive number" 1
+        }
+        lappend slews [ps $slew]
+    }
+    if {[lindex $slews 0] ne [lindex $slews 1]} {
+        kadet::fail "the typ and slow pulse widths of [dict get $typ cell] were taken at different slews" 1
+    }
+    set lines [paragraph "The following table gives the shortest $clock level at which the edge that opens it still writes both values, with Q no more than 10% later than after a long level, at a $clock slew of [lindex $slews 0] ps. It is the Liberty's min_pulse_width of that level. A shorter level cuts the cell's own write short."]
+    lappend lines {*}[table [list "$clock level" "Typ (ps)" "Slow (ps)"] {l r r} $rows]
     return $lines
 }
 

@@ -2,20 +2,14 @@
 # liberty.tcl   KADET Liberty writer, from stored results
 #-----------------------------------------------------------------------
 
-namespace eval kadet::liberty {
-    # corner name to library name
-    variable names {
-        typ  kadet_typ_1p20V_25C
-        slow kadet_slow_1p08V_125C
-    }
-}
+namespace eval kadet::liberty {}
 
 proc kadet::liberty::name {corner} {
-    variable names
-    if {![dict exists $names $corner]} {
+    variable ::kadet::ngspice::corners
+    if {![dict exists $corners $corner]} {
         kadet::fail "no library name for corner '$corner'" 1
     }
-    return [dict get $names $corner]
+    return [dict get $corners $corner library]
 }
 
 proc kadet::liberty::number {value} {
@@ -47,13 +41,59 @@ proc kadet::liberty::values {indent rows} {
     return $lines
 }
 
-proc kadet::liberty::table {indent kind template rows {one_row 0}} {
-    set lines [list "$indent$kind ($template) \{"]
-    if {$one_row} {
+# Table group with its own index, as the kit writes every table; one
+# row of values for a one-dimensional table (no index_2).
+proc kadet::liberty::table {indent kind template index_1 index_2 rows} {
+    set lines [list "$indent$kind ($template) \{" "$indent  index_1 ([index $index_1]);"]
+    if {[llength $index_2]} {
+        lappend lines "$indent  index_2 ([index $index_2]);"
+    } else {
         set rows [list $rows]
     }
     lappend lines {*}[values "$indent  " $rows] "$indent\}"
     return $lines
+}
+
+proc kadet::liberty::scalar {indent kind value} {
+    return [list "$indent$kind (scalar) \{" {*}[values "$indent  " [list [list $value]]] "$indent\}"]
+}
+
+# Templates, named by table size as the kit names them, with the
+# variables only: every table gives its own index.
+proc kadet::liberty::templates {cells results} {
+    set sizes {}
+    foreach cell $cells {
+        set found [dict get $results $cell]
+        if {![dict exists $found slews]} continue
+        set size "[llength [dict get $found slews]]x[llength [dict get $found loads]]"
+        dict set sizes "lu_table_template timing_delay_$size" \
+            {input_net_transition total_output_net_capacitance}
+        dict set sizes "power_lut_template power_$size" \
+            {input_transition_time total_output_net_capacitance}
+        if {[dict exists $found constraints]} {
+            set count [llength [dict get $found constraint_slews]]
+            dict set sizes "power_lut_template passive_power_[llength [dict get $found slews]]x1" \
+                {input_transition_time}
+            dict set sizes "lu_table_template constraint_${count}x$count" \
+                {constrained_pin_transition related_pin_transition}
+            dict set sizes "lu_table_template mpw_constraint_1" {constrained_pin_transition}
+        }
+    }
+    set lines {}
+    dict for {head variables} $sizes {
+        lassign $head group name
+        lappend lines "  $group ($name) \{"
+        foreach variable $variables number {1 2} {
+            if {$variable eq ""} continue
+            lappend lines "    variable_$number : $variable;"
+        }
+        lappend lines "  \}"
+    }
+    return $lines
+}
+
+proc kadet::liberty::size {rows} {
+    return "[llength $rows]x[llength [lindex $rows 0]]"
 }
 
 # LEF size of a cell, um2
@@ -129,40 +169,7 @@ proc kadet::liberty::library {corner cells results} {
         "  \}" \
         "  default_operating_conditions : $name;"]
 
-    # templates, one set for each cell, since grids follow the drive
-    foreach cell $cells {
-        set found [dict get $results $cell]
-        if {![dict exists $found slews]} continue
-        set slews [dict get $found slews]
-        set loads [dict get $found loads]
-        lappend lines \
-            "  lu_table_template (delay_$cell) \{" \
-            "    variable_1 : input_net_transition;" \
-            "    variable_2 : total_output_net_capacitance;" \
-            "    index_1 ([index $slews]);" \
-            "    index_2 ([index $loads]);" \
-            "  \}" \
-            "  power_lut_template (energy_$cell) \{" \
-            "    variable_1 : input_transition_time;" \
-            "    variable_2 : total_output_net_capacitance;" \
-            "    index_1 ([index $slews]);" \
-            "    index_2 ([index $loads]);" \
-            "  \}"
-        if {[dict exists $found constraints]} {
-            set constraint [dict get $found constraint_slews]
-            lappend lines \
-                "  power_lut_template (pin_energy_$cell) \{" \
-                "    variable_1 : input_transition_time;" \
-                "    index_1 ([index $slews]);" \
-                "  \}" \
-                "  lu_table_template (constraint_$cell) \{" \
-                "    variable_1 : constrained_pin_transition;" \
-                "    variable_2 : related_pin_transition;" \
-                "    index_1 ([index $constraint]);" \
-                "    index_2 ([index $constraint]);" \
-                "  \}"
-        }
-    }
+    lappend lines {*}[templates $cells $results]
     foreach cell $cells {
         lappend lines {*}[cell [dict get $results $cell] [kadet::char::description $cell]]
     }
@@ -176,7 +183,8 @@ proc kadet::liberty::library {corner cells results} {
 
 proc kadet::liberty::cell {found description} {
     set cell [dict get $found cell]
-    set lines [list "  cell ($cell) \{" "    area : [number [area $cell]];"]
+    set lines [list "  cell ($cell) \{" "    area : [number [area $cell]];" \
+                   "    cell_footprint : \"[dict get $description footprint]\";"]
     set states [dict get $found leakage]
     set values [lmap state $states {dict get $state value}]
     lappend lines "    cell_leakage_power : [number [kadet::char::mean $values]];"
@@ -241,9 +249,10 @@ proc kadet::liberty::input_pin {found description pin} {
         foreach edge {rise fall} {
             set values [dict get $power ${edge}_power]
             if {[llength $values] == 1} {
-                lappend lines {*}[table "        " ${edge}_power scalar $values 1]
+                lappend lines {*}[scalar "        " ${edge}_power $values]
             } else {
-                lappend lines {*}[table "        " ${edge}_power pin_energy_$cell $values 1]
+                lappend lines {*}[table "        " ${edge}_power passive_power_[llength $values]x1 \
+                                      [dict get $found slews] {} $values]
             }
         }
         lappend lines "      \}"
@@ -253,10 +262,25 @@ proc kadet::liberty::input_pin {found description pin} {
         lappend lines "      timing () \{" \
             "        related_pin : \"[dict get $constraint related]\";" \
             "        timing_type : [dict get $constraint type];"
+        set slews [dict get $found constraint_slews]
         foreach form {rise_constraint fall_constraint} {
-            lappend lines {*}[table "        " $form constraint_$cell [dict get $constraint $form]]
+            set rows [dict get $constraint $form]
+            lappend lines {*}[table "        " $form constraint_[size $rows] $slews $slews $rows]
         }
         lappend lines "      \}"
+    }
+
+    # shortest CK levels: rise_constraint the high level, fall the low
+    if {$kind eq "detff" && $pin eq [dict get $description clock]} {
+        set high [kadet::char::pulse_width $found high]
+        set low [kadet::char::pulse_width $found low]
+        set slew [list [kadet::char::field $found pulse_slew]]
+        lappend lines "      timing () \{" \
+            "        related_pin : \"$pin\";" \
+            "        timing_type : min_pulse_width;" \
+            {*}[table "        " rise_constraint mpw_constraint_1 $slew {} [list $high]] \
+            {*}[table "        " fall_constraint mpw_constraint_1 $slew {} [list $low]] \
+            "      \}"
     }
     lappend lines "    \}"
     return $lines
@@ -286,7 +310,9 @@ proc kadet::liberty::output_pin {found description pin} {
             "        timing_sense : [dict get $arc sense];" \
             "        timing_type : [dict get $arc type];"
         foreach form {cell_rise rise_transition cell_fall fall_transition} {
-            lappend lines {*}[table "        " $form delay_$cell [dict get $arc $form]]
+            set rows [dict get $arc $form]
+            lappend lines {*}[table "        " $form timing_delay_[size $rows] \
+                                  [dict get $found slews] [dict get $found loads] $rows]
         }
         lappend lines "      \}"
     }
@@ -295,7 +321,9 @@ proc kadet::liberty::output_pin {found description pin} {
         lappend lines "      internal_power () \{" \
             "        related_pin : \"[dict get $power related]\";"
         foreach edge {rise fall} {
-            lappend lines {*}[table "        " ${edge}_power energy_$cell [dict get $power ${edge}_power]]
+            set rows [dict get $power ${edge}_power]
+            lappend lines {*}[table "        " ${edge}_power power_[size $rows] \
+                                  [dict get $found slews] [dict get $found loads] $rows]
         }
         lappend lines "      \}"
     }

@@ -9,8 +9,9 @@ namespace eval kadet {
     # kit folder when PDK_ROOT is not set, as the README names it
     variable pdk_root_default /opt/pdk
 
-    # drawn cells, in the order that views and the batched GDS use
-    variable cells {inv_x2 buf_x4 tiehilo fill_1 fill_2 antenna_3 detff_pe_x1 detff_jk_x1}
+    # every cell, each described in cells/CELL.tcl, in the order of the
+    # Liberty, the views and the batched GDS
+    variable cells {inv_x2 buf_x4 tiehilo fill_1 fill_2 antenna_3 detff_jk_x1 detff_pe_x1}
 
     # cells that the specification has no height row for, held to the
     # height that all its rows give
@@ -101,6 +102,23 @@ proc kadet::read_text {file what} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+# Keys and values of a list read from file, each key once; what names
+# the list in a message, or nothing for the file's top level.
+proc kadet::pairs {value what file} {
+    set name [expr {$what eq "" ? $file : "$file: $what"}]
+    if {[catch {llength $value} count] || $count % 2} {
+        fail "$name is not a list of keys and values" 1
+    }
+    set found {}
+    foreach {key item} $value {
+        if {[dict exists $found $key]} {
+            fail "$name has $key twice" 1
+        }
+        dict set found $key $item
+    }
+    return $found
 }
 
 proc kadet::write_text {file text} {

@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# results.tcl   KADET characteriser: ngspice output to stored results
+# results.tcl   KADET characteriser: ngspice output and stored results
 #-----------------------------------------------------------------------
 
 # Results are a dict in Liberty's units: ns, pF, pJ and pW.  Tables are
@@ -15,6 +15,8 @@ namespace eval kadet::char {
                de1 dc1 dw1 de2 dc2 dw2}
         constraint {name di ci found low bracketed steps trials ref refok}
         trial {name point x late push again settle pass}
+        pulse {name found low bracketed steps trials refa refb refok}
+        ptrial {name x late_a push_a again_a settle_a late_b push_b again_b settle_b pass}
     }
 
     # constraint tables of a DETFF: record name, Liberty timing type, table
@@ -74,7 +76,7 @@ proc kadet::char::records {text where} {
                 }
                 set numbers $values
             }
-            constraint - trial {
+            constraint - trial - pulse - ptrial {
                 set wanted [llength [dict get $fields $kind]]
                 set numbers [lrange $values 1 end]
             }
@@ -261,13 +263,16 @@ proc kadet::char::trial_passes {late ref again end vdd value} {
 }
 
 # Each trial's verdict from ngspice must be the one that verdict gives
-# for its margins.
+# for its margins, and every search must log the trials it counts.  A
+# pulse-width trial passes only when both of its instances do.
 proc kadet::char::check_trials {records} {
     variable fields
     set count 0
     set counted 0
-    foreach entry [named $records constraint [dict get $fields constraint]] {
-        incr counted [dict get $entry trials]
+    foreach {search kind} {constraint trial pulse ptrial} {
+        foreach entry [named $records $search [dict get $fields $search]] {
+            incr counted [dict get $entry trials]
+        }
     }
     foreach entry [named $records trial [dict get $fields trial]] {
         dict with entry {}
@@ -276,10 +281,52 @@ proc kadet::char::check_trials {records} {
         }
         incr count
     }
+    foreach entry [named $records ptrial [dict get $fields ptrial]] {
+        dict with entry {}
+        set both [expr {[verdict $late_a $push_a $again_a $settle_a] && [verdict $late_b $push_b $again_b $settle_b]}]
+        if {$both != $pass} {
+            kadet::fail "$name: the trial at [format %.4g [expr {$x * 1e9}]] ns is [expr {$pass ? {a pass} : {a failure}}] in ngspice and not by its figures" 1
+        }
+        incr count
+    }
     if {$count != $counted} {
         kadet::fail "$count trial records, while the searches count $counted" 1
     }
     return $count
+}
+
+# Shortest CK levels from the pulse-width searches, ns, as {high H low
+# L}: each search once, bracketed, run for the full count of steps and
+# with a reference trial that stored both values.
+proc kadet::char::pulse_widths {records} {
+    variable fields
+    variable first_steps
+    set found {}
+    foreach entry [named $records pulse [dict get $fields pulse]] {
+        set name [dict get $entry name]
+        if {![regexp {^pulse_(high|low)$} $name -> level]} {
+            kadet::fail "unknown pulse-width search '$name'" 1
+        }
+        if {[dict exists $found $level]} {
+            kadet::fail "$name was searched twice" 1
+        }
+        if {[dict get $entry bracketed] != 1} {
+            kadet::fail "$name: the search found no passing and failing trial to start from" 1
+        }
+        if {[dict get $entry steps] != $first_steps} {
+            kadet::fail "$name: the search took [dict get $entry steps] steps, $first_steps wanted" 1
+        }
+        if {[dict get $entry refa] <= 0 || [dict get $entry refb] <= 0 || [dict get $entry refok] != 1} {
+            kadet::fail "$name: the reference trial, with a long level, does not store both values" 1
+        }
+        dict set found $level [expr {[dict get $entry found] * 1e9}]
+    }
+    foreach level {high low} {
+        if {![dict exists $found $level]} {
+            kadet::fail "pulse_$level: the search is missing" 1
+        }
+    }
+    return [dict create high [dict get $found high] low [dict get $found low]]
 }
 
 #-----------------------------------------------------------------------
@@ -511,6 +558,13 @@ proc kadet::char::results_detff {found records description vdd grids} {
             fall_constraint [dict get $tables $type fall_constraint]]
     }
     dict set found constraints $constraints
+
+    # shortest CK levels, at the first constraint slew
+    dict set found min_pulse_width [pulse_widths $records]
+    dict set found pulse_slew [lindex [dict get $grids constraint] 0]
+    foreach entry [named $records pulse [dict get $fields pulse]] {
+        incr trials [dict get $entry trials]
+    }
     dict set found trials $trials
     return $found
 }
@@ -552,4 +606,153 @@ proc kadet::char::load {corner cell} {
         }
     }
     return $found
+}
+
+namespace eval kadet::char {
+    # stated point of the Verilog delays and the datasheets: the first
+    # slew of a cell's tables and its load nearest this one, pF
+    variable stated_load 0.010
+}
+
+#-----------------------------------------------------------------------
+# reading stored results
+#-----------------------------------------------------------------------
+
+# Value under a key path of a cell's stored results; a missing or
+# garbled key stops.
+proc kadet::char::field {found args} {
+    if {[catch {dict get $found {*}$args} value]} {
+        kadet::fail "[where $found]: no [join $args { }] in the stored results" 1
+    }
+    return $value
+}
+
+proc kadet::char::where {found} {
+    if {[catch {kadet::relative [results_file [dict get $found corner] [dict get $found cell]]} file]} {
+        return "stored results"
+    }
+    return $file
+}
+
+# Grid axis: a list of positive numbers.
+proc kadet::char::axis {found key} {
+    set values [field $found $key]
+    if {[catch {llength $values} count] || $count == 0} {
+        kadet::fail "[where $found]: $key is no list of numbers" 1
+    }
+    foreach value $values {
+        if {![number $value] || $value <= 0} {
+            kadet::fail "[where $found]: $key holds '$value', which is no positive number" 1
+        }
+    }
+    return $values
+}
+
+# Table of rows by columns of numbers, as the grid axes give them.
+proc kadet::char::checked {found rows count columns what} {
+    if {[catch {llength $rows} length] || $length != $count} {
+        kadet::fail "[where $found]: $what is no table of $count rows" 1
+    }
+    foreach row $rows {
+        if {[catch {llength $row} length] || $length != $columns} {
+            kadet::fail "[where $found]: $what has a row that is not $columns numbers" 1
+        }
+        foreach value $row {
+            if {![number $value]} {
+                kadet::fail "[where $found]: $what holds '$value', which is no number" 1
+            }
+        }
+    }
+    return $rows
+}
+
+# Timing arc of a pin from a related pin, by timing type.
+proc kadet::char::arc {found pin related {type ""}} {
+    foreach arc [field $found arcs] {
+        if {[catch {dict get $arc pin} seen] || $seen ne $pin} continue
+        if {[catch {dict get $arc related} seen] || $seen ne $related} continue
+        if {$type ne "" && ([catch {dict get $arc type} seen] || $seen ne $type)} continue
+        return $arc
+    }
+    kadet::fail "[where $found]: no arc [string trim "$type"] from $related to $pin" 1
+}
+
+proc kadet::char::constraint {found pin related type} {
+    foreach entry [field $found constraints] {
+        if {![catch {dict get $entry pin} seen] && $seen eq $pin
+                && ![catch {dict get $entry related} seen] && $seen eq $related
+                && ![catch {dict get $entry type} seen] && $seen eq $type} {
+            return $entry
+        }
+    }
+    kadet::fail "[where $found]: no $type constraint of $pin to $related" 1
+}
+
+# Shortest CK level, high or low, ns: a positive number.
+proc kadet::char::pulse_width {found level} {
+    set value [field $found min_pulse_width $level]
+    if {![number $value] || $value <= 0} {
+        kadet::fail "[where $found]: the $level min_pulse_width '$value' is no positive number" 1
+    }
+    return $value
+}
+
+#-----------------------------------------------------------------------
+# picks
+#-----------------------------------------------------------------------
+
+# Index of the value nearest the target; the first one of two that are
+# equally near.  Distances within 1e-9 count as equal, because 0.005 and
+# 0.015 do not lie exactly as far from 0.010 in binary.
+proc kadet::char::nearest {values target} {
+    set best 0
+    foreach value $values index [lsearch -all $values *] {
+        if {abs($value - $target) < abs([lindex $values $best] - $target) - 1e-9} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+proc kadet::char::greatest {tables} {
+    set values [concat {*}[concat {*}$tables]]
+    if {![llength $values]} {
+        kadet::fail "greatest of no values" 1
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# Stated point of a cell's delay tables: its first slew and its load
+# nearest stated_load.
+proc kadet::char::stated {found} {
+    variable stated_load
+    set slews [axis $found slews]
+    set loads [axis $found loads]
+    set index [nearest $loads $stated_load]
+    return [dict create slew_index 0 load_index $index \
+                slew [lindex $slews 0] load [lindex $loads $index]]
+}
+
+# Entry at the stated point of one table of an arc or power group.
+proc kadet::char::at_point {found group key point what} {
+    if {![dict exists $group $key]} {
+        kadet::fail "[where $found]: $what has no $key table" 1
+    }
+    set rows [checked $found [dict get $group $key] [llength [axis $found slews]] \
+                  [llength [axis $found loads]] "$key of $what"]
+    return [lindex $rows [dict get $point slew_index] [dict get $point load_index]]
+}
+
+# Greatest entry of constraint tables of a timing group.
+proc kadet::char::greatest_constraint {found entry keys} {
+    set size [llength [axis $found constraint_slews]]
+    set what "[dict get $entry type] of [dict get $entry pin]"
+    set tables {}
+    foreach key $keys {
+        if {![dict exists $entry $key]} {
+            kadet::fail "[where $found]: $what has no $key table" 1
+        }
+        lappend tables [checked $found [dict get $entry $key] $size $size "$key of $what"]
+    }
+    return [greatest $tables]
 }

@@ -671,7 +671,7 @@ proc kadet::study::command {argv} {
 
     # inputs, every one checked before anything is written
     set cells [detffs]
-    set facts [kadet::char::corners]
+    set facts [kadet::ngspice::locked_corners]
     set corners [dict keys $facts]
     set found [read_report $folder]
     set values [read_values $folder]

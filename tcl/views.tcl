@@ -440,11 +440,11 @@ proc kadet::install {} {
         set name [liberty::name $corner].lib
         lappend wanted [path build lib $name] [path lib $name] "'char --corner $corner'"
     }
-    foreach cell $char::cells {
+    foreach cell [char::cells] {
         lappend wanted [path build verilog $cell.v] [path verilog $cell.v] "'char --corner typ'"
     }
     set both [join [lmap corner $corners {string cat "'char --corner $corner'"}] " and "]
-    foreach cell $char::cells {
+    foreach cell [char::cells] {
         lappend wanted [path build doc $cell.md] [path doc datasheets $cell.md] $both
     }
     foreach {from to run} $wanted {
@@ -458,6 +458,14 @@ proc kadet::install {} {
     set study [path build doc study.rst]
     if {[file isfile $study]} {
         lappend copies $study [path doc study.rst]
+    }
+
+    # sizing tables, of each cell that size has run on
+    foreach cell $cells {
+        set sizing [path build sizing ${cell}_sizing.txt]
+        if {[file isfile $sizing]} {
+            lappend copies $sizing [path doc cells ${cell}_sizing.txt]
+        }
     }
 
     foreach {from to} $copies {

@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # refused commands
 test cli-1.1 {no command} -body {
     kadet
-} -result {2 1 {kadet: usage: tclsh kadet.tcl [--kit ihp-sg13g2] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | block | study | install}}
+} -result {2 1 {kadet: usage: tclsh kadet.tcl [--kit ihp-sg13g2] draw|views CELL|all | drc all | heights | pins | char --corner typ|slow | block | study | size CELL | install}}
 
 test cli-1.2 {unknown command} -body {
     kadet frobnicate all

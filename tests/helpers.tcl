@@ -94,6 +94,7 @@ proc in_scratch {scratch body} {
         source [list [file join $root tcl views.tcl]]
         source [list [file join $root tcl heights.tcl]]
         source [list [file join $root tcl pins.tcl]]
+        source [list [file join $root tcl ngspice.tcl]]
         source [list [file join $root tcl char.tcl]]
         source [list [file join $root tcl results.tcl]]
         source [list [file join $root tcl liberty.tcl]]
@@ -111,16 +112,15 @@ proc in_scratch {scratch body} {
 # ngspice runs and the whole sign-off report
 #-----------------------------------------------------------------------
 
-# Runs a deck in a scratch folder with the characteriser's ngspice
-# start-up (tcl/char.tcl must be sourced); returns the log, or fails on
-# an ngspice error.
+# Runs a deck in a scratch folder through the project's ngspice runner
+# (tcl/ngspice.tcl must be sourced); returns the log, or fails on an
+# ngspice error.
 proc spice {deck} {
     set folder [scratch]
-    kadet::char::spiceinit $folder
+    kadet::ngspice::spiceinit $folder
     write_file $folder/deck.sp $deck
-    set status [catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1"} log]
-    if {$status} {
-        error "ngspice failed in $folder"
+    if {[catch {kadet::ngspice::run $folder deck.sp} log]} {
+        error "ngspice failed in $folder: $log"
     }
     return $log
 }
@@ -139,11 +139,7 @@ proc printed {log name} {
 # Header of a second simulation's deck: the kit's MOS models at the
 # corner, its temperature and VDD, and the netlist.
 proc spice_header {corner netlist} {
-    return [join [list "* second simulation" \
-                      [kadet::char::models [dict get $corner process]] \
-                      ".temp [dict get $corner temp]" \
-                      ".param vdd=[dict get $corner vdd]" \
-                      ".include $netlist"] \n]
+    return [join [list "* second simulation" {*}[kadet::ngspice::header $corner [list $netlist]]] \n]
 }
 
 # Value of a spec row at a corner in a sign-off report folder, in unit,

@@ -25,7 +25,7 @@ proc char_scratch {} {
 proc after_corner {corner} {
     return "
         set results {}
-        foreach cell \$kadet::char::cells {
+        foreach cell \[kadet::char::cells\] {
             dict set results \$cell \[kadet::char::load $corner \$cell\]
         }
         kadet::char::views_after $corner \$results

@@ -82,6 +82,7 @@ proc in_study {body} {
     write_file $script "
         namespace eval kadet {variable root [list $root]}
         source [list [file join $root tcl library.tcl]]
+        source [list [file join $root tcl ngspice.tcl]]
         source [list [file join $root tcl char.tcl]]
         source [list [file join $root tcl study.tcl]]
         puts \[$body\]

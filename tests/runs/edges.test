@@ -16,6 +16,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] h
 
 namespace eval kadet { variable root $::root }
 source [file join $root tcl library.tcl]
+source [file join $root tcl ngspice.tcl]
 source [file join $root tcl char.tcl]
 source [file join $root tcl study.tcl]
 
@@ -32,6 +33,7 @@ proc edge {t a b} {
 # stores 1, then gives rf and fr.
 proc detff_deck {cell corner} {
     global supplies
+    set description [kadet::char::description $cell]
     set lines [list [spice_header $corner [kadet::path build extracted $cell.spice]]]
     foreach {name offset} $supplies {
         set v "{vdd+$offset}"
@@ -39,8 +41,10 @@ proc detff_deck {cell corner} {
         lappend lines "Vdd_$name vdd_$name 0 $v" "Vck_$name ck_$name 0 $clock" \
             "Vda_$name da_$name 0 PWL(0 $v [edge 7.5 $v 0] [edge 12.5 0 $v] [edge 17.5 $v 0])" \
             "Vdb_$name db_$name 0 PWL(0 0 [edge 7.5 0 $v] [edge 12.5 $v 0] [edge 17.5 0 $v])" \
-            "Xa_$name da_$name ck_$name qa_$name vdd_$name 0 $cell" "Ca_$name qa_$name 0 10f" \
-            "Xb_$name db_$name ck_$name qb_$name vdd_$name 0 $cell" "Cb_$name qb_$name 0 10f"
+            [kadet::char::instance a_$name $description [list D da_$name CK ck_$name Q qa_$name VDD vdd_$name]] \
+            "Ca_$name qa_$name 0 10f" \
+            [kadet::char::instance b_$name $description [list D db_$name CK ck_$name Q qb_$name VDD vdd_$name]] \
+            "Cb_$name qb_$name 0 10f"
         set half "{0.5*(vdd+$offset)}"
         foreach {arc q at clock_sense q_sense} {rr qa 15 rise rise ff qa 20 fall fall
                                                 rf qb 15 rise fall fr qb 20 fall rise} {

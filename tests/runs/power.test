@@ -12,6 +12,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] h
 
 namespace eval kadet { variable root $::root }
 source [file join $root tcl library.tcl]
+source [file join $root tcl ngspice.tcl]
 source [file join $root tcl char.tcl]
 source [file join $root tcl results.tcl]
 source [file join $root tcl study.tcl]

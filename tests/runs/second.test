@@ -12,6 +12,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] h
 
 namespace eval kadet { variable root $::root }
 source [file join $root tcl library.tcl]
+source [file join $root tcl ngspice.tcl]
 source [file join $root tcl char.tcl]
 source [file join $root tcl results.tcl]
 
@@ -85,7 +86,7 @@ proc constraint_trial {kind stated} {
             set sense rise
         }
         lappend lines "Vdd_$name vdd_$name 0 {vdd}" "Vck_$name ck_$name 0 $clock" \
-            "Vd_$name d_$name 0 $data" "X$name d_$name ck_$name q_$name vdd_$name 0 detff_jk_x1" \
+            "Vd_$name d_$name 0 $data" [kadet::char::instance $name [kadet::char::description detff_jk_x1] [list D d_$name CK ck_$name Q q_$name VDD vdd_$name]] \
             "C$name q_$name 0 ${load}p" \
             ".meas tran tq_$name when v(q_$name)=[expr {$vdd / 2}] $sense=1 from=[expr {4 - $ramp / 2}]n" \
             ".meas tran again_$name when v(q_$name)=[expr {$vdd / 2}] cross=2 from=[expr {4 - $ramp / 2}]n" \
@@ -121,6 +122,88 @@ test second-2.1 {detff_jk_x1 hold, CK rise, D rise: stores 3% past the figure, f
 test second-2.2 {detff_jk_x1 setup, CK rise, D rise: stores 3% past the figure, fails 3% short} -body {
     set found [kadet::char::load typ detff_jk_x1]
     constraint_trial setup [first_entry $found setup_rising rise_constraint]
+} -result {1 1 0}
+
+#-----------------------------------------------------------------------
+# min_pulse_width against a separate transient
+#-----------------------------------------------------------------------
+
+# A DETFF at typ and the first constraint slew.  Each instance has its
+# own supply, CK and D: CK makes the other value stored, then opens a
+# level of the tried width with an edge that must write D.  The cell
+# must pass the trial rule for both values 3% (at least 5 ps) past the
+# Liberty's figure and fail it 3% short.  The high and the low limit of
+# either cell differ by 9% or more, so an exchanged level shows.
+proc rail {bit} {
+    return [expr {$bit ? "{vdd}" : "0"}]
+}
+
+proc pulse_trial {cell level} {
+    set corner [kadet::char::corner typ]
+    set vdd [dict get $corner vdd]
+    set found [kadet::char::load typ $cell]
+    set description [kadet::char::description $cell]
+    set stated [dict get $found min_pulse_width $level]
+    set slew [dict get $found pulse_slew]
+    set ramp [expr {$slew / 0.6}]
+    set load [lindex [dict get $found loads] 0]
+    set margin [expr {max(0.03 * $stated, 0.005)}]
+    set open [expr {$level eq "high" ? 1 : 0}]
+
+    # the other value is stored at 1 ns, D moves at 2.5 ns, the level
+    # opens at 4 ns
+    set lines [list [spice_header $corner [kadet::char::netlist $cell]]]
+    foreach name {reference safe short} width [list 3.0 [expr {$stated + $margin}] [expr {$stated - $margin}]] {
+        set close [expr {4 + $width}]
+        set clock "PWL(0 [rail $open]"
+        foreach at [list 1 4 $close] to [list [expr {1 - $open}] $open [expr {1 - $open}]] {
+            append clock " [expr {$at - $ramp / 2}]n [rail [expr {1 - $to}]] [expr {$at + $ramp / 2}]n [rail $to]"
+        }
+        append clock ")"
+        foreach value {1 0} {
+            set instance ${name}_$value
+            set data "PWL(0 [rail [expr {1 - $value}]] [expr {2.5 - $ramp / 2}]n [rail [expr {1 - $value}]] [expr {2.5 + $ramp / 2}]n [rail $value])"
+            set sense [expr {$value ? "rise" : "fall"}]
+            lappend lines "Vdd_$instance vdd_$instance 0 {vdd}" "Vck_$instance ck_$instance 0 $clock" \
+                "Vd_$instance d_$instance 0 $data" \
+                [kadet::char::instance $instance $description [list D d_$instance CK ck_$instance \
+                     Q q_$instance VDD vdd_$instance]] \
+                "C$instance q_$instance 0 ${load}p" \
+                ".meas tran tq_$instance when v(q_$instance)=[expr {$vdd / 2}] $sense=1 from=[expr {4 - $ramp / 2}]n" \
+                ".meas tran again_$instance when v(q_$instance)=[expr {$vdd / 2}] cross=2 from=[expr {4 - $ramp / 2}]n" \
+                ".meas tran end_$instance find v(q_$instance) at=9.9n"
+        }
+    }
+    lappend lines ".tran 1p 10n 0 20p" ".end"
+    set log [spice [join $lines \n]\n]
+    set verdicts {}
+    foreach name {reference safe short} {
+        set pass 1
+        foreach value {1 0} {
+            set reference [expr {[printed $log tq_reference_$value] - 4e-9}]
+            set pass [expr {$pass && [kadet::char::trial_passes [expr {[printed $log tq_${name}_$value] - 4e-9}] \
+                                          $reference [printed $log again_${name}_$value] \
+                                          [printed $log end_${name}_$value] $vdd $value]}]
+        }
+        lappend verdicts $pass
+    }
+    return $verdicts
+}
+
+test second-3.1 {detff_jk_x1 high level: writes both values 3% past min_pulse_width, fails 3% short} -body {
+    pulse_trial detff_jk_x1 high
+} -result {1 1 0}
+
+test second-3.2 {detff_jk_x1 low level: writes both values 3% past min_pulse_width, fails 3% short} -body {
+    pulse_trial detff_jk_x1 low
+} -result {1 1 0}
+
+test second-3.3 {detff_pe_x1 high level: writes both values 3% past min_pulse_width, fails 3% short} -body {
+    pulse_trial detff_pe_x1 high
+} -result {1 1 0}
+
+test second-3.4 {detff_pe_x1 low level: writes both values 3% past min_pulse_width, fails 3% short} -body {
+    pulse_trial detff_pe_x1 low
 } -result {1 1 0}
 
 remove_scratch

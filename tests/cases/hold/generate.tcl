@@ -11,6 +11,7 @@ package require sha256
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 namespace eval kadet [list variable root $root]
 source [file join $root tcl library.tcl]
+source [file join $root tcl ngspice.tcl]
 source [file join $root tcl char.tcl]
 
 proc stop {message} {
@@ -49,7 +50,6 @@ if {[catch {
         kadet::fail "no netlist $netlist"
     }
     set corner [kadet::char::corner typ]
-    set models [kadet::char::models [dict get $corner process]]
     set deck [kadet::read_text [kadet::path tests cases hold hold_detff_jk_x1.sp] deck]
 } message]} {
     stop $message
@@ -57,22 +57,20 @@ if {[catch {
 if {$check && ![file isfile $out]} {
     stop "no case file $out"
 }
-if {[auto_execok ngspice] eq ""} {
-    stop "no ngspice"
-}
-
 set folder [kadet::path build run hold]
 file delete -force $folder
 file mkdir $folder
-kadet::char::spiceinit $folder
 set lines [split $deck \n]
-kadet::write_text [file join $folder deck.sp] [join [list [lindex $lines 0] $models \
-    ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" \
-    ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
-set log [file join $folder run.log]
-if {[catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1"}]} {
-    stop "ngspice failed, see [kadet::relative $log]"
+if {[catch {
+    kadet::ngspice::spiceinit $folder
+    kadet::write_text [file join $folder deck.sp] [join [list [lindex $lines 0] \
+        {*}[kadet::ngspice::header $corner [list [file normalize $netlist]]] \
+        {*}[lrange $lines 1 end]] \n]
+    kadet::ngspice::run $folder deck.sp
+} message]} {
+    stop $message
 }
+set log [file join $folder ngspice.out]
 
 #-----------------------------------------------------------------------
 # case: figures, and the measures that found no second crossing

@@ -18,8 +18,9 @@ module detff_pe_x1 (D, CK, Q);
 
   // Paths are the typical tables' entries at the first slew (0.0186 ns)
   // and the load nearest 10 fF (0.00819 pF).
-  // Each limit is the greatest entry of its timing group's rise and
-  // fall constraint tables.
+  // Each setup and hold limit is the greatest entry of its timing
+  // group's rise and fall constraint tables, and each width is the
+  // min_pulse_width of that clock level.
   specify
     specparam tcq_rise_rise = 0.207;
     specparam tcq_rise_fall = 0.193;
@@ -29,6 +30,8 @@ module detff_pe_x1 (D, CK, Q);
     specparam setup_fall    = 0.061;
     specparam hold_rise     = -0.019;
     specparam hold_fall     = 0.023;
+    specparam width_high    = 0.177;
+    specparam width_low     = 0.193;
 
     (posedge CK => (Q +: D)) = (tcq_rise_rise, tcq_rise_fall);
     (negedge CK => (Q +: D)) = (tcq_fall_rise, tcq_fall_fall);
@@ -37,5 +40,7 @@ module detff_pe_x1 (D, CK, Q);
     $setup(D, negedge CK, setup_fall);
     $hold(posedge CK, D, hold_rise);
     $hold(negedge CK, D, hold_fall);
+    $width(posedge CK, width_high);
+    $width(negedge CK, width_low);
   endspecify
 endmodule

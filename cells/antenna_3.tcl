@@ -1,0 +1,7 @@
+#-----------------------------------------------------------------------
+# antenna_3.tcl   antenna diodes to both rails, cell description
+#-----------------------------------------------------------------------
+
+title       "antenna diodes to both rails"
+kind        antenna
+ports       {A VDD VSS}

@@ -28,7 +28,7 @@ When `PDK_ROOT` is unset or empty, the Makefile and `kadet.tcl` take
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults |
 | Magic 8.3 | layout painting, GDS, LEF and CDL output |
-| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh benches/sizing/sizing.tcl [--cell detff_jk_x1]`, none of which CI runs; ngspice also writes the hold trial case, `tclsh tests/cases/hold/generate.tcl`, which `make runs` reruns with `--check` against the extracted netlist |
+| netgen, KLayout, ngspice | called by `signoff`; Magic and KLayout also run the row-fill trial, `bash tests/fill/run.sh`, and ngspice the DETFF sizing study, `tclsh kadet.tcl size CELL`, none of which CI runs; ngspice also writes the hold trial case, `tclsh tests/cases/hold/generate.tcl`, which `make runs` reruns with `--check` against the extracted netlist |
 | tclsh 8.6 with tcllib | `kadet.tcl` and the unit tests |
 | ngspice 45 | the characteriser, `kadet.tcl char`, with the kit's PSP models |
 | OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout | the routed block, `kadet.tcl block`, from `$FLOW_HOME` (`/opt/orfs/flow` when unset); OpenROAD alone also runs the pin-access and antenna-diode trials, `bash tests/pin_access/run.sh` and `bash tests/antenna/run.sh`, which CI does not run |
@@ -87,11 +87,12 @@ line and exit status 1.
 | `tclsh kadet.tcl drc all` | `build/gds/kadet.gds` with every cell, then `signoff run --only drc,abutment` under the run name `kadet-drc` |
 | `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row (for `antenna_3`, which has no row, the one height that all the rows give), and its width against the site |
 | `tclsh kadet.tcl pins` | each committed LEF: every signal pin has a Metal1 rectangle that holds a Via1 on a Metal2 track, and no Metal1 obstruction touches a port |
-| `tclsh kadet.tcl char --corner typ,slow [--cells CELL,...] [--jobs N] [--write-only]` | one ngspice session for each cell and corner in `build/char/CORNER/CELL/`, the sessions spread over `--jobs` workers (default: one a core); each session's figures are stored in its `results` file, and the Liberty `build/lib/kadet_typ_1p20V_25C.lib` or `build/lib/kadet_slow_1p08V_125C.lib` is written from the stored results of every characterised cell, then the Verilog models `build/verilog/CELL.v` from the typical results and the datasheets `build/doc/CELL.md` when both corners are stored. `--write-only` writes these from the stored results without simulating |
+| `tclsh kadet.tcl char --corner typ,slow [--cells CELL,...] [--jobs N] [--write-only]` | one ngspice session for each cell and corner in `build/char/CORNER/CELL/`, the sessions spread over `--jobs` workers (default: one a core); each session's figures are stored in its `results` file, and the Liberty `build/lib/kadet_typ_1p20V_25C.lib` or `build/lib/kadet_slow_1p08V_125C.lib` is written from the stored results of every characterised cell in the kit's form (a `cell_footprint` for each cell, templates named by table size, each table with its own index, and for each DETFF a `min_pulse_width` on CK for both levels), then the Verilog models `build/verilog/CELL.v` from the typical results and the datasheets `build/doc/CELL.md` when both corners are stored. `--write-only` writes these from the stored results without simulating |
 | `tclsh kadet.tcl block` (`make block`) | the register pipeline of `block/` through OpenROAD-flow-scripts with the platform `platform/kadet`, one progress line a step (synth, floorplan, place, cts, route, finish), in `build/run/block/`; its database, GDS, DEF, netlist, SDC and SPEF are moved to `build/block/pipeline.*` only when every step has worked, and `signoff run --only routed` then runs under the run name `kadet-block` |
 | `tclsh block/simulate.tcl` (`make simulate`) | the SDF of the routed block from OpenSTA at typ, and the Icarus testbench `block/pipeline_tb.v` on the routed netlist with the cells' Verilog models, in `build/block/sim/`; closing line `N passed, N failed` |
 | `tclsh kadet.tcl study` (`make study`) | the comparison table of the DETFFs beside the kit's sg13g2_dfrbpq_1 at each corner (the four clock-to-Q delays, edge mismatch, supply sensitivity, capture, retention, energy per bit and area) and the list of cells that miss their targets, read from the whole sign-off run's report in `build/signoff/kadet-whole/`; it writes `build/doc/study.rst`, and it refuses a partial report or one that lacks any expected figure, naming the first one missing |
-| `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds, and the Liberty, Verilog models and datasheets into `lib/`, `verilog/` and `doc/datasheets/`, and the study document into `doc/study.rst` when `study` has written it; it copies nothing unless every cell has complete views in `build/` |
+| `tclsh kadet.tcl size CELL [--jobs N]` | the sizing study of a DETFF on its schematic and extracted netlists at typ, slow and fast, from the sweeps of `cells/CELL.tcl`, in `build/sizing/CELL/`; its tables go to `build/sizing/CELL_sizing.txt` |
+| `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds, and the Liberty, Verilog models and datasheets into `lib/`, `verilog/` and `doc/datasheets/`, the study document into `doc/study.rst` when `study` has written it, and each sizing study's tables into `doc/cells/` when `size` has written them; it copies nothing unless every cell has complete views in `build/` |
 
 Every generator writes only under `build/`. CI never runs `install`, so the
 sign-off's rebuilt check compares each committed `.mag`, LEF, Liberty file,
@@ -114,10 +115,10 @@ made while it holds a row.
 | path | content |
 |---|---|
 | `kadet.tcl`, `Makefile` | entry points |
-| `tcl/` | build steps, checks and the Magic template procedures |
+| `tcl/` | build steps, checks, the Magic template procedures, and the one ngspice runner (`tcl/ngspice.tcl`: corners, deck headers, `.spiceinit` and the job pool) through which the characteriser, the sizing study, the second simulations and the hold case run ngspice |
 | `spice/`, `mag/`, `lef/`, `verilog/`, `lib/` | schematic netlists, layouts with their painting scripts, LEF, Verilog models, Liberty |
-| `cells/` | the characteriser's description of each cell: pins, function, arcs, `max_capacitance`, `max_transition` and search brackets |
-| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4), `capture_detff_pe_x1.sp` and the study's `edges_CELL.sp` and `power_CELL.sp`, the fit of the edges benches `edges.tcl`, and the data generator of the power benches `prbs.tcl`; `sizing/` the DETFF sizing driver |
+| `cells/` | the one description of each cell: title, Verilog banner, datasheet function sentence, Liberty footprint and ports in schematic order, and for the characterised cells pins, function, arcs, `max_capacitance`, `max_transition`, search brackets and a DETFF's sizing sweeps; the library's cell list in `tcl/library.tcl` names each of them once |
+| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4), `capture_detff_pe_x1.sp` and the study's `edges_CELL.sp` and `power_CELL.sp`, the fit of the edges benches `edges.tcl`, and the data generator of the power benches `prbs.tcl` |
 | `block/` | the register pipeline's RTL, SDC, flow configuration, antenna-diode step, SDF script and Icarus testbench |
 | `platform/kadet/` | the OpenROAD-flow-scripts platform of the library: views, site, power grid, tie, buffer and fill cells |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |

@@ -51,7 +51,19 @@ which runs over D and CK slews from 18.6 ps to 660.0 ps.
 | hold       | falling | rising  |    831.8 |    1034.4 |
 | hold       | falling | falling |    876.6 |    1046.5 |
 
-## 5. Power
+## 5. Pulse width
+
+The following table gives the shortest CK level at which the edge that opens
+it still writes both values, with Q no more than 10% later than after a long
+level, at a CK slew of 18.6 ps. It is the Liberty's min_pulse_width of that
+level. A shorter level cuts the cell's own write short.
+
+| CK level | Typ (ps) | Slow (ps) |
+| -------- | -------: | --------: |
+| high     |    136.3 |     222.9 |
+| low      |    159.9 |     257.4 |
+
+## 6. Power
 
 The internal energy of one output edge at the point of section 3 is listed
 in the following table. It excludes leakage, and the energy of a rising
@@ -70,7 +82,7 @@ Liberty and as its greatest state.
 | typ    |     552.4 |         638.4 | `!CK&!D&Q`     |
 | slow   |    2891.9 |        3602.8 | `!CK&!D&Q`     |
 
-## 6. Characterisation
+## 7. Characterisation
 
 The figures were computed by `tclsh kadet.tcl char` at the typ and slow
 corners, which runs ngspice (45) on build/extracted/detff_jk_x1.spice, the

@@ -51,7 +51,19 @@ which runs over D and CK slews from 18.6 ps to 330.0 ps.
 | hold       | falling | rising  |    630.3 |     982.2 |
 | hold       | falling | falling |    520.8 |     758.2 |
 
-## 5. Power
+## 5. Pulse width
+
+The following table gives the shortest CK level at which the edge that opens
+it still writes both values, with Q no more than 10% later than after a long
+level, at a CK slew of 18.6 ps. It is the Liberty's min_pulse_width of that
+level. A shorter level cuts the cell's own write short.
+
+| CK level | Typ (ps) | Slow (ps) |
+| -------- | -------: | --------: |
+| high     |    177.4 |     303.8 |
+| low      |    192.6 |     314.7 |
+
+## 6. Power
 
 The internal energy of one output edge at the point of section 3 is listed
 in the following table. It excludes leakage, and the energy of a rising
@@ -70,7 +82,7 @@ Liberty and as its greatest state.
 | typ    |    1103.1 |        2727.0 | `!CK&!D&Q`     |
 | slow   |    3854.8 |        7868.6 | `!CK&!D&Q`     |
 
-## 6. Characterisation
+## 7. Characterisation
 
 The figures were computed by `tclsh kadet.tcl char` at the typ and slow
 corners, which runs ngspice (45) on build/extracted/detff_pe_x1.spice, the
