@@ -14,29 +14,34 @@ KADET characterisation
 the Liberty files, the Verilog specify values and the datasheets of the
 library. It runs one ngspice session for each cell at each corner, in its own
 folder ``build/char/CORNER/CELL/``, and the sessions are spread over one worker
-a core (``--jobs`` sets another count). Every session's deck loops over its
-grid points and its searches in a ``.control`` block, and ngspice runs with one
-thread and a maximum time step of 20 ps. A session's figures are checked and
+a core (``--jobs`` sets another count) by the ngspice runner of section 5.
+Every session's deck loops over its grid points and its searches in a
+``.control`` block, and ngspice runs with one thread and a maximum time step
+of 20 ps. A session's figures are checked and
 stored in ``build/char/CORNER/CELL/results``, and the Liberty of a corner is
 written from the stored results of every cell, so ``char --write-only``
 rebuilds it without a simulation. A missing or stale extracted netlist stops
 the command before any session starts.
 
-The characterised cells are inv_x2, buf_x4, tiehilo, detff_jk_x1 and
-detff_pe_x1 at the corners of the following table, which are the
-specification's.
+Every cell of the library, the fill and antenna cells too, is described in
+``cells/CELL.tcl``, which is the one place for its title and its ports in
+schematic order. The description of a characterised cell adds its Verilog
+banner, the function sentence of its datasheet, its Liberty footprint, its
+inputs and outputs, its function or, for a DETFF, its clock and data pins,
+and its arcs. A DETFF's description also holds the ``max_capacitance`` and
+``max_transition`` of its sizing study, the brackets of the first setup and
+hold searches and the sweeps of the sizing study. Every deck writes its
+instance lines from the ports, so the order of the ports in the
+description must be the order of the netlist's subcircuit. A unit test
+writes a DETFF's decks from a description whose ports come in another order
+and checks every instance line.
 
-======  =======  =======  ======  ================================
-Corner  Process  VDD (V)  T (C)   Liberty
-======  =======  =======  ======  ================================
-typ     tt       1.20     25      ``lib/kadet_typ_1p20V_25C.lib``
-slow    ss       1.08     125     ``lib/kadet_slow_1p08V_125C.lib``
-======  =======  =======  ======  ================================
-
-Each cell is described in ``cells/CELL.tcl``: its ports, inputs and outputs,
-its function or, for a DETFF, its clock and data pins, its arcs, and for a
-DETFF the ``max_capacitance`` and ``max_transition`` of its sizing study and
-the brackets of the first setup and hold searches.
+The library's one cell list is in ``tcl/library.tcl``. The characterised
+cells are those of the list whose description is of a kind that the
+characteriser measures (combinational, tie or DETFF): inv_x2, buf_x4,
+tiehilo, detff_jk_x1 and detff_pe_x1. They are characterised at typ and
+slow, the specification's corners (section 5), into
+``lib/kadet_typ_1p20V_25C.lib`` and ``lib/kadet_slow_1p08V_125C.lib``.
 
 -----------------------
 2. Grids and thresholds
@@ -62,6 +67,26 @@ slew of its grid for D (``constrained_pin_transition``) and for CK
 (``related_pin_transition``). The characteriser refuses a grid whose slews or
 loads do not rise, and stored DETFF results whose last load lies past
 ``max_capacitance``.
+
+The Liberty follows the kit's conventions. Each cell carries a
+``cell_footprint`` from its description (inv, buf, tiehilo, detff_jk and
+detff_pe). The templates are named by table size and hold their variables
+only, and every table gives its own ``index_1``, and ``index_2`` where it
+has two, as the kit's tables do. The templates are listed in the following
+table.
+
+=====================  ==================================  ===============================
+Template               Variables                           Tables
+=====================  ==================================  ===============================
+``timing_delay_7x7``   input_net_transition,               delays and slews
+                       total_output_net_capacitance
+``power_7x7``          input_transition_time,              internal energy of an output
+                       total_output_net_capacitance
+``passive_power_7x1``  input_transition_time               internal energy of a DETFF's CK
+``constraint_3x3``     constrained_pin_transition,         setup and hold
+                       related_pin_transition
+``mpw_constraint_1``   constrained_pin_transition          ``min_pulse_width``
+=====================  ==================================  ===============================
 
 ------------------------
 3. Clock-to-Q and energy
@@ -99,9 +124,9 @@ detff_pe_x1 with Q at 1 and D at 0 settles over about 100 us: node b, which
 M17 charges only to a threshold below VDD, drifts up, and the leakage read
 1.9 nW after 10 us against 2.7 nW settled at the typical corner.
 
------------------
-4. Setup and hold
------------------
+-------------------------------
+4. Setup, hold and pulse width
+-------------------------------
 
 Setup and hold come from bisection over trials. A trial starts with an edge
 that stores the opposite value, then makes the edge under test, with D moving
@@ -131,18 +156,66 @@ reference trial that does not store its value stops the session. The figure
 written is the passing end of the final bracket, within 0.5 ps at the first
 point and 2 ps at the others.
 
+The ``min_pulse_width`` of a DETFF is the shortest CK level, high or low,
+at which the edge that opens the level still writes both values. It is
+searched at the first constraint slew (18.6 ps) with two instances in one
+transient, one that writes a 1 and one that writes a 0 at the edge that
+opens a level of width w. The edge that closes the level follows w later.
+Each value was stored opposite by an earlier edge, and D moved well before
+the opening edge. A trial passes when both instances pass the trial rule
+above, against a reference trial with a 3 ns level. The search is a
+bisection in 12 steps between two ramps (62 ps) and 2.0 ns, after both ends
+of the bracket are tried, so each level takes one reference and 14 trials.
+The figure written is the passing end of the final bracket, within 0.5 ps.
+A level shorter than the limit narrows the pulse that its opening edge
+makes, because the XOR of CK and the delayed CK is cut to the level's
+width, so the write comes late or is lost.
+
+The Liberty gives both figures in one ``min_pulse_width`` timing group on
+CK, with ``rise_constraint`` for the high level and ``fall_constraint`` for
+the low one, each a one-point table at the first constraint slew. The
+Verilog models check both levels with ``$width``, and the datasheets list
+them in their section "Pulse width".
+
 Each trial's verdict is printed with its margins, and the characteriser
 judges it again from them with the same rule (``kadet::char::verdict``). A
-verdict that differs stops the session.
+pulse-width trial is judged for each instance, and passes only when both
+pass. A verdict that differs stops the session. So does a pulse-width
+search that is missing or repeated, that found no bracket, that took
+another count of steps, or whose reference did not store both values.
 
 ---------------
 5. ngspice runs
 ---------------
 
-The decks load the kit's PSP models from ``cornerMOSlv.lib`` (``mos_tt`` or
-``mos_ss``) and include the extracted netlist as it is. Delay and leakage
-transients run with ``method=gear trtol=0.15 chgtol=1e-15``, and the trials
-with ``method=gear trtol=0.15``. With ngspice's default options the slew of
+Every ngspice run of the project's Tcl goes through one runner,
+``tcl/ngspice.tcl``: the characteriser, the sizing study (``tclsh kadet.tcl
+size CELL``), the second simulations of ``tests/runs`` and the hold case
+generator. The runner's corners are given in the following table. Where the
+specification's locked limits file names a corner, the process, supply and
+temperature must agree with it, or the run stops. The limits file names typ
+and slow, and the fast corner is run by the sizing study alone.
+
+======  =======  =======  ======  =========================
+Corner  Process  VDD (V)  T (C)   Liberty name
+======  =======  =======  ======  =========================
+typ     tt       1.20     25      ``kadet_typ_1p20V_25C``
+slow    ss       1.08     125     ``kadet_slow_1p08V_125C``
+fast    ff       1.32     -40     ``kadet_fast_1p32V_m40C``
+======  =======  =======  ======  =========================
+
+Each deck opens with the kit's ``cornerMOSlv.lib`` at the corner's process
+(``mos_tt``, ``mos_ss`` or ``mos_ff``), ``.temp``, ``.param vdd`` and an
+``.include`` of each netlist as it is. Each job runs in its own folder,
+whose ``.spiceinit`` sets one thread and ``ngbehavior=hsa`` and loads every
+compiled model that the kit's own ``.spiceinit`` loads (psp103, psp103_nqs,
+r3_cmc and mosvar). A compiled model that the kit's start-up names and that
+is missing stops the run. The runner's job pool runs at most the given
+number of jobs at a time and has no time-out, because each deck limits its
+own work by count: grid points, search steps and sweep values.
+
+Delay and leakage transients run with ``method=gear trtol=0.15
+chgtol=1e-15``, and the trials with ``method=gear trtol=0.15``. With ngspice's default options the slew of
 detff_jk_x1's Q at 1 fF came out 25.5 ps, where the sign-off's own run gave
 17.2 ps. The chosen options gave 17.3 ps.
 
@@ -156,11 +229,34 @@ names the log.
 6. Run figures
 --------------
 
-The figures below come from the characterisation in the continuous
-integration run of a clean clone at commit 8362715, with 8 workers on a
-machine of 8 cores. Each session's time is the wall time of its ngspice
-process, as the progress lines give it, and the transients are those of that
-session.
+The figures of this section come from the runs of the following table and,
+for the pulse widths of section 6.2, from the char run of the CI run of a
+clean clone at commit 3721c4d (run F), the first with the pulse-width
+searches.
+
+======  =========================================================================
+Run     What was run
+======  =========================================================================
+A       the CI run of a clean clone at commit 8362715, with ``char`` on 8
+        workers on a machine of 8 cores and the whole sign-off run
+B       ``char --jobs 2`` at commit 8362715 on the same machine
+C       ``char --corner typ,slow`` on the work tree with the pulse-width
+        searches, four sessions at a time on a loaded machine of 8 cores
+D       ``signoff run signoff/kadet.toml --only liberty,arcs,logic`` on a copy
+        of the work tree with the new Liberty installed
+E       ``tclsh tests/runs/second.test`` (second-3.1 to second-3.4) on the char
+        results stored in the work tree
+F       the CI run of a clean clone at commit 3721c4d, with the pulse-width
+        searches, ``char`` on 8 workers on a machine of 8 cores and the whole
+        sign-off run
+======  =========================================================================
+
+6.1 Run time
+~~~~~~~~~~~~
+
+The sessions of run A are given in the following table. Each session's time
+is the wall time of its ngspice process, as the progress lines give it, and
+the transients are those of that session.
 
 =============  =========  =========  ===============================
 Cell           typ (s)    slow (s)   Transients a corner
@@ -172,22 +268,88 @@ detff_jk_x1    400        389        49 delay, 8 leakage, 72 reference and 716 t
 detff_pe_x1    311        299        49 delay, 8 leakage, 72 reference and 678 or 680 trials
 =============  =========  =========  ===============================
 
-The sessions add up to 24.6 core-minutes for the 10 cell-corners, or 0.41
-cell-corners a core-minute, and the command took 400 s of wall time, the
-time of its longest session. The two DETFFs take 95% of it, and of a DETFF's
-time the setup and hold searches take most. With ``--jobs 2`` on the same machine and
-the same commit the command took 14 min 19 s, its sessions 28.4
-core-minutes (0.35 cell-corners a core-minute), and it wrote Liberty files,
-Verilog models and datasheets identical to those of the run with 8 workers.
+The totals of the command in runs A and B are given in the following table.
 
-The sign-off's arcs check simulated every cell again at both corners in the
-same run and passed all 146 of its items: delays and slews at a grid point
-and at the sharpest bend of each table, setup and hold of both edges of CK,
-pin capacitances, energies and three leakage states a cell. Its liberty
-check passed all 62 items, and its logic check all 25.
+======  =======  ===========  ===================  ==========================
+Run     Workers  Wall time    Sessions             Cell-corners a core-minute
+======  =======  ===========  ===================  ==========================
+A       8        400 s        24.6 core-minutes    0.41
+B       2        14 min 19 s  28.4 core-minutes    0.35
+======  =======  ===========  ===================  ==========================
 
-Three figures are checked by second simulations in ``tests/runs``, after
-``char`` in ``make test``. The table gives the run at commit 8362715.
+The wall time of run A is that of its longest session. The two DETFFs take
+95% of the session time, and most of a DETFF's time goes to the setup and
+hold searches. Run B wrote Liberty files, Verilog models and datasheets
+identical to those of run A.
+
+The pulse-width searches add two reference transients and 28 trials to each
+DETFF session, 14 for each level. Their time in run C is given in the
+following table.
+
+===============================================  ============  ============
+Figure                                           Run C         Run F
+===============================================  ============  ============
+DETFF session with both pulse-width searches     387 to 469 s  235 to 319 s
+both pulse-width searches of a DETFF at typ      20 to 26 s    not measured
+===============================================  ============  ============
+
+The machine of run C was loaded, so its session times are not compared with
+run A's. In run C every value of every table that the Liberty of run A
+holds, at typ and slow, was identical to run A's, compared group by group,
+and the Verilog specify values and datasheet figures of run A were
+unchanged.
+
+6.2 Pulse width
+~~~~~~~~~~~~~~~
+
+The ``min_pulse_width`` figures of run F are given in the
+following table, in ps at a CK slew of 18.6 ps, with the second simulation
+that checks each at typ (section 6.4). The char results that run E read
+hold the same figures.
+
+===========  ========  =====  =====  =================
+Cell         CK level  typ    slow   Second simulation
+===========  ========  =====  =====  =================
+detff_jk_x1  high      136.3  222.9  second-3.1
+detff_jk_x1  low       159.9  257.4  second-3.2
+detff_pe_x1  high      177.4  303.8  second-3.3
+detff_pe_x1  low       192.6  314.7  second-3.4
+===========  ========  =====  =====  =================
+
+The limits lie well below the pulses of the delay chains, which finding 25
+of the KADET design review expected to set them. At typ on the extracted
+netlist those pulses last 333 and 380 ps for detff_jk_x1 (cell document
+"detff_jk_x1 single-latch DETFF", section 3.8) and 452 and 474 ps for
+detff_pe_x1 (cell document "detff_pe_x1 pulsed DETFF", section 3.7).
+
+6.3 Sign-off checks
+~~~~~~~~~~~~~~~~~~~
+
+The sign-off's liberty, logic and arcs checks gave the results of the
+following table in runs A, D and F.
+
+=======  =================  =================  =================
+Check    Run A              Run D              Run F
+=======  =================  =================  =================
+liberty  62 of 62 passed    62 of 62 passed    62 of 62 passed
+logic    25 of 25 passed    25 of 25 passed    25 of 25 passed
+arcs     146 of 146 passed  154 of 154 passed  154 of 154 passed
+=======  =================  =================  =================
+
+The arcs check simulates every cell again at both corners: delays and slews
+at a grid point and at the sharpest bend of each table, setup and hold of
+both edges of CK, pin capacitances, energies and three leakage states a
+cell. In runs D and F it also judged eight pulse items, one for each level
+of each DETFF at typ and slow. An example is "detff_jk_x1/slow/pulse/CK-CK/rise:
+the table gives 222.9 ps at slews CK 18.6 ps; the cell works at 235.6 ps and
+is disturbed at 156 ps".
+
+6.4 Second simulations
+~~~~~~~~~~~~~~~~~~~~~~
+
+Second simulations in ``tests/runs`` check characterised figures after
+``char`` in ``make test``. The first three, with their results in run A,
+are given in the following table.
 
 =====================================  ======================  ==========================
 Figure                                 Characterised           Second simulation
@@ -206,12 +368,24 @@ energy test is 10%, and that of the setup and hold tests 3% of the figure or
 5 ps, whichever is more. The holds of the two CK edges differ by 29% for a
 D rise, so either bound catches an exchanged edge or a factor of 2.
 
+Each of the pulse-width tests second-3.1 to second-3.4 runs a transient of
+its own at typ for one level of one DETFF, apart from the characteriser's
+decks, with its own supply, CK and D sources for each instance. The cell
+must write both values past the Liberty's figure and fail the trial rule
+short of it, with the bound of the setup and hold tests. All four passed in
+runs E and F. At typ the low level's limit is 17% above the high level's for
+detff_jk_x1 and 8.5% above it for detff_pe_x1, more than the margin of the
+tests, so an exchanged level shows. With detff_pe_x1's stored high and low
+figures swapped in a trial run, second-3.3 and second-3.4 failed.
+
 --------------------
 7. Limits of the run
 --------------------
 
 The fast corner is not characterised, because the specification's sign-off
-corners are typ and slow. The grids stop at ``max_transition`` and
+corners are typ and slow. The ``min_pulse_width`` is searched at the first
+constraint slew only, and a tool applies that one point at every CK slew.
+The grids stop at ``max_transition`` and
 ``max_capacitance``, so a tool that goes past them extrapolates. The
 characterisation uses the extracted netlists with capacitance only, as the
 sign-off does, so wire resistance is left out. The energy of a DETFF's Q is

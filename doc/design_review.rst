@@ -208,7 +208,9 @@ that is not built yet is held by the named rows of the pending list.
        typ and slow) and 14 min 19 s with ``--jobs 2`` (KADET
        characterisation, section 6). That is over the budget's 12 minutes
        for characterisation on 2 cores, and the whole ``.ci/run`` took
-       617 s on 8 cores.
+       617 s on 8 cores. The pulse-width searches of finding 25 add two
+       references and 28 trials to each DETFF session, and their time is
+       given in KADET characterisation, section 6.1.
    * - 10
      - The supply targets were tighter than the kit's own flip-flop. In the
        review's trial, sg13g2_dfrbpq_1 extracted with Magic and run at 10 fF,
@@ -276,14 +278,16 @@ it. Nothing was simulated for them, and both held for the plan as written.
        corner, less a margin, is written as ``max_transition`` on CK, and the
        capture bench runs at that slew. The rule goes into each DETFF's
        description.
-     - Built in part. The sizing studies set ``max_transition`` to 550 ps
-       for detff_pe_x1 and 1100 ps for detff_jk_x1 (each cell document,
-       section 3), and each capture bench drives its ``max_capacitance``
-       instance with edges of that length in the whole sign-off run. The
-       Liberty's ``max_transition`` is held by ``brief:cell:detff_pe_x1``,
-       ``brief:cell:detff_jk_x1`` and the later DETFF rows
-       ``brief:cell:detff_pe_x2``, ``brief:cell:detff_up_x1`` and
-       ``brief:cell:detff_2l_x1``.
+     - Built for detff_pe_x1 and detff_jk_x1. The sizing studies set the
+       slowest CK edge to 550 ps for detff_pe_x1 and 1100 ps for
+       detff_jk_x1 (each cell document, section 3), and each capture bench
+       drives its ``max_capacitance`` instance with edges of that length in
+       the whole sign-off run. Each cell's description holds the 20% to 80%
+       slew of that edge, 0.33 ns and 0.66 ns, which the characteriser
+       writes as ``max_transition`` on D and CK in both Liberty files, where
+       the delay and constraint tables end. The datasheets list it for each
+       pin. The later DETFFs are held by ``brief:cell:detff_pe_x2``,
+       ``brief:cell:detff_up_x1`` and ``brief:cell:detff_2l_x1``.
    * - 2
      - Stale committed Verilog models and datasheets pass the rebuilt check.
        If detff_pe_x1 were resized and its new LEF and Liberty committed with
@@ -293,10 +297,13 @@ it. Nothing was simulated for them, and both held for the plan as written.
      - A rebuilt pair for ``verilog/*.v``. In CI the study runs after the
        whole sign-off run and fails if a committed datasheet differs from the
        rebuilt one.
-     - Not built yet. The Verilog models are hand-written function models
-       without timing, and no datasheet exists. The generated Verilog with
-       specify values and the datasheets come with the characteriser, and the
-       fix lands with them. Held by ``brief:view:verilog_specify`` and
+     - Built with the rebuilt check in place of the study. ``kadet.tcl
+       char`` writes the Verilog models with specify values and the
+       datasheets of the five characterised cells, and the ``[[rebuilt]]``
+       entries of the sign-off configuration pair each ``verilog/CELL.v``
+       and ``doc/datasheets/CELL.md`` with the built one (finding 5). The
+       study does not compare datasheets. The study's figures (edge match,
+       supply sensitivity) are not in the datasheets yet, held by
        ``brief:view:datasheets``.
 
 ------------------------------------
@@ -419,11 +426,13 @@ so it is entered here in the same form.
        passing a one wins, M14 is 0.36 um so that the pulse after a falling
        edge starts as late, and I18 trips low (0.80 um NMOS, 0.48 um PMOS).
        The last three were set on the extracted netlist.
-     - Built in part. The clock-to-Q figures of ``detff_pe_x1_kit`` in the
-       whole sign-off run give the edge difference at typ and slow
-       (``detff_pe_x1`` cell document, section 7). The study's edges bench
-       and the spec rows ``detff_pe_x1_mismatch`` are not built yet, held
-       by ``kadet:spec:detff_pe_x1_mismatch*``.
+     - Built. The clock-to-Q figures of ``detff_pe_x1_kit`` in the whole
+       sign-off run give the edge difference at typ and slow
+       (``detff_pe_x1`` cell document, section 7). On the study's edges
+       bench the spec row ``detff_pe_x1_mismatch`` is met at typ and slow,
+       with 3.23 and 6.71 ps in the whole sign-off run of the CI run of a
+       clean clone at 7543da2 (KADET DETFF comparison, sections 3 and 4).
+       Its stretch row of 3 ps is missed at both corners.
 
 ----------------------------------------
 5. Findings of the detff_jk_x1 sizing
@@ -457,13 +466,15 @@ form.
        redrawn with it, which leaves 1 ps at typ and 4 ps at slow. The
        schematic alone now shows 25 ps at typ, so the balance holds for the
        layout as drawn.
-     - Built in part. The sizing study's edge balance table runs on both
+     - Built. The sizing study's edge balance table runs on both
        netlists (``detff_jk_x1`` cell document, section 3.4), and the
        clock-to-Q figures of ``detff_jk_x1_kit`` in the whole sign-off run
        give the edge difference at typ and slow (section 7 of the same
-       document). The study's edges bench and the spec row
-       ``detff_jk_x1_mismatch`` are not built yet, held by
-       ``kadet:spec:detff_jk_x1_mismatch*``.
+       document). On the study's edges bench the spec row
+       ``detff_jk_x1_mismatch`` is met at typ and slow, with 1.08 and
+       3.69 ps in the whole sign-off run of the CI run of a clean clone at
+       7543da2 (KADET DETFF comparison, sections 3 and 4). Its stretch row
+       of 3 ps is missed at slow.
 
 -----------------------------------
 6. Findings of the characterisation
@@ -505,9 +516,9 @@ the same form.
 A probe routed a two-bit pipeline of detff_jk_x1 into detff_pe_x1 on KADET
 rows and ran the sign-off's block kind on it, and a reviewer then read the
 plan's changes. Findings 20, 22 and 26 below bear on the first routed block,
-and finding 23 on the retention benches. The other findings of that review
-(21, 24 and 25) belong to the fast corner, the characterisation budget and
-the pulse-width limit, and are entered with those parts.
+finding 23 on the retention benches and finding 25 on the pulse-width
+limit. The other findings of that review (21 and 24) belong to the fast
+corner and the characterisation budget, and are entered with those parts.
 
 .. list-table:: Findings of the review of the first block
    :header-rows: 1
@@ -561,6 +572,28 @@ the pulse-width limit, and are entered with those parts.
        ``pe_m17_gate_low`` and ``jk_feedback_removed`` change the schematic
        and the layout together, so lvs passes, and the fault check requires
        each to fail its cell's retention row. The probe below shows them.
+   * - 25
+     - A pulse-width limit set at the delay chain's length fails the arcs
+       check, which wants the cell to work at its ``min_pulse_width`` and
+       to be disturbed 30% short of it. detff_jk_x1's chain gives about
+       344 ps at typ, so the check would try a level of 241 ps, at which
+       the cell still captures.
+     - medium
+     - Each DETFF's Liberty gives a ``min_pulse_width`` on CK for the high
+       and the low level: the shortest level at which the edge that opens
+       it still writes both values by the characteriser's trial rule,
+       bisected at the first constraint slew (KADET characterisation,
+       section 4). A shorter level narrows the pulse that the opening edge
+       makes, because the XOR of CK and the delayed CK ends with the level,
+       so the write comes late or is lost. The Verilog models check both
+       levels with ``$width``.
+     - Built. In the whole sign-off run of the CI run of a clean clone at
+       commit 3721c4d the arcs check passed all 154 items, among them the
+       eight pulse items (both levels of both DETFFs at typ and slow), and
+       the second simulations second-3.1 to second-3.4 of
+       ``tests/runs/second.test`` passed. The limits lie well below the
+       delay-chain pulses, at 136.3 to 192.6 ps at typ (KADET
+       characterisation, section 6.2).
    * - 26
      - Icarus Verilog ignores ``$setup`` and ``$hold`` ("Timing checks are
        not supported"), so a pipeline that misses hold by 0.5 ns passes an

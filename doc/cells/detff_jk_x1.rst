@@ -104,18 +104,23 @@ I21P    output             p     1.08    0.13    1
 3. Sizing study
 ---------------
 
-The sizes were set by sweeps with the cell's own pulse generator, run by the
-sizing driver ``tclsh benches/sizing/sizing.tcl --cell detff_jk_x1``. Every
-figure in this section comes from one run of it (305 ngspice runs, 199 s with
-7 jobs), which wrote the same tables to ``doc/cells/detff_jk_x1_sizing.txt``
-with the SHA-256 of both netlists. The sweeps of sections 3.2 and 3.3 run on
-the schematic. The edge balance, the load and clock slew limits and the
-retention of sections 3.4 to 3.7 run on the netlist that ``signoff extract``
-writes from the committed layout as well, because that is the cell that is
-shipped.
+The sizes were set by sweeps with the cell's own pulse generator. The study
+is run by ``tclsh kadet.tcl size detff_jk_x1``, whose sweeps are data in the
+cell's description, and its tables are kept with the SHA-256 of both
+netlists in ``doc/cells/detff_jk_x1_sizing.txt``. The sweeps of sections 3.2
+and 3.3 run on the schematic. The edge balance, the load and clock slew
+limits and the retention of sections 3.4 to 3.7 run on the netlist that
+``signoff extract`` writes from the committed layout as well, because that
+is the cell that is shipped.
+
+The tables were written again by ``tclsh kadet.tcl size detff_jk_x1`` (305
+ngspice runs, 232 s with 4 jobs) before the command was committed, and
+every figure of sections 3.2 to 3.6 equals that of the earlier driver's run
+(199 s with 7 jobs), which loaded only the kit's psp103 model. Only the
+retention table differs, because it now holds the testbench's 1 ms holds.
 
 The corners are given in the following table. The sign-off configuration
-holds typ and slow only, so the fast corner is run by the driver alone.
+holds typ and slow only, so the fast corner is run by the study alone.
 
 ======  =======  =======  ===============
 Corner  Process  VDD (V)  Temperature (C)
@@ -135,8 +140,7 @@ value, at 10 fF with 50 ps clock edges and at ``max_capacitance`` with clock
 edges of ``max_transition``. Q must end each half period within 10% of VDD
 from the rail of the value written. The retention testbench holds both
 values for 1 ms with CK stopped high and then low, each written from the
-opposite stored value. The sizing driver ran with an earlier version whose
-holds lasted 1 us. The pulse width is taken on pb from its 50% fall to its
+opposite stored value. The pulse width is taken on pb from its 50% fall to its
 50% rise.
 
 3.2 Pulse width
@@ -265,7 +269,7 @@ The latch never lost a value in these searches. At the slow corner a load
 above 380 fF fails because Q can't settle in the half period: at 400 fF, Q
 reaches 0.968 V 4.5 ns after a CK edge, against the 0.972 V that the 10%
 rule asks at 1.08 V (a run of the capture deck with that load, outside the
-driver). ``max_capacitance`` on Q is 265 fF, the slow corner's 380 fF on the
+study). ``max_capacitance`` on Q is 265 fF, the slow corner's 380 fF on the
 extracted netlist less a margin of 30%, rounded down to a whole 5 fF, the
 same rule as detff_pe_x1's. The capture testbench holds this value.
 
@@ -308,14 +312,12 @@ is 660 ps from 20% to 80%. The capture testbench drives its
 3.7 Retention
 ~~~~~~~~~~~~~
 
-Q ended every 1 us hold of the sizing run on its rail, to 1 mV, on the
-schematic and on the extracted netlist at typ, slow and fast. With the
-current 1 ms holds, Q ended every hold on its rail, to 0.1 mV, on the
-schematic and on the extracted netlist at typ and slow, in one run of
+Q ended every 1 ms hold of the sizing run on its rail, to 1 mV, on the
+schematic and on the extracted netlist at typ, slow and fast. In one run of
 ``signoff sim signoff/kadet.toml retain_detff_jk_x1 --corner CORNER`` for
-each netlist and corner (``--schematic`` for the schematic). The fast
-corner is not in the sign-off configuration yet, so the 1 ms holds were not
-run there.
+each netlist and corner (``--schematic`` for the schematic), Q ended every
+hold on its rail, to 0.1 mV, at typ and slow. The fast corner is not in the
+sign-off configuration yet, so ``signoff sim`` was not run there.
 
 3.8 Chosen sizing
 ~~~~~~~~~~~~~~~~~
@@ -398,7 +400,7 @@ n1, CK or p must repeat the balance sweep.
 Retention. I12 makes the latch static. Without it node a floats between
 pulses, and the cell still captures every value, so only a long hold can
 see it. With I12 removed (the planted fault ``jk_feedback_removed`` of
-section 8) two held values were lost within 100 us and all four within
+section 6) two held values were lost within 100 us and all four within
 1 ms at typ, and all four within 100 us at slow (design review, finding
 23).
 
@@ -509,9 +511,9 @@ sign-off's own simulation of the extracted netlist. ``signoff sim
 signoff/kadet.toml capture_detff_jk_x1 --corner slow --at
 max_capacitance=380f,400f --at max_transition=50p`` gave ``captured`` 1 at
 380 fF and 0 at 400 fF, and ``--corner typ --at
-max_transition=1600p,2400p`` gave 1 and 0, as the driver did. The pulse
-widths and clock-to-Q of the whole run equal the driver's (section 3.8) to
-1 ps.
+max_transition=1600p,2400p`` gave 1 and 0, as the sizing run did. The
+pulse widths and clock-to-Q of the whole run equal the sizing run's
+(section 3.8) to 1 ps.
 
 --------------------------
 7. Beside sg13g2_dfrbpq_1
@@ -545,7 +547,9 @@ area                65.318  48.989   1.333  65.318  48.989    1.333
 Clock-to-Q is measured from the rising edge only for the kit's cell, which
 has no falling-edge arc. The DETFF's own edges differ by at most 1.1 ps at
 typ and 3.5 ps at slow on this testbench, against the 10 ps of the
-specification's mismatch row, which the study's edges testbench will judge.
+specification's mismatch row. That row is judged on the study's edges
+testbench and is met at both corners (KADET DETFF comparison, sections 3
+and 4).
 The energy and leakage are defined as for detff_pe_x1 (detff_pe_x1 pulsed
 DETFF datasheet, section 7), and both energies leave out the charge that
 the clock source puts into CK. The clock pin has 2.4 times the kit's
@@ -558,14 +562,22 @@ the kit's. The area ratio is 1.333.
 8. Characterisation
 -------------------
 
-The Liberty files ``kadet_typ_1p20V_25C`` and ``kadet_slow_1p08V_125C`` hold
-detff_jk_x1 with ``rising_edge`` and ``falling_edge`` arcs from CK to Q, setup
-and hold for both edges and both edges of D, and ``max_capacitance`` of
-265 fF on Q (KADET characterisation, sections 2 to 4). The table below gives
-the figures of the committed files at the first grid point, a CK and D slew of
-18.6 ps and a load of 1 fF, as written by ``tclsh kadet.tcl char --corner
-typ,slow`` on the extracted netlist. Setup is negative because the latch is
-open for the whole pulse, so D may arrive after the edge.
+``tclsh kadet.tcl char --corner typ,slow`` characterises the cell on its
+extracted netlist (KADET characterisation, sections 2 to 4). It writes the
+Liberty files ``kadet_typ_1p20V_25C`` and ``kadet_slow_1p08V_125C``, the
+Verilog model with specify values from the typical results and the
+datasheet with the figures of both corners. The Liberty holds detff_jk_x1
+with the footprint ``detff_jk``, ``rising_edge`` and ``falling_edge`` arcs
+from CK to Q, setup and hold for both edges of CK and both edges of D, a
+``min_pulse_width`` on CK for each level, and ``max_capacitance`` of 265 fF
+on Q.
+
+The figures at the first grid point, a CK and D slew of 18.6 ps and a load
+of 1 fF, are given in the following table. They were written by the char
+run of the CI run of a clean clone at commit 8362715, and a char run of the
+work tree with the pulse-width searches gave every value of these tables
+unchanged. Setup is negative because the latch is open for the whole pulse,
+so D may arrive after the edge.
 
 =============================  ======  ======
 Figure                         typ     slow
@@ -587,8 +599,40 @@ leakage, greatest (pW)         638     3603
 =============================  ======  ======
 
 The hold of a D rise is shorter than that of a D fall, because the
-transmission gate writes a 0 into node a faster than a 1. The sign-off's
-arcs check passes every delay, slew, setup, hold, capacitance, energy and
-leakage item of the cell at both corners in the whole run. The one-page
-datasheet, generated with the Liberty, gives the same figures with the
-energies.
+transmission gate writes a 0 into node a faster than a 1. The setup and
+hold figures above are the first point of each 3 by 3 table, at the
+quickest D and CK slews. The datasheet lists the greatest entry of each
+table instead, its worst case over the D and CK slews. For a setup with CK
+and D rising that entry is +281.6 ps at typ and +143.6 ps at slow, at a D
+slew of 660 ps and a CK slew of 18.6 ps, against the -186.4 and -308.4 ps
+of the first point. The datasheet's delays, capacitances and leakage are
+those of this table, and it adds the energies. In the whole sign-off run of
+the CI run at 8362715 the arcs check passed every delay, slew, setup, hold,
+capacitance, energy and leakage item of the cell at both corners.
+
+The ``min_pulse_width`` of a CK level is the shortest level at which the
+edge that opens it still writes both values by the characteriser's trial
+rule, at a CK slew of 18.6 ps (KADET characterisation, section 4). The
+figures of the char run of the CI run of a clean clone at commit 3721c4d are given in the following table, in ps.
+The Verilog model checks both levels with ``$width``.
+
+========  =====  =====
+CK level  typ    slow
+========  =====  =====
+high      136.3  222.9
+low       159.9  257.4
+========  =====  =====
+
+A level shorter than the limit narrows the pulse that its opening edge
+makes, because the XOR of CK and the delayed CK ends with the level, so the
+write comes late or is lost. The limits lie well below the pulse of the
+delay chain, 333 ps after a rising edge and 380 ps after a falling one at
+typ (section 3.8), which finding 25 of the KADET design review expected to
+set them. In a run of ``signoff run signoff/kadet.toml --only
+liberty,arcs,logic`` on a copy of the work tree with this Liberty
+installed, the arcs check passed the cell's four pulse items, among them
+the high level at slow, where the cell worked at 235.6 ps and was
+disturbed at 156 ps. The second simulations second-3.1 and second-3.2 of
+``tests/runs/second.test`` try each level just past and just short of its
+typ figure (KADET characterisation, section 6), and both passed in a run on
+the results of the work tree's char run.

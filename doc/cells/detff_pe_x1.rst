@@ -98,18 +98,24 @@ I17P    output        p     1.08    0.13    1
 3. Sizing study
 ---------------
 
-The sizes were set by sweeps with the cell's own pulse generator, run by the
-sizing driver ``tclsh benches/sizing/sizing.tcl``. Every figure in this
-section comes from one run of it, which wrote the same tables to
-``doc/cells/detff_pe_x1_sizing.txt`` with the SHA-256 of both netlists. The
-sweeps of sections 3.2 and 3.3 run on the schematic. The load and clock slew
-limits of sections 3.4 and 3.5 run on the netlist that ``signoff extract``
-writes from the committed layout as well, because that is the cell that is
-shipped. The driver runs ngspice with one thread per run and reuses the
-capture and retention testbenches of the sign-off.
+The sizes were set by sweeps with the cell's own pulse generator. The study
+is run by ``tclsh kadet.tcl size detff_pe_x1``, whose sweeps are data in the
+cell's description, and its tables are kept with the SHA-256 of both
+netlists in ``doc/cells/detff_pe_x1_sizing.txt``. The sweeps of sections 3.2
+and 3.3 run on the schematic. The load and clock slew limits of sections 3.4
+and 3.5 run on the netlist that ``signoff extract`` writes from the
+committed layout as well, because that is the cell that is shipped. The
+study runs ngspice through the library's ngspice runner, one thread a run,
+and reuses the capture and retention testbenches of the sign-off.
+
+The tables were written again by ``tclsh kadet.tcl size detff_pe_x1`` (411
+ngspice runs, 241 s with 4 jobs) before the command was committed, and
+every figure of sections 3.2 to 3.5 equals that of the earlier driver's run,
+which loaded only the kit's psp103 model. Only the retention table differs,
+because it now holds the testbench's 1 ms holds.
 
 The corners are given in the following table. The sign-off configuration
-holds typ and slow only, so the fast corner is run by the driver alone.
+holds typ and slow only, so the fast corner is run by the study alone.
 
 ======  =======  =======  ===============
 Corner  Process  VDD (V)  Temperature (C)
@@ -155,13 +161,12 @@ written edge and stays there through the hold. Q is judged 1 ns before each
 hold ends, with the same 10% rule, and ``retained`` is 1 only when all four
 holds pass. Q 1, 10 and 100 us into each hold is printed as well and is not
 judged. The maximum time step is 1 us, and the sources' breakpoints still
-give the edges fine steps. A run takes about 2 s. The sizing driver of
-sections 3.2 to 3.6 ran with an earlier version of this testbench, whose
-holds lasted 1 us.
+give the edges fine steps. A run takes about 2 s. The sizing run of
+sections 3.2 to 3.6 uses this testbench as it stands.
 
-The driver reads the Q values that each run prints and judges them again.
+The study reads the Q values that each run prints and judges them again.
 A run whose own ``captured`` or ``retained`` disagrees, an ngspice error or
-a missing figure stops the driver.
+a missing figure stops the study.
 
 3.2 Pulse width
 ~~~~~~~~~~~~~~~
@@ -273,7 +278,7 @@ checks the search at its edge: ``signoff sim signoff/kadet.toml
 capture_detff_pe_x1 --corner slow --at max_capacitance=150f,160f --at
 max_transition=50p``, which runs the same deck through the sign-off's own
 simulation of the extracted netlist, gave ``captured`` 1 at 150 fF and 0 at
-160 fF, as the driver did. Every failing case
+160 fF, as the sizing run did. Every failing case
 below 190 fF was a write of 0, and from 190 fF on, above the largest load
 of every search, writes of 1 failed as well.
 
@@ -317,7 +322,7 @@ after a falling edge, which is what fails.
 3.6 Retention
 ~~~~~~~~~~~~~
 
-Q at the end of each 1 us hold of the sizing run is given in the following
+Q at the end of each 1 ms hold of the sizing run is given in the following
 table, in V.
 
 =========  ======  ==========  =========  ==========  =========  ========
@@ -335,7 +340,8 @@ Q at the end of each 1 ms hold of the current retention testbench is given
 in the following table, in V. Each line is one run of ``signoff sim
 signoff/kadet.toml retain_detff_pe_x1 --corner CORNER``, with
 ``--schematic`` for the schematic. The fast corner is not in the sign-off
-configuration yet, so the 1 ms holds were not run there.
+configuration yet, so ``signoff sim`` was not run there, and the sizing
+run's table above is the only fast figure.
 
 =========  ======  ==========  =========  ==========  =========  ========
 Netlist    Corner  1, CK high  0, CK low  0, CK high  1, CK low  Retained
@@ -531,11 +537,13 @@ area                62.899  48.989   1.284  62.899  48.989    1.284
 ==================  ======  =======  =====  ======  ========  =====
 
 Clock-to-Q is measured from the rising edge only for the kit's cell, which
-has no falling-edge arc. The DETFF's own edges differ by at most 3.2 ps at typ
-and 6.7 ps at slow, against the 10 ps of the specification's mismatch row, which the
-study's edges testbench will judge. The energy is the supply energy over
-seven captured bits, five of which change Q, and the leakage is the mean
-supply power over 20 ns with D, Q and the clock low. Both energies leave out
+has no falling-edge arc. The DETFF's own edges differ by at most 3.2 ps at
+typ and 6.7 ps at slow on this testbench, against the 10 ps of the
+specification's mismatch row. That row is judged on the study's edges
+testbench and is met at both corners (KADET DETFF comparison, sections 3
+and 4). The energy is the supply energy over seven captured bits, five of
+which change Q, and the leakage is the mean supply power over 20 ns with D,
+Q and the clock low. Both energies leave out
 the charge that the clock source puts into CK. Over the seven bits the
 kit's clock makes seven cycles and the DETFF's three and a half, which at
 the capacitances above adds 33 fJ to the kit's figure and 40 fJ to the
@@ -548,14 +556,22 @@ long enough to write a 0 through M18. The area ratio is 1.284.
 8. Characterisation
 -------------------
 
-The Liberty files ``kadet_typ_1p20V_25C`` and ``kadet_slow_1p08V_125C`` hold
-detff_pe_x1 with ``rising_edge`` and ``falling_edge`` arcs from CK to Q, setup
-and hold for both edges and both edges of D, and ``max_capacitance`` of
-105 fF on Q (KADET characterisation, sections 2 to 4). The table below gives
-the figures of the committed files at a CK and D slew of 18.6 ps and a load of
-8.2 fF, as written by ``tclsh kadet.tcl char --corner typ,slow`` on the
-extracted netlist. Setup is negative because the latch is open for the whole
-pulse, so D may arrive after the edge.
+``tclsh kadet.tcl char --corner typ,slow`` characterises the cell on its
+extracted netlist (KADET characterisation, sections 2 to 4). It writes the
+Liberty files ``kadet_typ_1p20V_25C`` and ``kadet_slow_1p08V_125C``, the
+Verilog model with specify values from the typical results and the
+datasheet with the figures of both corners. The Liberty holds detff_pe_x1
+with the footprint ``detff_pe``, ``rising_edge`` and ``falling_edge`` arcs
+from CK to Q, setup and hold for both edges of CK and both edges of D, a
+``min_pulse_width`` on CK for each level, and ``max_capacitance`` of 105 fF
+on Q.
+
+The figures at a CK and D slew of 18.6 ps and a load of 8.2 fF are given in
+the following table. They were written by the char run of the CI run of a
+clean clone at commit 8362715, and a char run of the work tree with the
+pulse-width searches gave every value of these tables unchanged. Setup is
+negative because the latch is open for the whole pulse, so D may arrive
+after the edge.
 
 =============================  ======  ======
 Figure                         typ     slow
@@ -576,9 +592,39 @@ leakage, mean (pW)             1103    3855
 leakage, greatest (pW)         2727    7869
 =============================  ======  ======
 
-The setup and hold figures are those of the table's first point. The
-sign-off's arcs check passes every item of the cell at both corners in the
-whole run.
+The setup and hold figures above are the first point of each 3 by 3 table,
+at the quickest D and CK slews. The datasheet lists the greatest entry of
+each table instead, its worst case over the D and CK slews. For a setup
+with CK and D rising that entry is +39.2 ps at typ and -80.1 ps at slow,
+at a D slew of 330 ps and a CK slew of 18.6 ps, against the -162.8 and
+-268.1 ps of the first point. In the whole sign-off run of the CI run at
+8362715 the arcs check passed every item of the cell at both corners.
+
+The ``min_pulse_width`` of a CK level is the shortest level at which the
+edge that opens it still writes both values by the characteriser's trial
+rule, at a CK slew of 18.6 ps (KADET characterisation, section 4). The
+figures of the char run of the CI run of a clean clone at commit 3721c4d are given in the following table, in ps.
+The Verilog model checks both levels with ``$width``.
+
+========  =====  =====
+CK level  typ    slow
+========  =====  =====
+high      177.4  303.8
+low       192.6  314.7
+========  =====  =====
+
+A level shorter than the limit narrows the pulse that its opening edge
+makes, because the XOR of CK and the delayed CK ends with the level, so the
+write comes late or is lost. The limits lie well below the pulse of the
+delay chain, 452 ps after a rising edge and 474 ps after a falling one at
+typ (section 3.7), which finding 25 of the KADET design review expected to
+set them. In a run of ``signoff run signoff/kadet.toml --only
+liberty,arcs,logic`` on a copy of the work tree with this Liberty
+installed, the arcs check passed the cell's four pulse items. The second
+simulations second-3.3 and second-3.4 of ``tests/runs/second.test`` try
+each level just past and just short of its typ figure (KADET
+characterisation, section 6), and both passed in a run on the results of
+the work tree's char run.
 
 The greatest leakage is a miss of this cell (design review, finding 19).
 With Q at 1 and D at 0, M17 leaves node b a threshold below VDD and the idle

@@ -132,8 +132,9 @@ test second-2.2 {detff_jk_x1 setup, CK rise, D rise: stores 3% past the figure, 
 # own supply, CK and D: CK makes the other value stored, then opens a
 # level of the tried width with an edge that must write D.  The cell
 # must pass the trial rule for both values 3% (at least 5 ps) past the
-# Liberty's figure and fail it 3% short.  The high and the low limit of
-# either cell differ by 9% or more, so an exchanged level shows.
+# Liberty's figure and fail it 3% short.  At typ the high and the low
+# limit of either cell differ by 8% or more, well past the 3% margins, so
+# an exchanged level shows.
 proc rail {bit} {
     return [expr {$bit ? "{vdd}" : "0"}]
 }
