@@ -581,18 +581,13 @@ proc kadet::sizing::check_schematic {} {
     }
 }
 
-# Netlist that signoff extract wrote from the committed layout.  It
-# must have been made from the layout that mag/ holds now.
+# Netlist that signoff extract wrote, refused by the characteriser's
+# own check when it is stale.
 proc kadet::sizing::extracted {} {
     variable cell
     variable extracted_text
     if {![info exists extracted_text]} {
-        set copy [kadet::path build views $cell.mag]
-        if {![file isfile $copy]
-                || [kadet::read_text $copy "layout"] ne [kadet::read_text [kadet::path mag $cell.mag] "layout"]} {
-            kadet::fail "build/extracted/$cell.spice is missing or was not made from mag/$cell.mag; run 'tclsh kadet.tcl views $cell' first" 1
-        }
-        set extracted_text [kadet::read_text [kadet::path build extracted $cell.spice] "extracted netlist"]
+        set extracted_text [kadet::read_text [kadet::char::netlist $cell] "extracted netlist"]
     }
     return $extracted_text
 }

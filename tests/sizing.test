@@ -508,15 +508,15 @@ test sizing-7.7 {the netlist extracted from the committed layout is read} -body 
 
 test sizing-7.8 {a netlist extracted from another layout fails} -body {
     extracted_in "layout\n" "older layout\n" "* extracted\n"
-} -result {1 {build/extracted/detff_pe_x1.spice is missing or was not made from mag/detff_pe_x1.mag; run 'tclsh kadet.tcl views detff_pe_x1' first}}
+} -result {1 {the extracted netlist of detff_pe_x1 is stale: it was not made from mag/detff_pe_x1.mag; run 'tclsh kadet.tcl views detff_pe_x1'}}
 
 test sizing-7.9 {a missing extraction fails} -body {
     extracted_in "layout\n" "" ""
-} -result {1 {build/extracted/detff_pe_x1.spice is missing or was not made from mag/detff_pe_x1.mag; run 'tclsh kadet.tcl views detff_pe_x1' first}}
+} -result {1 {no extracted netlist for detff_pe_x1: build/extracted/detff_pe_x1.spice is missing; run 'tclsh kadet.tcl views detff_pe_x1'}}
 
 test sizing-7.10 {a layout copy without its netlist fails} -body {
     extracted_in "layout\n" "layout\n" ""
-} -result {1 {extracted netlist is missing: build/extracted/detff_pe_x1.spice}}
+} -result {1 {no extracted netlist for detff_pe_x1: build/extracted/detff_pe_x1.spice is missing; run 'tclsh kadet.tcl views detff_pe_x1'}}
 
 # one project for the whole study runs below
 set project [project_with_views]
@@ -658,7 +658,7 @@ test sizing-8.14 {without its extracted netlist the detff_jk_x1 study stops befo
     set other [project_copy]
     lassign [size_in $other capture_pass.out retain_pass.out 0 detff_jk_x1 --jobs 1] status stdout stderr
     list $status [string trim $stderr] [file exists [file join $other build sizing]]
-} -result {1 {kadet: build/extracted/detff_jk_x1.spice is missing or was not made from mag/detff_jk_x1.mag; run 'tclsh kadet.tcl views detff_jk_x1' first} 0}
+} -result {1 {kadet: no extracted netlist for detff_jk_x1: build/extracted/detff_jk_x1.spice is missing; run 'tclsh kadet.tcl views detff_jk_x1'} 0}
 
 #-----------------------------------------------------------------------
 # detff_jk_x1 sweeps
