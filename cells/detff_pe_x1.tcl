@@ -36,6 +36,13 @@ sizing {
     loads      {first 10 step 10 count 30}
     slews      {50 100 200 400 800 1600}
 
+    # supply and temperature combinations
+    range {
+        {ss 1.08  25} {ss 1.08 -40} {ss 1.20  25} {ss 1.20 -40} {ss 1.32 -40}
+        {tt 1.08  25} {tt 1.08 -40} {tt 1.20 -40}
+        {ff 1.08 -40}
+    }
+
     sweeps {
         # long stage channel length
         length {

@@ -396,9 +396,8 @@ of the pins and of ``buf_x4``.
 4. Findings of the detff_pe_x1 sizing
 ----------------------------------------
 
-The sizing of detff_pe_x1 found one more fault of the plan's topology, in
-this project's own trials. It changed the delay chain and the XOR's sizes,
-so it is entered here in the same form.
+The sizing of detff_pe_x1 found two more faults of the plan's topology, in
+this project's own trials, and they are entered here in the same form.
 
 .. list-table:: Findings of the detff_pe_x1 sizing
    :header-rows: 1
@@ -433,6 +432,12 @@ so it is entered here in the same form.
        with 3.23 and 6.71 ps in the whole sign-off run of the CI run of a
        clean clone at 7543da2 (KADET DETFF comparison, sections 3 and 4).
        Its stretch row of 3 ps is missed at both corners.
+   * - 32
+     - No 0 is written at ss 1.08 V (25 and -40 C), ss 1.20 V and tt
+       1.08 V (-40 C), and four more combinations at max_capacitance.
+     - high
+     - None found by sizing (three attempts).
+     - ``detff_pe_x1_capture_range``, pending.
 
 ----------------------------------------
 5. Findings of the detff_jk_x1 sizing

@@ -21,7 +21,7 @@ namespace eval kadet::sizing {
 
     # keys of a sizing block and of each of its sweeps
     variable required   {capture retain long_stage loads slews sweeps}
-    variable optional   {length_slew}
+    variable optional   {length_slew range}
     variable sweep_keys {title runs netlists corners params columns values}
 
     # column kinds, with the sweeps that may print them
@@ -41,13 +41,14 @@ namespace eval kadet::sizing {
     variable placeholders {stage long_stage long_length deck_load deck_slew length_slew}
 
     # study of one cell
-    variable cell     ""
-    variable setup    {}
-    variable facts    {}
-    variable run_tree ""
-    variable runs     {}
-    variable by_text  {}
-    variable count    0
+    variable cell         ""
+    variable setup        {}
+    variable facts        {}
+    variable combinations {}
+    variable run_tree     ""
+    variable runs         {}
+    variable by_text      {}
+    variable count        0
 }
 
 #-----------------------------------------------------------------------
@@ -108,7 +109,7 @@ proc kadet::sizing::command {argv} {
     if {[auto_execok ngspice] eq ""} {
         kadet::fail "ngspice is not on PATH" 1
     }
-    foreach corner [corners] {
+    foreach corner [concat [corners] [combinations]] {
         kadet::ngspice::models [dict get [facts $corner] process]
     }
     kadet::ngspice::osdi
@@ -129,11 +130,13 @@ proc kadet::sizing::command {argv} {
 }
 
 # Makes a cell the one that every procedure below works on, with its
-# checked sizing block, its corners and its own run tree.
+# checked sizing block, its corners, the supply and temperature
+# combinations of its range and its own run tree.
 proc kadet::sizing::use {name {folder ""}} {
     variable cell
     variable setup
     variable facts
+    variable combinations
     variable run_tree
     variable runs
     variable by_text
@@ -154,6 +157,14 @@ proc kadet::sizing::use {name {folder ""}} {
     foreach corner [dict keys $kadet::ngspice::corners] {
         dict set facts $corner [kadet::ngspice::corner $corner]
     }
+    set combinations {}
+    if {[dict exists $setup range]} {
+        foreach combination [dict get $setup range] {
+            lassign $combination process vdd temp
+            dict set combinations [combination_name $combination] \
+                [dict create process $process vdd $vdd temp $temp]
+        }
+    }
     set run_tree [kadet::path build sizing $name]
     set runs    {}
     set by_text {}
@@ -166,10 +177,30 @@ proc kadet::sizing::corners {} {
     return [dict keys $facts]
 }
 
-# Process, supply and temperature of a corner.  An unknown corner stops
-# with the runner's own message.
+proc kadet::sizing::combinations {} {
+    variable combinations
+    return [dict keys $combinations]
+}
+
+# Name of a supply and temperature combination, spelt as the Liberty
+# names of the corners spell theirs: ss 1.08 -40 is ss_1p08V_m40C.
+proc kadet::sizing::combination_name {combination} {
+    lassign $combination process vdd temp
+    set volts [format %.2f $vdd]
+    if {$volts != $vdd} {
+        set volts [format %g $vdd]
+    }
+    return [string map {. p - m} "${process}_${volts}V_[format %g $temp]C"]
+}
+
+# Process, supply and temperature of a corner or of a combination of
+# the range.  An unknown name stops with the runner's own message.
 proc kadet::sizing::facts {corner} {
     variable facts
+    variable combinations
+    if {[dict exists $combinations $corner]} {
+        return [dict get $combinations $corner]
+    }
     if {![dict exists $facts $corner]} {
         kadet::ngspice::corner $corner
     }
@@ -243,6 +274,9 @@ proc kadet::sizing::check {value file} {
     if {[dict exists $found length_slew] && ![positive [dict get $found length_slew]]} {
         kadet::fail "$file: sizing length_slew is a clock edge in ps" 1
     }
+    if {[dict exists $found range]} {
+        check_range [dict get $found range] $file
+    }
 
     # sweeps
     set sweeps [kadet::pairs [dict get $found sweeps] "sizing sweeps" $file]
@@ -258,6 +292,33 @@ proc kadet::sizing::check {value file} {
     dict set found sweeps $sweeps
     dict set found loads $loads
     return $found
+}
+
+# Supply and temperature combinations of a sizing block, each with one
+# of the corners' processes.
+proc kadet::sizing::check_range {value file} {
+    set processes [lsort -unique [lmap {corner entry} $kadet::ngspice::corners {dict get $entry process}]]
+    set names {}
+    foreach combination [items $value "sizing range" $file "a list of {process vdd temp}"] {
+        if {[catch {llength $combination} count] || $count != 3} {
+            kadet::fail "$file: sizing range holds '$combination', not {process vdd temp}" 1
+        }
+        lassign $combination process vdd temp
+        if {$process ni $processes} {
+            kadet::fail "$file: sizing range names the unknown process '$process'" 1
+        }
+        if {![positive $vdd]} {
+            kadet::fail "$file: sizing range gives '$combination' no supply in V" 1
+        }
+        if {![string is double -strict $temp]} {
+            kadet::fail "$file: sizing range gives '$combination' no temperature in C" 1
+        }
+        set name [combination_name $combination]
+        if {$name in $names} {
+            kadet::fail "$file: sizing range names '$combination' twice" 1
+        }
+        lappend names $name
+    }
 }
 
 proc kadet::sizing::check_sweep {value what file has_length_slew} {
@@ -1013,7 +1074,7 @@ proc kadet::sizing::plan_sweep {sweep} {
 }
 
 # Plans and runs every sweep, the cell's own ones first, and returns
-# the run names in a dict keyed by table and corner.
+# the run names in a dict keyed by table and corner or combination.
 proc kadet::sizing::study {jobs} {
     variable setup
     variable run_tree
@@ -1055,6 +1116,9 @@ proc kadet::sizing::study {jobs} {
     }
     foreach corner [corners] {
         dict set planned deck $corner [plan_on [extracted] $capture $corner]
+    }
+    foreach combination [combinations] {
+        dict set planned range $combination [plan_on [extracted] $capture $combination]
     }
     run_all $jobs
     check_schematic
@@ -1196,6 +1260,30 @@ proc kadet::sizing::corner_text {corner} {
     return "$corner ([dict get $facts process], [format %.2f [dict get $facts vdd]] V, [dict get $facts temp] C)"
 }
 
+# Title and table of the unchanged capture deck at each combination of
+# the range, keyed by combination, and a problem for each combination
+# that does not capture.
+proc kadet::sizing::range_table {planned letter} {
+    set rows {}
+    set problems {}
+    dict for {combination name} $planned {
+        set facts [facts $combination]
+        set process [dict get $facts process]
+        set vdd [format %.2f [dict get $facts vdd]]
+        set temp [dict get $facts temp]
+        set marks [capture_of $name]
+        lappend rows [list $process $vdd $temp [yes_no [dict get $marks 10]] [yes_no [dict get $marks max]] \
+                          [pulse_of $name rise] [pulse_of $name fall]]
+        if {!([dict get $marks 10] && [dict get $marks max])} {
+            lappend problems "the capture deck does not capture at $process $vdd V $temp C"
+        }
+    }
+    set header {process "VDD (V)" "temperature (C)" "captured 10 fF" "captured max" "pulse after rise" "pulse after fall"}
+    set lines [list "" "($letter) capture deck unchanged at supply and temperature combinations" \
+                   "inside the corners' span, extracted netlist" "" [table $header $rows]]
+    return [list $lines $problems]
+}
+
 # The report's tables, and a list of the capture deck's problems.
 proc kadet::sizing::report {planned} {
     variable cell
@@ -1207,8 +1295,8 @@ proc kadet::sizing::report {planned} {
     set slews [dict get $setup slews]
     set sweeps [dict keys [dict get $setup sweeps]]
     set first [llength $sweeps]
-    lassign [lmap index {0 1 2 3 4} {letter [expr {$first + $index}]}] \
-        loads_letter extracted_letter slew_letter retain_letter deck_letter
+    lassign [lmap index {0 1 2 3 4 5} {letter [expr {$first + $index}]}] \
+        loads_letter extracted_letter slew_letter retain_letter deck_letter range_letter
     set named [lmap corner [corners] {corner_text $corner}]
 
     # introduction
@@ -1313,6 +1401,13 @@ proc kadet::sizing::report {planned} {
         "from the 50% point of CK, whose edges take 50 ps at 10 fF and max_transition" \
         "at max_capacitance" ""
     lappend text [table {corner load "1 on fall" "0 on rise" "1 on rise" "0 on fall"} $delays]
+
+    # capture deck unchanged inside the corners' span
+    if {[dict exists $planned range]} {
+        lassign [range_table [dict get $planned range] $range_letter] lines found
+        lappend text {*}$lines
+        lappend problems {*}$found
+    }
 
     lappend text "" "[dict size $runs] ngspice runs, one thread each."
     return [list [join $text \n]\n $problems]

@@ -477,7 +477,9 @@ lef        LEF true to the layout
 original   equal to no kit cell
 logic      the Verilog function at typ and slow, on the extracted netlist
 rebuilt    committed .mag and LEF equal the rebuilt ones
-capture    ``detff_jk_x1_capture`` met, 1 at typ and slow
+capture    ``detff_jk_x1_capture`` met, 1 at typ and slow;
+           ``detff_jk_x1_capture_range`` met, 1 at 1.08, 1.2 and 1.32 V
+           with -40, 25 and 125 C at typ and slow
 retention  ``detff_jk_x1_retention`` met with 1 ms holds, 1 at typ and slow
 faults     ``jk_long_stage_short`` caught by ``detff_jk_x1_capture``,
            ``jk_feedback_removed`` by ``detff_jk_x1_retention``

@@ -108,14 +108,12 @@ committed layout as well, because that is the cell that is shipped. The
 study runs ngspice through the library's ngspice runner, one thread a run,
 and reuses the capture and retention testbenches of the sign-off.
 
-The tables were written again by ``tclsh kadet.tcl size detff_pe_x1`` (411
-ngspice runs, 241 s with 4 jobs) before the command was committed, and
-every figure of sections 3.2 to 3.5 equals that of the earlier driver's run,
-which loaded only the kit's psp103 model. Only the retention table differs,
-because it now holds the testbench's 1 ms holds.
+The tables were last written by ``tclsh kadet.tcl size detff_pe_x1 --jobs 6``
+(420 ngspice runs, 253 s) on the netlists whose SHA-256 the file gives.
 
 The corners are given in the following table. The sign-off configuration
 holds typ and slow only, so the fast corner is run by the study alone.
+The combinations of supply and temperature of section 3.8 are run as well.
 
 ======  =======  =======  ===============
 Corner  Process  VDD (V)  Temperature (C)
@@ -388,6 +386,40 @@ fast    10         179        203        183        200
 fast    105        454        407        429        433
 ======  =========  =========  =========  =========  =========
 
+3.8 Supply and temperature range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capture testbench was run unchanged on the extracted netlist at the
+combinations of supply and temperature in the following table, each with the
+devices of one corner, inside the span of the three corners. They are the
+combinations of the specification's row ``detff_pe_x1_capture_range`` at
+which the cell fails, with fast devices at 1.08 V and -40 C added. Pulse
+widths are in ps.
+
+=======  =======  ===============  ==============  ===============  ================  ================
+Process  VDD (V)  Temperature (C)  Captured 10 fF  Captured 105 fF  Pulse after rise  Pulse after fall
+=======  =======  ===============  ==============  ===============  ================  ================
+ss       1.08     25               no              no               638               685
+ss       1.08     -40              no              no               568               628
+ss       1.20     25               yes             no               546               546
+ss       1.20     -40              no              no               464               492
+ss       1.32     -40              yes             no               415               406
+tt       1.08     25               yes             no               548               580
+tt       1.08     -40              no              no               463               540
+tt       1.20     -40              yes             no               407               431
+ff       1.08     -40              yes             no               397               455
+=======  =======  ===============  ==============  ===============  ================  ================
+
+Every failing case is a write of 0, and every write of 1 passes. At
+1.08 V with slow devices and 10 fF, b falls no lower than 0.55 V at 25 C
+and 0.56 V at -40 C during the write of 0 on a rising edge. M19 is then
+barely on, so c rises only to 0.38 V and 0.08 V before pb rises, I17 does
+not move Q, and M17 returns the old Q to b. Wider M18 and M19, a longer
+pulse and a narrower M20 were simulated on the extracted netlist. None of
+them wrote a 0 at 1.08 V and -40 C with slow devices with pulses of up to
+1.7 ns, and a 0 was written there only with pulses near 3 ns. The row is
+therefore missed and held by the pending list (section 6).
+
 ----------
 4. Hazards
 ----------
@@ -395,9 +427,10 @@ fast    105        454        407        429        433
 Weak 0 on node b. M18 is a PMOS, so it pulls b down only to about its
 threshold plus body effect, close to the trip point of M19 and M20. A 0 is
 written only when the pulse lasts long enough for b to fall below that trip
-point. In the 411 runs of the study every failing case below 190 fF was a write
+point. In the 420 runs of the study every failing case below 190 fF was a write
 of 0, at short pulses (section 3.2), at small base widths (section 3.3), at
-heavy loads (section 3.4) and at slow clock edges (section 3.5). Finding 1 of the Design review of the KADET plan
+heavy loads (section 3.4), at slow clock edges (section 3.5) and at low
+supply and temperature (section 3.8). Finding 1 of the Design review of the KADET plan
 covers this hazard.
 
 Load sharing through M17. When pb rises, M17 joins b to Q. If I17 has not
@@ -484,7 +517,9 @@ lef        LEF true to the layout
 original   equal to no kit cell
 logic      the Verilog function at typ and slow, on the extracted netlist
 rebuilt    committed .mag and LEF equal the rebuilt ones
-capture    ``detff_pe_x1_capture`` met, 1 at typ and slow
+capture    ``detff_pe_x1_capture`` met, 1 at typ and slow;
+           ``detff_pe_x1_capture_range`` missed at the combinations of
+           section 3.8 that the sign-off's corners hold, and pending
 retention  ``detff_pe_x1_retention`` met with 1 ms holds, 1 at typ and slow
 faults     ``d_ck_swapped`` and ``xor_m18_node_cut`` caught by lvs,
            ``pe_m17_gate_low`` caught by ``detff_pe_x1_retention``

@@ -91,7 +91,7 @@ line and exit status 1.
 | `tclsh kadet.tcl block` (`make block`) | the register pipeline of `block/` through OpenROAD-flow-scripts with the platform `platform/kadet`, one progress line a step (synth, floorplan, place, cts, route, finish), in `build/run/block/`; its database, GDS, DEF, netlist, SDC and SPEF are moved to `build/block/pipeline.*` only when every step has worked, and `signoff run --only routed` then runs under the run name `kadet-block` |
 | `tclsh block/simulate.tcl` (`make simulate`) | the SDF of the routed block from OpenSTA at typ, and the Icarus testbench `block/pipeline_tb.v` on the routed netlist with the cells' Verilog models, in `build/block/sim/`; closing line `N passed, N failed` |
 | `tclsh kadet.tcl study` (`make study`) | the comparison table of the DETFFs beside the kit's sg13g2_dfrbpq_1 at each corner (the four clock-to-Q delays, edge mismatch, supply sensitivity, capture, retention, energy per bit and area) and the list of cells that miss their targets, read from the whole sign-off run's report in `build/signoff/kadet-whole/`; it writes `build/doc/study.rst`, and it refuses a partial report or one that lacks any expected figure, naming the first one missing |
-| `tclsh kadet.tcl size CELL [--jobs N]` | the sizing study of a DETFF on its schematic and extracted netlists at typ, slow and fast, from the sweeps of `cells/CELL.tcl`, in `build/sizing/CELL/`; its tables go to `build/sizing/CELL_sizing.txt` |
+| `tclsh kadet.tcl size CELL [--jobs N]` | the sizing study of a DETFF on its schematic and extracted netlists at typ, slow and fast, from the sweeps of `cells/CELL.tcl`, and the capture testbench at each supply and temperature combination of the description's `range`, in `build/sizing/CELL/`; its tables go to `build/sizing/CELL_sizing.txt`, and it exits 1 after writing them when the capture testbench fails at a corner or a combination or holds another `max_capacitance` than the study gives |
 | `tclsh kadet.tcl install` | copies `build/mag` into `mag/`, and each `build/lef` LEF into `lef/` when it was made from the layout that `mag/` then holds, and the Liberty, Verilog models and datasheets into `lib/`, `verilog/` and `doc/datasheets/`, the study document into `doc/study.rst` when `study` has written it, and each sizing study's tables into `doc/cells/` when `size` has written them; it copies nothing unless every cell has complete views in `build/` |
 
 Every generator writes only under `build/`. CI never runs `install`, so the
