@@ -298,6 +298,8 @@ proc kadet::sizing::check {value file} {
 # of the corners' processes.
 proc kadet::sizing::check_range {value file} {
     set processes [lsort -unique [lmap {corner entry} $kadet::ngspice::corners {dict get $entry process}]]
+    set supplies [lsort -real [lmap {corner entry} $kadet::ngspice::corners {dict get $entry vdd}]]
+    set temperatures [lsort -real [lmap {corner entry} $kadet::ngspice::corners {dict get $entry temp}]]
     set names {}
     foreach combination [items $value "sizing range" $file "a list of {process vdd temp}"] {
         if {[catch {llength $combination} count] || $count != 3} {
@@ -312,6 +314,12 @@ proc kadet::sizing::check_range {value file} {
         }
         if {![string is double -strict $temp]} {
             kadet::fail "$file: sizing range gives '$combination' no temperature in C" 1
+        }
+        if {$vdd < [lindex $supplies 0] || $vdd > [lindex $supplies end]
+                || $temp < [lindex $temperatures 0] || $temp > [lindex $temperatures end]} {
+            kadet::fail "$file: sizing range gives '$combination' outside the corners' span of\
+                [lindex $supplies 0] to [lindex $supplies end] V and\
+                [lindex $temperatures 0] to [lindex $temperatures end] C" 1
         }
         set name [combination_name $combination]
         if {$name in $names} {
@@ -1260,6 +1268,15 @@ proc kadet::sizing::corner_text {corner} {
     return "$corner ([dict get $facts process], [format %.2f [dict get $facts vdd]] V, [dict get $facts temp] C)"
 }
 
+# Captured at 10 fF and at max_capacitance and the two pulses of one
+# run of the capture deck, and whether both instances captured.
+proc kadet::sizing::capture_cells {name} {
+    set marks [capture_of $name]
+    set cells [list [yes_no [dict get $marks 10]] [yes_no [dict get $marks max]] \
+                   [pulse_of $name rise] [pulse_of $name fall]]
+    return [list $cells [expr {[dict get $marks 10] && [dict get $marks max]}]]
+}
+
 # Title and table of the unchanged capture deck at each combination of
 # the range, keyed by combination, and a problem for each combination
 # that does not capture.
@@ -1271,10 +1288,9 @@ proc kadet::sizing::range_table {planned letter} {
         set process [dict get $facts process]
         set vdd [format %.2f [dict get $facts vdd]]
         set temp [dict get $facts temp]
-        set marks [capture_of $name]
-        lappend rows [list $process $vdd $temp [yes_no [dict get $marks 10]] [yes_no [dict get $marks max]] \
-                          [pulse_of $name rise] [pulse_of $name fall]]
-        if {!([dict get $marks 10] && [dict get $marks max])} {
+        lassign [capture_cells $name] cells captured
+        lappend rows [list $process $vdd $temp {*}$cells]
+        if {!$captured} {
             lappend problems "the capture deck does not capture at $process $vdd V $temp C"
         }
     }
@@ -1380,10 +1396,9 @@ proc kadet::sizing::report {planned} {
     set rows {}
     set delays {}
     dict for {corner name} [dict get $planned deck] {
-        set marks [capture_of $name]
-        lappend rows [list $corner [yes_no [dict get $marks 10]] [yes_no [dict get $marks max]] \
-                          [pulse_of $name rise] [pulse_of $name fall]]
-        if {!([dict get $marks 10] && [dict get $marks max])} {
+        lassign [capture_cells $name] cells captured
+        lappend rows [list $corner {*}$cells]
+        if {!$captured} {
             lappend problems "the capture deck does not capture at $corner"
         }
         set figures [figures_of $name]
