@@ -118,7 +118,7 @@ made while it holds a row.
 | `tcl/` | build steps, checks, the Magic template procedures, and the one ngspice runner (`tcl/ngspice.tcl`: corners, deck headers, `.spiceinit` and the job pool) through which the characteriser, the sizing study, the second simulations and the hold case run ngspice |
 | `spice/`, `mag/`, `lef/`, `verilog/`, `lib/` | schematic netlists, layouts with their painting scripts, LEF, Verilog models, Liberty |
 | `cells/` | the one description of each cell: title, Verilog banner, datasheet function sentence, Liberty footprint and ports in schematic order, and for the characterised cells pins, function, arcs, `max_capacitance`, `max_transition`, search brackets and a DETFF's sizing sweeps; the library's cell list in `tcl/library.tcl` names each of them once |
-| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4), `capture_detff_pe_x1.sp` and the study's `edges_CELL.sp` and `power_CELL.sp`, the fit of the edges benches `edges.tcl`, and the data generator of the power benches `prbs.tcl` |
+| `benches/` | ngspice benches that the sign-off's spec check runs, such as `buf_x4_kit.sp` (buf_x4 beside the kit's sg13g2_buf_4), `capture_detff_pe_x1.sp` and the study's `edges_CELL.sp` and `power_CELL.sp`, the fit of the edges benches `edges.tcl`, the pulse-width bench `pulse_width.tcl` (each DETFF's CK levels at the Liberty's `min_pulse_width` plus 5% or 2 ps, at 10 fF and at max_capacitance), and the data generator of the power benches `prbs.tcl` |
 | `block/` | the register pipeline's RTL, SDC, flow configuration, antenna-diode step, SDF script and Icarus testbench |
 | `platform/kadet/` | the OpenROAD-flow-scripts platform of the library: views, site, power grid, tie, buffer and fill cells |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
