@@ -163,19 +163,31 @@ transient, one that writes a 1 and one that writes a 0 at the edge that
 opens a level of width w. The edge that closes the level follows w later.
 Each value was stored opposite by an earlier edge, and D moved well before
 the opening edge. A trial passes when both instances pass the trial rule
-above, against a reference trial with a 3 ns level. The search is a
-bisection in 12 steps between two ramps (62 ps) and 2.0 ns, after both ends
-of the bracket are tried, so each level takes one reference and 14 trials.
-The figure written is the passing end of the final bracket, within 0.5 ps.
-A level shorter than the limit narrows the pulse that its opening edge
-makes, because the XOR of CK and the delayed CK is cut to the level's
-width, so the write comes late or is lost.
+above, against a reference trial with a 3 ns level at the same load. The
+search is a bisection in 12 steps between two ramps (62 ps) and 2.0 ns,
+after both ends of the bracket are tried, so each search takes one
+reference and 14 trials. The figure found is the passing end of the final
+bracket, within 0.5 ps. A level shorter than the limit narrows the pulse
+that its opening edge makes, because the XOR of CK and the delayed CK is cut
+to the level's width, so the write comes late or is lost.
+
+Each level is searched twice, with the first load of the delay grid (1 fF)
+on Q and with the cell's ``max_capacitance`` (105 fF for detff_pe_x1,
+265 fF for detff_jk_x1), and the Liberty holds the longer of the two. A
+``min_pulse_width`` has no load index, so a timing tool applies it at every
+load up to ``max_capacitance``. detff_pe_x1's write of 0 through M18 slows with
+the load on Q, because M17 shares node b with Q when the pulse ends, and its
+levels are set by the search at ``max_capacitance``. detff_jk_x1's are
+set by the search at 1 fF.
 
 The Liberty gives both figures in one ``min_pulse_width`` timing group on
 CK, with ``rise_constraint`` for the high level and ``fall_constraint`` for
 the low one, each a one-point table at the first constraint slew. The
 Verilog models check both levels with ``$width``, and the datasheets list
-them in their section "Pulse width".
+the figures of both searches and the Liberty's in their section "Pulse
+width". The sign-off's pulse-width bench, ``benches/pulse_width.tcl``, tries
+each level of the installed Liberty plus 5% or 2 ps, whichever is more, at
+10 fF and at ``max_capacitance``, with the same trial rule.
 
 Each trial's verdict is printed with its margins, and the characteriser
 judges it again from them with the same rule (``kadet::char::verdict``). A
@@ -229,10 +241,9 @@ names the log.
 6. Run figures
 --------------
 
-The figures of this section come from the runs of the following table and,
-for the pulse widths of section 6.2, from the char run of the CI run of a
-clean clone at commit 3721c4d (run F), the first with the pulse-width
-searches.
+The figures of this section come from the runs of the following table.
+The pulse widths of section 6.2 come from run G, the first with a search of
+each level at both loads.
 
 ======  =========================================================================
 Run     What was run
@@ -249,6 +260,11 @@ E       ``tclsh tests/runs/second.test`` (second-3.1 to second-3.4) on the char
 F       the CI run of a clean clone at commit 3721c4d, with the pulse-width
         searches, ``char`` on 8 workers on a machine of 8 cores and the whole
         sign-off run
+G       ``char --corner typ,slow --jobs 8`` on the work tree with each level
+        searched at 1 fF and at ``max_capacitance``, on a machine of 8 cores,
+        then ``tests/runs/second.test`` on its results
+H       ``signoff run signoff/kadet.toml`` on the work tree with the Liberty
+        of run G installed
 ======  =========================================================================
 
 6.1 Run time
@@ -282,39 +298,59 @@ The wall time of run A is that of its longest session. The two DETFFs take
 hold searches. Run B wrote Liberty files, Verilog models and datasheets
 identical to those of run A.
 
-The pulse-width searches add two reference transients and 28 trials to each
-DETFF session, 14 for each level. Their time in run C is given in the
-following table.
+The pulse-width searches add four reference transients and 56 trials to
+each DETFF session, 14 for each level at each load; runs C and F searched
+each level at 1 fF only, with two references and 28 trials. The session
+times are given in the following table.
 
-===============================================  ============  ============
-Figure                                           Run C         Run F
-===============================================  ============  ============
-DETFF session with both pulse-width searches     387 to 469 s  235 to 319 s
-both pulse-width searches of a DETFF at typ      20 to 26 s    not measured
-===============================================  ============  ============
+===============================================  ============  ============  ============
+Figure                                           Run C         Run F         Run G
+===============================================  ============  ============  ============
+DETFF session with the pulse-width searches      387 to 469 s  235 to 319 s  500 to 659 s
+both pulse-width searches of a DETFF at typ      20 to 26 s    not measured  not measured
+===============================================  ============  ============  ============
 
-The machine of run C was loaded, so its session times are not compared with
-run A's. In run C every value of every table that the Liberty of run A
-holds, at typ and slow, was identical to run A's, compared group by group,
-and the Verilog specify values and datasheet figures of run A were
-unchanged.
+Run C ran on a loaded machine, and run G ran its sessions 8 at a time while
+unit tests ran on the same machine, so their times are not compared with
+run A's or F's.
+
+In run C every value of every table that the Liberty of run A holds, at typ
+and slow, was identical to run A's, compared group by group, and the
+Verilog specify values and datasheet figures of run A were unchanged. The
+Liberty files of run G differ, line by line, from those committed before it
+in the four ``min_pulse_width`` values of detff_pe_x1 alone; its Verilog
+models in detff_pe_x1's two ``$width`` values, and its datasheets in section
+5 of the two DETFFs.
 
 6.2 Pulse width
 ~~~~~~~~~~~~~~~
 
-The ``min_pulse_width`` figures of run F are given in the
-following table, in ps at a CK slew of 18.6 ps, with the second simulation
-that checks each at typ (section 6.4). The char results that run E read
-hold the same figures.
+The pulse-width searches of run G are given in the following table, in ps
+at a CK slew of 18.6 ps, with the load on Q of each search, the Liberty's
+figure (the longer of the two) and the second simulation that checks it at
+typ (section 6.4).
 
-===========  ========  =====  =====  =================
-Cell         CK level  typ    slow   Second simulation
-===========  ========  =====  =====  =================
-detff_jk_x1  high      136.3  222.9  second-3.1
-detff_jk_x1  low       159.9  257.4  second-3.2
-detff_pe_x1  high      177.4  303.8  second-3.3
-detff_pe_x1  low       192.6  314.7  second-3.4
-===========  ========  =====  =====  =================
+===========  ========  =======  =====  =====  =================
+Cell         CK level  Load     typ    slow   Second simulation
+===========  ========  =======  =====  =====  =================
+detff_jk_x1  high      1 fF     136.3  222.9
+detff_jk_x1  high      265 fF   129.7  211.5
+detff_jk_x1  high      Liberty  136.3  222.9  second-3.1
+detff_jk_x1  low       1 fF     159.9  257.4
+detff_jk_x1  low       265 fF   157.1  253.1
+detff_jk_x1  low       Liberty  159.9  257.4  second-3.2
+detff_pe_x1  high      1 fF     177.4  303.8
+detff_pe_x1  high      105 fF   213.4  350.1
+detff_pe_x1  high      Liberty  213.4  350.1  second-3.3
+detff_pe_x1  low       1 fF     192.6  314.7
+detff_pe_x1  low       105 fF   202.1  331.2
+detff_pe_x1  low       Liberty  202.1  331.2  second-3.4
+===========  ========  =======  =====  =====  =================
+
+At ``max_capacitance`` detff_pe_x1 needs a high level 20% longer than at
+1 fF at typ and 15% longer at slow, and a low level 5% longer at both
+corners. detff_jk_x1 needs a level 1.7% to 5.1% shorter at 265 fF, so its
+Liberty figures are those of run F.
 
 The limits lie well below the pulses of the delay chains, which finding 25
 of the KADET design review expected to set them. At typ on the extracted
@@ -326,21 +362,23 @@ detff_pe_x1 (cell document "detff_pe_x1 pulsed DETFF", section 3.7).
 ~~~~~~~~~~~~~~~~~~~
 
 The sign-off's liberty, logic and arcs checks gave the results of the
-following table in runs A, D and F.
+following table in runs A, D, F and H.
 
-=======  =================  =================  =================
-Check    Run A              Run D              Run F
-=======  =================  =================  =================
-liberty  62 of 62 passed    62 of 62 passed    62 of 62 passed
-logic    25 of 25 passed    25 of 25 passed    25 of 25 passed
-arcs     146 of 146 passed  154 of 154 passed  154 of 154 passed
-=======  =================  =================  =================
+=======  =================  =================  =================  =================
+Check    Run A              Run D              Run F              Run H
+=======  =================  =================  =================  =================
+liberty  62 of 62 passed    62 of 62 passed    62 of 62 passed    62 of 62 passed
+logic    25 of 25 passed    25 of 25 passed    25 of 25 passed    25 of 25 passed
+arcs     146 of 146 passed  154 of 154 passed  154 of 154 passed  154 of 154 passed
+=======  =================  =================  =================  =================
 
 The arcs check simulates every cell again at both corners: delays and slews
 at a grid point and at the sharpest bend of each table, setup and hold of
 both edges of CK, pin capacitances, energies and three leakage states a
-cell. In runs D and F it also judged eight pulse items, one for each level
-of each DETFF at typ and slow. An example is "detff_jk_x1/slow/pulse/CK-CK/rise:
+cell. In runs D, F and H it also judged eight pulse items, one for each
+level of each DETFF at typ and slow. In run H the item of detff_pe_x1's high
+level at typ read "the table gives 213.4 ps at slews CK 18.6 ps; the cell
+works at 224.1 ps and is disturbed at 149.4 ps". Another example is "detff_jk_x1/slow/pulse/CK-CK/rise:
 the table gives 222.9 ps at slews CK 18.6 ps; the cell works at 235.6 ps and
 is disturbed at 156 ps".
 
@@ -370,13 +408,15 @@ D rise, so either bound catches an exchanged edge or a factor of 2.
 
 Each of the pulse-width tests second-3.1 to second-3.4 runs a transient of
 its own at typ for one level of one DETFF, apart from the characteriser's
-decks, with its own supply, CK and D sources for each instance. The cell
-must write both values past the Liberty's figure and fail the trial rule
-short of it, with the bound of the setup and hold tests. All four passed in
-runs E and F. At typ the low level's limit is 17% above the high level's for
-detff_jk_x1 and 8.5% above it for detff_pe_x1, more than the margin of the
-tests, so an exchanged level shows. With detff_pe_x1's stored high and low
-figures swapped in a trial run, second-3.3 and second-3.4 failed.
+decks, with its own supply, CK and D sources for each instance and the load
+of the search that set the Liberty's figure (1 fF for detff_jk_x1, 105 fF
+for detff_pe_x1). The cell must write both values past the Liberty's figure
+and fail the trial rule short of it, with the bound of the setup and hold
+tests. All four passed in runs E, F and G. At typ the low level's limit is
+17% above the high level's for detff_jk_x1, and 5.3% below it for
+detff_pe_x1, more than the margin of the tests. With detff_pe_x1's stored
+high and low figures of run G swapped in a trial run, second-3.3 and
+second-3.4 failed.
 
 --------------------
 7. Limits of the run
@@ -385,7 +425,8 @@ figures swapped in a trial run, second-3.3 and second-3.4 failed.
 The fast corner is not characterised, because the specification's sign-off
 corners are typ and slow. The ``min_pulse_width`` is searched at the first
 constraint slew only, and a tool applies that one point at every CK slew.
-The grids stop at ``max_transition`` and
+It is searched at two loads, 1 fF and ``max_capacitance``, and a load
+between them is tried by the sign-off's bench at 10 fF alone. The grids stop at ``max_transition`` and
 ``max_capacitance``, so a tool that goes past them extrapolates. The
 characterisation uses the extracted netlists with capacitance only, as the
 sign-off does, so wire resistance is left out. The energy of a DETFF's Q is

@@ -438,6 +438,13 @@ this project's own trials, and they are entered here in the same form.
      - high
      - None found by sizing (three attempts).
      - ``detff_pe_x1_capture_range``, pending.
+   * - 33
+     - ``min_pulse_width``, searched at 1 fF, lost writes of 0 at 10 fF
+       and 105 fF.
+     - high
+     - Each level is also searched at max_capacitance; the Liberty holds
+       the longer.
+     - ``detff_pe_x1_pulse_width`` met.
 
 ----------------------------------------
 5. Findings of the detff_jk_x1 sizing
@@ -597,7 +604,7 @@ corner and the characterisation budget, and are entered with those parts.
        eight pulse items (both levels of both DETFFs at typ and slow), and
        the second simulations second-3.1 to second-3.4 of
        ``tests/runs/second.test`` passed. The limits lie well below the
-       delay-chain pulses, at 136.3 to 192.6 ps at typ (KADET
+       delay-chain pulses, at 136.3 to 213.4 ps at typ (KADET
        characterisation, section 6.2).
    * - 26
      - Icarus Verilog ignores ``$setup`` and ``$hold`` ("Timing checks are

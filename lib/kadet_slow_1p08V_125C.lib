@@ -871,13 +871,13 @@ library (kadet_slow_1p08V_125C) {
         rise_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
           values ( \
-            "0.303777" \
+            "0.350145" \
           );
         }
         fall_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
           values ( \
-            "0.314659" \
+            "0.331219" \
           );
         }
       }

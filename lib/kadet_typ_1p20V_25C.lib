@@ -871,13 +871,13 @@ library (kadet_typ_1p20V_25C) {
         rise_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
           values ( \
-            "0.177447" \
+            "0.213406" \
           );
         }
         fall_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
           values ( \
-            "0.192588" \
+            "0.202051" \
           );
         }
       }

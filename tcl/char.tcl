@@ -548,7 +548,8 @@ proc kadet::char::deck_detff {folder description corner netlist grids} {
 
     # pulse-width trials at the first constraint slew: instance a writes
     # 1 and b writes 0 at the edge at tt, which opens a level of width w;
-    # the edge at t0 stored the other values
+    # the edge at t0 stored the other values.  Each level is tried with
+    # the first grid load and with max_capacitance on Q.
     variable pulse_top
     set ramp [expr {[lindex [dict get $grids constraint] 0] / 0.6}]
     set pulse(t0) [format %.4g [expr {0.1 + $ramp / 2}]]
@@ -557,19 +558,20 @@ proc kadet::char::deck_detff {folder description corner netlist grids} {
     set pulse(stop) [format %.4g [expr {$pulse(tt) + $pulse_top + 3.0}]]
     set pulse(low) [format %.4g [expr {2 * $ramp}]]
     set pulse(ramp) [format %.6g $ramp]
-    set load [lindex [dict get $grids loads] 0]p
     foreach level {high low} {
         set start [expr {$level eq "high" ? 1 : 0}]
         set clock [list $pulse(t0)n [expr {1 - $start}] $pulse(tt)n $start "$pulse(tt)n+w" [expr {1 - $start}]]
-        set body [list "Vvdd vdd 0 {vdd}" [pwl ck ck $start $clock ramp]]
-        foreach name {a b} value {1 0} {
-            lappend body [pwl d$name d$name [expr {1 - $value}] [list $pulse(td)n $value] dramp] \
-                [instance $name $description [list [dict get $description clock] ck \
-                    [dict get $description data] d$name [lindex [dict get $description outputs] 0] q$name]] \
-                "C$name q$name 0 $load"
+        foreach {tag load} [pulse_loads $description $grids] {
+            set body [list "Vvdd vdd 0 {vdd}" [pwl ck ck $start $clock ramp]]
+            foreach name {a b} value {1 0} {
+                lappend body [pwl d$name d$name [expr {1 - $value}] [list $pulse(td)n $value] dramp] \
+                    [instance $name $description [list [dict get $description clock] ck \
+                        [dict get $description data] d$name [lindex [dict get $description outputs] 0] q$name]] \
+                    "C$name q$name 0 ${load}p"
+            }
+            circuit $folder trial_pulse_${level}_$tag.cir "$cell trial, CK $level for w, $load pF on Q" \
+                $corner $netlist [list ramp $pulse(ramp)n dramp 100p w [expr {$pulse_top + 1.0}]n] $body
         }
-        circuit $folder trial_pulse_$level.cir "$cell trial, CK $level for w" $corner $netlist \
-            [list ramp $pulse(ramp)n dramp 100p w [expr {$pulse_top + 1.0}]n] $body
     }
 
     set lines [preamble $cell $corner $grids {
@@ -588,7 +590,9 @@ proc kadet::char::deck_detff {folder description corner netlist grids} {
         }
     }
     foreach level {high low} {
-        lappend lines {*}[detff_pulse $level $vdd [array get pulse]]
+        foreach tag {first max} {
+            lappend lines {*}[detff_pulse ${level}_$tag $vdd [array get pulse]]
+        }
     }
     lappend lines "echo \"KADET end\"" "quit" ".endc" ".end"
     kadet::write_text [file join $folder char.sp] [join $lines \n]\n
@@ -786,19 +790,28 @@ proc kadet::char::bisection {count trial indent} {
     return $lines
 }
 
-# Search for the shortest CK level of one kind, high or low, at which
-# the edge that opens it still writes both values by the trial rule,
-# bisected by count between two ramps and pulse_top.  A pulsed cell's
-# own pulse is cut short by the edge that closes the level, so it
-# writes late or not at all below the limit.
-proc kadet::char::detff_pulse {level vdd times} {
+# Loads of the pulse-width searches, pF, as {first F max M}: the first
+# of the delay grid and max_capacitance.  The write of a pulsed cell
+# slows with its load, and the Liberty's min_pulse_width, which has no
+# load index, holds at every load up to max_capacitance.
+proc kadet::char::pulse_loads {description grids} {
+    return [list first [lindex [dict get $grids loads] 0] max [dict get $description max_capacitance]]
+}
+
+# Search for the shortest CK level of one kind, high or low, with one
+# of the loads of pulse_loads (trial circuit trial_pulse_KIND.cir, KIND
+# as high_first), at which the edge that opens it still writes both
+# values by the trial rule, bisected by count between two ramps and
+# pulse_top.  A pulsed cell's own pulse is cut short by the edge that
+# closes the level, so it writes late or not at all below the limit.
+proc kadet::char::detff_pulse {kind vdd times} {
     variable max_step
     variable first_steps
     variable pulse_top
     variable pushout
     dict with times {}
     set from [format %.6ge-9 [expr {$tt - $ramp / 2}]]
-    set name pulse_$level
+    set name pulse_$kind
     set final_a "qa_end >= [bound high $vdd]"
     set final_b "qb_end <= [bound low $vdd]"
 

@@ -293,9 +293,41 @@ proc kadet::datasheet::constraints {description typ slow} {
 
 proc kadet::datasheet::pulse_widths {description typ slow} {
     set clock [dict get $description clock]
+    set output [lindex [dict get $description outputs] 0]
+
+    # loads of the searches, the same at both corners
+    set loads {}
+    foreach found [list $typ $slow] {
+        set pair [kadet::char::field $found pulse_loads]
+        if {[catch {dict keys $pair} tags] || $tags ne {first max}} {
+            kadet::fail "[kadet::char::where $found]: pulse_loads is not {first F max M}" 1
+        }
+        foreach value [dict values $pair] {
+            if {![kadet::char::number $value] || $value <= 0} {
+                kadet::fail "[kadet::char::where $found]: a pulse_loads value is no positive number" 1
+            }
+        }
+        lappend loads [lmap value [dict values $pair] {format %.4g [expr {$value * 1000}]}]
+    }
+    if {[lindex $loads 0] ne [lindex $loads 1]} {
+        kadet::fail "the typ and slow pulse widths of [dict get $typ cell] were searched at different loads" 1
+    }
+    lassign [lindex $loads 0] first max
+
     set rows {}
     foreach level {high low} {
-        set row [list $level]
+        foreach tag {first max} load [list "$first fF" "$max fF"] {
+            set row [list $level $load]
+            foreach found [list $typ $slow] {
+                set value [kadet::char::field $found pulse_searches $level $tag]
+                if {![kadet::char::number $value] || $value <= 0} {
+                    kadet::fail "[kadet::char::where $found]: the $level search at $load is no positive number" 1
+                }
+                lappend row [ps $value]
+            }
+            lappend rows $row
+        }
+        set row [list $level "Liberty"]
         foreach found [list $typ $slow] {
             lappend row [ps [kadet::char::pulse_width $found $level]]
         }
@@ -312,8 +344,8 @@ proc kadet::datasheet::pulse_widths {description typ slow} {
     if {[lindex $slews 0] ne [lindex $slews 1]} {
         kadet::fail "the typ and slow pulse widths of [dict get $typ cell] were taken at different slews" 1
     }
-    set lines [paragraph "The following table gives the shortest $clock level at which the edge that opens it still writes both values, with Q no more than 10% later than after a long level, at a $clock slew of [lindex $slews 0] ps. It is the Liberty's min_pulse_width of that level. A shorter level cuts the cell's own write short."]
-    lappend lines {*}[table [list "$clock level" "Typ (ps)" "Slow (ps)"] {l r r} $rows]
+    set lines [paragraph "The following table gives the shortest $clock level at which the edge that opens it still writes both values, with $output no more than 10% later than after a long level, at a $clock slew of [lindex $slews 0] ps, searched with $first fF and with $max fF (max_capacitance) on $output. The rows named Liberty give the Liberty's min_pulse_width of each level, the longer of the two, so that it holds at both loads. A shorter level cuts the cell's own write short."]
+    lappend lines {*}[table [list "$clock level" "$output load" "Typ (ps)" "Slow (ps)"] {l l r r} $rows]
     return $lines
 }
 

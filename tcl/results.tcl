@@ -295,19 +295,20 @@ proc kadet::char::check_trials {records} {
     return $count
 }
 
-# Shortest CK levels from the pulse-width searches, ns, as {high H low
-# L}: each search once, bracketed, run for the full count of steps and
-# with a reference trial that stored both values.
-proc kadet::char::pulse_widths {records} {
+# Shortest CK levels from the pulse-width searches, ns, as {high {first
+# F max M} low {...}}, one for each load of pulse_loads: each search
+# once, bracketed, run for the full count of steps and with a reference
+# trial that stored both values.
+proc kadet::char::pulse_searches {records} {
     variable fields
     variable first_steps
     set found {}
     foreach entry [named $records pulse [dict get $fields pulse]] {
         set name [dict get $entry name]
-        if {![regexp {^pulse_(high|low)$} $name -> level]} {
+        if {![regexp {^pulse_(high|low)_(first|max)$} $name -> level tag]} {
             kadet::fail "unknown pulse-width search '$name'" 1
         }
-        if {[dict exists $found $level]} {
+        if {[dict exists $found $level $tag]} {
             kadet::fail "$name was searched twice" 1
         }
         if {[dict get $entry bracketed] != 1} {
@@ -319,14 +320,28 @@ proc kadet::char::pulse_widths {records} {
         if {[dict get $entry refa] <= 0 || [dict get $entry refb] <= 0 || [dict get $entry refok] != 1} {
             kadet::fail "$name: the reference trial, with a long level, does not store both values" 1
         }
-        dict set found $level [expr {[dict get $entry found] * 1e9}]
+        dict set found $level $tag [expr {[dict get $entry found] * 1e9}]
     }
+    set ordered {}
     foreach level {high low} {
-        if {![dict exists $found $level]} {
-            kadet::fail "pulse_$level: the search is missing" 1
+        foreach tag {first max} {
+            if {![dict exists $found $level $tag]} {
+                kadet::fail "pulse_${level}_$tag: the search is missing" 1
+            }
+            dict set ordered $level $tag [dict get $found $level $tag]
         }
     }
-    return [dict create high [dict get $found high] low [dict get $found low]]
+    return $ordered
+}
+
+# min_pulse_width of each level, ns, as {high H low L}: the longest
+# that the searches found, so that it holds at each of their loads.
+proc kadet::char::pulse_widths {searches} {
+    set found {}
+    foreach level {high low} {
+        dict set found $level [tcl::mathfunc::max {*}[dict values [dict get $searches $level]]]
+    }
+    return $found
 }
 
 #-----------------------------------------------------------------------
@@ -559,8 +574,12 @@ proc kadet::char::results_detff {found records description vdd grids} {
     }
     dict set found constraints $constraints
 
-    # shortest CK levels, at the first constraint slew
-    dict set found min_pulse_width [pulse_widths $records]
+    # shortest CK levels, at the first constraint slew, searched at each
+    # load of pulse_loads
+    set searches [pulse_searches $records]
+    dict set found min_pulse_width [pulse_widths $searches]
+    dict set found pulse_searches $searches
+    dict set found pulse_loads [pulse_loads $description $grids]
     dict set found pulse_slew [lindex [dict get $grids constraint] 0]
     foreach entry [named $records pulse [dict get $fields pulse]] {
         incr trials [dict get $entry trials]

@@ -258,5 +258,32 @@ test datasheet-4.6 {a missing LEF stops the datasheets} -setup {
     list {*}[run_in $folder [after_corner slow]] [file exists $folder/build/doc]
 } -result {1 {} {kadet: LEF of tiehilo is missing: lef/tiehilo.lef} 0}
 
+test datasheet-4.7 {pulse widths searched at other loads at slow fail} -setup {
+    set folder [char_scratch]
+    restore $folder slow detff_pe_x1 [dict replace [stored $folder slow detff_pe_x1] pulse_loads {first 0.001 max 0.1}]
+} -body {
+    lrange [run_in $folder [after_corner slow]] 0 2
+} -result {1 {} {kadet: the typ and slow pulse widths of detff_pe_x1 were searched at different loads}}
+
+test datasheet-4.8 {results without a pulse search or its loads fail} -setup {
+    set first [char_scratch]
+    set found [stored $first typ detff_jk_x1]
+    dict unset found pulse_searches low max
+    restore $first typ detff_jk_x1 $found
+    set second [char_scratch]
+    restore $second slow detff_jk_x1 [dict remove [stored $second slow detff_jk_x1] pulse_loads]
+} -body {
+    list [lrange [run_in $first [after_corner slow]] 0 2] [lrange [run_in $second [after_corner slow]] 0 2]
+} -result {{1 {} {kadet: build/char/typ/detff_jk_x1/results: no pulse_searches low max in the stored results}} {1 {} {kadet: build/char/slow/detff_jk_x1/results: no pulse_loads in the stored results}}}
+
+test datasheet-4.9 {pulse loads out of order or not positive fail} -setup {
+    set first [char_scratch]
+    restore $first typ detff_pe_x1 [dict replace [stored $first typ detff_pe_x1] pulse_loads {max 0.105 first 0.001}]
+    set second [char_scratch]
+    restore $second typ detff_pe_x1 [dict replace [stored $second typ detff_pe_x1] pulse_loads {first 0 max 0.105}]
+} -body {
+    list [lrange [run_in $first [after_corner slow]] 0 2] [lrange [run_in $second [after_corner slow]] 0 2]
+} -result {{1 {} {kadet: build/char/typ/detff_pe_x1/results: pulse_loads is not {first F max M}}} {1 {} {kadet: build/char/typ/detff_pe_x1/results: a pulse_loads value is no positive number}}}
+
 remove_scratch
 cleanupTests

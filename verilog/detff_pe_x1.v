@@ -30,8 +30,8 @@ module detff_pe_x1 (D, CK, Q);
     specparam setup_fall    = 0.036;
     specparam hold_rise     = 0.568;
     specparam hold_fall     = 0.630;
-    specparam width_high    = 0.177;
-    specparam width_low     = 0.193;
+    specparam width_high    = 0.213;
+    specparam width_low     = 0.202;
 
     (posedge CK => (Q +: D)) = (tcq_rise_rise, tcq_rise_fall);
     (negedge CK => (Q +: D)) = (tcq_fall_rise, tcq_fall_fall);

@@ -480,6 +480,9 @@ rebuilt    committed .mag and LEF equal the rebuilt ones
 capture    ``detff_jk_x1_capture`` met, 1 at typ and slow;
            ``detff_jk_x1_capture_range`` met, 1 at 1.08, 1.2 and 1.32 V
            with -40, 25 and 125 C at typ and slow
+pulse      ``detff_jk_x1_pulse_width`` met, 1 at typ and slow: each CK level
+           at the Liberty's ``min_pulse_width`` plus 5% writes both
+           values at 10 fF and at 265 fF
 retention  ``detff_jk_x1_retention`` met with 1 ms holds, 1 at typ and slow
 faults     ``jk_long_stage_short`` caught by ``detff_jk_x1_capture``,
            ``jk_feedback_removed`` by ``detff_jk_x1_retention``
@@ -614,27 +617,31 @@ capacitance, energy and leakage item of the cell at both corners.
 
 The ``min_pulse_width`` of a CK level is the shortest level at which the
 edge that opens it still writes both values by the characteriser's trial
-rule, at a CK slew of 18.6 ps (KADET characterisation, section 4). The
-figures of the char run of the CI run of a clean clone at commit 3721c4d are given in the following table, in ps.
-The Verilog model checks both levels with ``$width``.
+rule, at a CK slew of 18.6 ps, searched with 1 fF and with 265 fF
+(``max_capacitance``) on Q; the Liberty holds the longer (KADET
+characterisation, section 4). The figures of char run G of KADET
+characterisation, section 6, are given in the following table, in ps. The
+Verilog model checks both levels with ``$width``.
 
-========  =====  =====
-CK level  typ    slow
-========  =====  =====
-high      136.3  222.9
-low       159.9  257.4
-========  =====  =====
+========  ======  =====  =====
+CK level  Load    typ    slow
+========  ======  =====  =====
+high      1 fF    136.3  222.9
+high      265 fF  129.7  211.5
+low       1 fF    159.9  257.4
+low       265 fF  157.1  253.1
+========  ======  =====  =====
 
 A level shorter than the limit narrows the pulse that its opening edge
 makes, because the XOR of CK and the delayed CK ends with the level, so the
-write comes late or is lost. The limits lie well below the pulse of the
-delay chain, 333 ps after a rising edge and 380 ps after a falling one at
-typ (section 3.8), which finding 25 of the KADET design review expected to
-set them. In a run of ``signoff run signoff/kadet.toml --only
-liberty,arcs,logic`` on a copy of the work tree with this Liberty
-installed, the arcs check passed the cell's four pulse items, among them
-the high level at slow, where the cell worked at 235.6 ps and was
-disturbed at 156 ps. The second simulations second-3.1 and second-3.2 of
-``tests/runs/second.test`` try each level just past and just short of its
-typ figure (KADET characterisation, section 6), and both passed in a run on
-the results of the work tree's char run.
+write comes late or is lost. The cell needs no longer level at 265 fF than
+at 1 fF, so the Liberty's figures are those of the 1 fF search. The limits
+lie well below the pulse of the delay chain, 333 ps after a rising edge and
+380 ps after a falling one at typ (section 3.8), which finding 25 of the
+KADET design review expected to set them. In the whole sign-off run H of
+the same section, the arcs check passed the cell's four pulse items, and
+the pulse-width bench, which tries each level plus 5% at 10 fF and at
+265 fF, wrote both values at typ and slow. The second simulations
+second-3.1 and second-3.2 of ``tests/runs/second.test`` try each level at
+1 fF just past and just short of its typ figure, and both passed on the
+results of run G.

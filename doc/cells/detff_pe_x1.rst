@@ -520,6 +520,9 @@ rebuilt    committed .mag and LEF equal the rebuilt ones
 capture    ``detff_pe_x1_capture`` met, 1 at typ and slow;
            ``detff_pe_x1_capture_range`` missed at the combinations of
            section 3.8 that the sign-off's corners hold, and pending
+pulse      ``detff_pe_x1_pulse_width`` met, 1 at typ and slow: each CK level
+           at the Liberty's ``min_pulse_width`` plus 5% writes both
+           values at 10 fF and at 105 fF
 retention  ``detff_pe_x1_retention`` met with 1 ms holds, 1 at typ and slow
 faults     ``d_ck_swapped`` and ``xor_m18_node_cut`` caught by lvs,
            ``pe_m17_gate_low`` caught by ``detff_pe_x1_retention``
@@ -637,29 +640,35 @@ at a D slew of 330 ps and a CK slew of 18.6 ps, against the -162.8 and
 
 The ``min_pulse_width`` of a CK level is the shortest level at which the
 edge that opens it still writes both values by the characteriser's trial
-rule, at a CK slew of 18.6 ps (KADET characterisation, section 4). The
-figures of the char run of the CI run of a clean clone at commit 3721c4d are given in the following table, in ps.
-The Verilog model checks both levels with ``$width``.
+rule, at a CK slew of 18.6 ps, searched with 1 fF and with 105 fF
+(``max_capacitance``) on Q; the Liberty holds the longer (KADET
+characterisation, section 4). The figures of char run G of KADET
+characterisation, section 6, are given in the following table, in ps. The
+Verilog model checks both levels with ``$width``.
 
-========  =====  =====
-CK level  typ    slow
-========  =====  =====
-high      177.4  303.8
-low       192.6  314.7
-========  =====  =====
+========  ======  =====  =====
+CK level  Load    typ    slow
+========  ======  =====  =====
+high      1 fF    177.4  303.8
+high      105 fF  213.4  350.1
+low       1 fF    192.6  314.7
+low       105 fF  202.1  331.2
+========  ======  =====  =====
 
 A level shorter than the limit narrows the pulse that its opening edge
 makes, because the XOR of CK and the delayed CK ends with the level, so the
-write comes late or is lost. The limits lie well below the pulse of the
-delay chain, 452 ps after a rising edge and 474 ps after a falling one at
-typ (section 3.7), which finding 25 of the KADET design review expected to
-set them. In a run of ``signoff run signoff/kadet.toml --only
-liberty,arcs,logic`` on a copy of the work tree with this Liberty
-installed, the arcs check passed the cell's four pulse items. The second
-simulations second-3.3 and second-3.4 of ``tests/runs/second.test`` try
-each level just past and just short of its typ figure (KADET
-characterisation, section 6), and both passed in a run on the results of
-the work tree's char run.
+write comes late or is lost. The write of 0 through M18 is the one cut
+short, and it slows with the load on Q, because M17 shares node b with Q
+when the pulse ends, so the search at 105 fF sets both levels. The limits
+lie well below the pulse of the delay chain, 452 ps after a rising edge and
+474 ps after a falling one at typ (section 3.7), which finding 25 of the
+KADET design review expected to set them. In the whole sign-off run H of
+the same section, the arcs check passed the cell's four pulse items, and
+the pulse-width bench, which tries each level plus 5% at 10 fF and at
+105 fF, wrote both values at typ and slow. The second simulations
+second-3.3 and second-3.4 of ``tests/runs/second.test`` try each level at
+105 fF just past and just short of its typ figure, and both passed on the
+results of run G.
 
 The greatest leakage is a miss of this cell (design review, finding 19).
 With Q at 1 and D at 0, M17 leaves node b a threshold below VDD and the idle

@@ -128,13 +128,13 @@ test second-2.2 {detff_jk_x1 setup, CK rise, D rise: stores 3% past the figure, 
 # min_pulse_width against a separate transient
 #-----------------------------------------------------------------------
 
-# A DETFF at typ and the first constraint slew.  Each instance has its
-# own supply, CK and D: CK makes the other value stored, then opens a
-# level of the tried width with an edge that must write D.  The cell
-# must pass the trial rule for both values 3% (at least 5 ps) past the
-# Liberty's figure and fail it 3% short.  At typ the high and the low
-# limit of either cell differ by 8% or more, well past the 3% margins, so
-# an exchanged level shows.
+# A DETFF at typ and the first constraint slew, with the load on Q of
+# the search that set the Liberty's figure (the longer of the first
+# grid load and max_capacitance).  Each instance has its own supply, CK
+# and D: CK makes the other value stored, then opens a level of the
+# tried width with an edge that must write D.  The cell must pass the
+# trial rule for both values 3% (at least 5 ps) past the Liberty's
+# figure and fail it 3% short.
 proc rail {bit} {
     return [expr {$bit ? "{vdd}" : "0"}]
 }
@@ -147,7 +147,9 @@ proc pulse_trial {cell level} {
     set stated [dict get $found min_pulse_width $level]
     set slew [dict get $found pulse_slew]
     set ramp [expr {$slew / 0.6}]
-    set load [lindex [dict get $found loads] 0]
+    set searched [dict get $found pulse_searches $level]
+    set tag [expr {[dict get $searched max] >= [dict get $searched first] ? "max" : "first"}]
+    set load [dict get $found pulse_loads $tag]
     set margin [expr {max(0.03 * $stated, 0.005)}]
     set open [expr {$level eq "high" ? 1 : 0}]
 

@@ -87,7 +87,7 @@ line and exit status 1.
 | `tclsh kadet.tcl drc all` | `build/gds/kadet.gds` with every cell, then `signoff run --only drc,abutment` under the run name `kadet-drc` |
 | `tclsh kadet.tcl heights` | each committed LEF's height against the specification's height row (for `antenna_3`, which has no row, the one height that all the rows give), and its width against the site |
 | `tclsh kadet.tcl pins` | each committed LEF: every signal pin has a Metal1 rectangle that holds a Via1 on a Metal2 track, and no Metal1 obstruction touches a port |
-| `tclsh kadet.tcl char --corner typ,slow [--cells CELL,...] [--jobs N] [--write-only]` | one ngspice session for each cell and corner in `build/char/CORNER/CELL/`, the sessions spread over `--jobs` workers (default: one a core); each session's figures are stored in its `results` file, and the Liberty `build/lib/kadet_typ_1p20V_25C.lib` or `build/lib/kadet_slow_1p08V_125C.lib` is written from the stored results of every characterised cell in the kit's form (a `cell_footprint` for each cell, templates named by table size, each table with its own index, and for each DETFF a `min_pulse_width` on CK for both levels), then the Verilog models `build/verilog/CELL.v` from the typical results and the datasheets `build/doc/CELL.md` when both corners are stored. `--write-only` writes these from the stored results without simulating |
+| `tclsh kadet.tcl char --corner typ,slow [--cells CELL,...] [--jobs N] [--write-only]` | one ngspice session for each cell and corner in `build/char/CORNER/CELL/`, the sessions spread over `--jobs` workers (default: one a core); each session's figures are stored in its `results` file, and the Liberty `build/lib/kadet_typ_1p20V_25C.lib` or `build/lib/kadet_slow_1p08V_125C.lib` is written from the stored results of every characterised cell in the kit's form (a `cell_footprint` for each cell, templates named by table size, each table with its own index, and for each DETFF a `min_pulse_width` on CK for both levels, the longer of the searches with 1 fF and with max_capacitance on Q), then the Verilog models `build/verilog/CELL.v` from the typical results and the datasheets `build/doc/CELL.md` when both corners are stored. `--write-only` writes these from the stored results without simulating |
 | `tclsh kadet.tcl block` (`make block`) | the register pipeline of `block/` through OpenROAD-flow-scripts with the platform `platform/kadet`, one progress line a step (synth, floorplan, place, cts, route, finish), in `build/run/block/`; its database, GDS, DEF, netlist, SDC and SPEF are moved to `build/block/pipeline.*` only when every step has worked, and `signoff run --only routed` then runs under the run name `kadet-block` |
 | `tclsh block/simulate.tcl` (`make simulate`) | the SDF of the routed block from OpenSTA at typ, and the Icarus testbench `block/pipeline_tb.v` on the routed netlist with the cells' Verilog models, in `build/block/sim/`; closing line `N passed, N failed` |
 | `tclsh kadet.tcl study` (`make study`) | the comparison table of the DETFFs beside the kit's sg13g2_dfrbpq_1 at each corner (the four clock-to-Q delays, edge mismatch, supply sensitivity, capture, retention, energy per bit and area) and the list of cells that miss their targets, read from the whole sign-off run's report in `build/signoff/kadet-whole/`; it writes `build/doc/study.rst`, and it refuses a partial report or one that lacks any expected figure, naming the first one missing |

@@ -55,13 +55,19 @@ which runs over D and CK slews from 18.6 ps to 660.0 ps.
 
 The following table gives the shortest CK level at which the edge that opens
 it still writes both values, with Q no more than 10% later than after a long
-level, at a CK slew of 18.6 ps. It is the Liberty's min_pulse_width of that
-level. A shorter level cuts the cell's own write short.
+level, at a CK slew of 18.6 ps, searched with 1 fF and with 265 fF
+(max_capacitance) on Q. The rows named Liberty give the Liberty's
+min_pulse_width of each level, the longer of the two, so that it holds at
+both loads. A shorter level cuts the cell's own write short.
 
-| CK level | Typ (ps) | Slow (ps) |
-| -------- | -------: | --------: |
-| high     |    136.3 |     222.9 |
-| low      |    159.9 |     257.4 |
+| CK level | Q load  | Typ (ps) | Slow (ps) |
+| -------- | ------- | -------: | --------: |
+| high     | 1 fF    |    136.3 |     222.9 |
+| high     | 265 fF  |    129.7 |     211.5 |
+| high     | Liberty |    136.3 |     222.9 |
+| low      | 1 fF    |    159.9 |     257.4 |
+| low      | 265 fF  |    157.1 |     253.1 |
+| low      | Liberty |    159.9 |     257.4 |
 
 ## 6. Power
 

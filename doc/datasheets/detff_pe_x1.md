@@ -55,13 +55,19 @@ which runs over D and CK slews from 18.6 ps to 330.0 ps.
 
 The following table gives the shortest CK level at which the edge that opens
 it still writes both values, with Q no more than 10% later than after a long
-level, at a CK slew of 18.6 ps. It is the Liberty's min_pulse_width of that
-level. A shorter level cuts the cell's own write short.
+level, at a CK slew of 18.6 ps, searched with 1 fF and with 105 fF
+(max_capacitance) on Q. The rows named Liberty give the Liberty's
+min_pulse_width of each level, the longer of the two, so that it holds at
+both loads. A shorter level cuts the cell's own write short.
 
-| CK level | Typ (ps) | Slow (ps) |
-| -------- | -------: | --------: |
-| high     |    177.4 |     303.8 |
-| low      |    192.6 |     314.7 |
+| CK level | Q load  | Typ (ps) | Slow (ps) |
+| -------- | ------- | -------: | --------: |
+| high     | 1 fF    |    177.4 |     303.8 |
+| high     | 105 fF  |    213.4 |     350.1 |
+| high     | Liberty |    213.4 |     350.1 |
+| low      | 1 fF    |    192.6 |     314.7 |
+| low      | 105 fF  |    202.1 |     331.2 |
+| low      | Liberty |    202.1 |     331.2 |
 
 ## 6. Power
 
