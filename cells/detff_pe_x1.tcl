@@ -27,6 +27,21 @@ max_transition  0.33
 setup_bracket   {-0.6 0.8}
 hold_bracket    {-0.2 1.6}
 
+# combinations at which the whole sign-off run misses the row
+# detff_pe_x1_capture_range, as the run names them (the CI run of a
+# clean clone at 6a2ec50), for section 1 of the datasheet; the key goes
+# when the row is met
+capture_misses {
+    "typ temp=-40 vdd=1.08"
+    "typ temp=-40 vdd=1.2"
+    "typ temp=25 vdd=1.08"
+    "slow temp=-40 vdd=1.08"
+    "slow temp=-40 vdd=1.2"
+    "slow temp=-40 vdd=1.32"
+    "slow temp=25 vdd=1.08"
+    "slow temp=25 vdd=1.2"
+}
+
 # sizing study of 'tclsh kadet.tcl size detff_pe_x1'.  The load search
 # tops out at the kit flip-flop's max_capacitance (300 fF).
 sizing {

@@ -30,7 +30,10 @@ banner, the function sentence of its datasheet, its Liberty footprint, its
 inputs and outputs, its function or, for a DETFF, its clock and data pins,
 and its arcs. A DETFF's description also holds the ``max_capacitance`` and
 ``max_transition`` of its sizing study, the brackets of the first setup and
-hold searches and the sweeps of the sizing study. Every deck writes its
+hold searches and the sweeps of the sizing study. A DETFF that misses its
+``capture_range`` row in the whole sign-off run lists the combinations of
+that run in ``capture_misses``, and section 1 of its datasheet names them.
+Every deck writes its
 instance lines from the ports, so the order of the ports in the
 description must be the order of the netlist's subcircuit. A unit test
 writes a DETFF's decks from a description whose ports come in another order

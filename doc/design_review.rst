@@ -445,6 +445,13 @@ this project's own trials, and they are entered here in the same form.
      - Each level is also searched at max_capacitance; the Liberty holds
        the longer.
      - ``detff_pe_x1_pulse_width`` met.
+   * - 34
+     - No document named the supplies and temperatures that the cells are
+       meant for.
+     - medium
+     - README and datasheets state 1.08 to 1.32 V and -40 to 125 C; the
+       detff_pe_x1 datasheet names its capture misses.
+     - Documents.
 
 ----------------------------------------
 5. Findings of the detff_jk_x1 sizing

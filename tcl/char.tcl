@@ -46,7 +46,7 @@ namespace eval kadet::char {
         antenna       {}
     }
     variable optional {
-        detff {sizing}
+        detff {sizing capture_misses}
     }
 
     # kinds that the characteriser measures
@@ -118,9 +118,36 @@ proc kadet::char::description {cell {folder ""}} {
                 kadet::fail "$name: the $key pin [dict get $found $key] is no input" 1
             }
         }
+        if {[dict exists $found capture_misses]} {
+            check_misses [dict get $found capture_misses] $name
+        }
     }
     dict set found cell $cell
     return $found
+}
+
+# Combinations at which the whole sign-off run misses the cell's
+# capture_range row, each named as the run names it, "CORNER temp=T
+# vdd=V", with a sign-off corner and T and V inside the span of the
+# specification's corners (-40 to 125 C, 1.08 to 1.32 V), each once.
+proc kadet::char::check_misses {misses name} {
+    if {[catch {llength $misses} count] || $count == 0} {
+        kadet::fail "$name: capture_misses is no list of combinations" 1
+    }
+    foreach miss $misses {
+        if {![regexp {^(\w+) temp=(-?[0-9]+) vdd=([0-9]+(\.[0-9]+)?)$} $miss -> corner temp vdd]} {
+            kadet::fail "$name: capture_misses holds '$miss', not 'CORNER temp=T vdd=V'" 1
+        }
+        if {$corner ni $kadet::corners} {
+            kadet::fail "$name: capture_misses names the corner '$corner', not one of [join $kadet::corners {, }]" 1
+        }
+        if {$temp < -40 || $temp > 125 || $vdd < 1.08 || $vdd > 1.32} {
+            kadet::fail "$name: capture_misses holds '$miss', outside -40 to 125 C and 1.08 to 1.32 V" 1
+        }
+        if {[llength [lsearch -all -exact $misses $miss]] > 1} {
+            kadet::fail "$name: capture_misses names '$miss' twice" 1
+        }
+    }
 }
 
 # Ports in schematic order: VDD, VSS and every input and output once,

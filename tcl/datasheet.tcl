@@ -5,6 +5,10 @@
 namespace eval kadet::datasheet {
     # line length of the paragraphs
     variable width 76
+
+    # supplies and temperatures that the cells are meant for, the span
+    # of the specification's corners
+    variable range "The cells are meant to work at every supply from 1.08 to 1.32 V and every temperature from -40 to 125 C, with typical, slow and fast devices, and their figures are given at the typ and slow corners."
 }
 
 #-----------------------------------------------------------------------
@@ -113,6 +117,7 @@ proc kadet::datasheet::point {typ slow} {
 #-----------------------------------------------------------------------
 
 proc kadet::datasheet::page {description typ slow} {
+    variable range
     set cell [dict get $description cell]
     set kind [dict get $description kind]
     foreach found [list $typ $slow] {
@@ -129,7 +134,17 @@ proc kadet::datasheet::page {description typ slow} {
     set number 0
     set lines [list "# $cell [dict get $description title]" ""]
     lappend lines {*}[heading [incr number] Function]
-    lappend lines {*}[paragraph "[dict get $description sentence] The cell occupies [fixed [kadet::liberty::area $cell] 2] um2, the area of its LEF outline. Every figure of this datasheet is given at two corners: [join $corners { and }]."]
+    set text "[dict get $description sentence] The cell occupies [fixed [kadet::liberty::area $cell] 2] um2, the area of its LEF outline. Every figure of this datasheet is given at two corners: [join $corners { and }]. $range"
+    if {[dict exists $description capture_misses]} {
+        set misses [lmap miss [dict get $description capture_misses] {string cat `$miss`}]
+        if {[llength $misses] > 1} {
+            set misses "[join [lrange $misses 0 end-1] {, }] and [lindex $misses end]"
+        } else {
+            set misses [lindex $misses 0]
+        }
+        append text " The cell does not write a 0 over a stored 1 where the whole sign-off run misses the specification's row ${cell}_capture_range, at the combinations named as that run names them (the corner whose devices are used, the temperature in C and the supply in V): $misses."
+    }
+    lappend lines {*}[paragraph $text]
 
     lappend lines {*}[heading [incr number] Pins] {*}[pins $description $typ $slow]
     if {$kind ne "tie"} {

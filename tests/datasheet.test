@@ -209,6 +209,34 @@ test datasheet-3.5 {a paragraph breaks neither a code span nor a number and its 
 `tclsh kadet.tcl char`
 at 18.6 ps} {}}
 
+# Section 1 of a datasheet as one line.
+proc function_text {text} {
+    regexp {## 1\. Function\n\n(.*?)\n\n## 2} $text -> body
+    return [string map {"\n" " "} $body]
+}
+
+test datasheet-3.6 {section 1 states the range of every cell, and the capture misses of a cell that has them} -setup {
+    set folder [char_scratch]
+} -body {
+    set range "The cells are meant to work at every supply from 1.08 to 1.32 V and every temperature from -40 to 125 C, with typical, slow and fast devices, and their figures are given at the typ and slow corners."
+    lassign [page $folder detff_pe_x1] - pe
+    lassign [page $folder detff_jk_x1] - jk
+    lassign [page $folder tiehilo] - tie
+    list [string match "*$range" [function_text $jk]] [string match "*$range" [function_text $tie]] \
+        [string match "*$range The cell does not write a 0 over a stored 1 *: `typ temp=-40 vdd=1.08`, * and `slow temp=25 vdd=1.2`." [function_text $pe]]
+} -result {1 1 1}
+
+test datasheet-3.7 {a single capture miss is named alone} -setup {
+    set folder [char_scratch]
+    set file $folder/cells/detff_pe_x1.tcl
+    set text [read_file $file]
+    regsub {capture_misses \{[^\}]*\}} $text {capture_misses {"slow temp=-40 vdd=1.32"}} text
+    write_file $file $text
+} -body {
+    lassign [page $folder detff_pe_x1] status text
+    list $status [regexp {supply in V\): `slow temp=-40 vdd=1.32`\.$} [function_text $text]]
+} -result {0 1}
+
 #-----------------------------------------------------------------------
 # missing and garbled results
 #-----------------------------------------------------------------------

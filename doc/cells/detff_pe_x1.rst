@@ -431,7 +431,14 @@ point. In the 420 runs of the study every failing case below 190 fF was a write
 of 0, at short pulses (section 3.2), at small base widths (section 3.3), at
 heavy loads (section 3.4), at slow clock edges (section 3.5) and at low
 supply and temperature (section 3.8). Finding 1 of the Design review of the KADET plan
-covers this hazard.
+covers this hazard. The cell does not write a 0 over a stored 1 at the
+combinations where the whole sign-off run of the CI run of a clean clone
+at 6a2ec50 misses the row ``detff_pe_x1_capture_range``, named as that run
+names them (typ with tt devices, slow with ss):
+``typ temp=-40 vdd=1.08``, ``typ temp=-40 vdd=1.2``,
+``typ temp=25 vdd=1.08``, ``slow temp=-40 vdd=1.08``,
+``slow temp=-40 vdd=1.2``, ``slow temp=-40 vdd=1.32``,
+``slow temp=25 vdd=1.08`` and ``slow temp=25 vdd=1.2``.
 
 Load sharing through M17. When pb rises, M17 joins b to Q. If I17 has not
 yet moved Q past the trip point, b shares charge with the old Q and takes its

@@ -7,16 +7,19 @@ is drawn in Magic on one 5.04 um guard-ringed template (12 tracks of 0.42 um,
 site `kadet_core` of 0.48 x 5.04 um), with a ptap ring around its NMOS and an
 ntap ring around its PMOS. The library ships the schematic netlist, the Magic
 layout, LEF and a Verilog model of each cell, and Liberty at the typical and
-slow corners with a one-page datasheet for each characterised cell. The drawn
-cells are the pulsed DETFF `detff_pe_x1`, the single-latch DETFF
-`detff_jk_x1`, `inv_x2`, `buf_x4`, `tiehilo`, the row fillers `fill_1` and
-`fill_2`, and the antenna diode `antenna_3`. Every row gap of a block must be
-filled with a filler or an antenna cell (template specification, section 10).
-A register pipeline that uses every row cell is placed and routed by
-OpenROAD-flow-scripts on the library's own platform, and its merged GDS passes
-the sign-off's DRC and LVS (KADET routed block). The other DETFFs, the fast
-corner, the block's timing sign-off and the demonstrator block come in later
-releases, and `signoff/pending` lists every one of them.
+slow corners with a one-page datasheet for each characterised cell. The cells
+are meant to work at every supply from 1.08 to 1.32 V and every temperature
+from -40 to 125 C, with typical, slow and fast devices, and their figures are
+given at the typ and slow corners. The drawn cells are the pulsed DETFF
+`detff_pe_x1`, the single-latch DETFF `detff_jk_x1`, `inv_x2`, `buf_x4`,
+`tiehilo`, the row fillers `fill_1` and `fill_2`, and the antenna diode
+`antenna_3`. Every row gap of a block must be filled with a filler or an
+antenna cell (template specification, section 10). A register pipeline that
+uses every row cell is placed and routed by OpenROAD-flow-scripts on the
+library's own platform, and its merged GDS passes the sign-off's DRC and LVS
+(KADET routed block). The other DETFFs, the fast corner, the block's timing
+sign-off and the demonstrator block come in later releases, and
+`signoff/pending` lists every one of them.
 
 ## 1. Tools
 

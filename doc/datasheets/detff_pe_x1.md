@@ -5,7 +5,16 @@
 detff_pe_x1 is a pulsed double-edge-triggered flip-flop (DETFF), and Q takes
 the value of D at both edges of CK. The cell occupies 62.90 um2, the area of
 its LEF outline. Every figure of this datasheet is given at two corners: typ
-(tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
+(tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C). The cells are meant to work
+at every supply from 1.08 to 1.32 V and every temperature from -40 to 125 C,
+with typical, slow and fast devices, and their figures are given at the typ
+and slow corners. The cell does not write a 0 over a stored 1 where the
+whole sign-off run misses the specification's row detff_pe_x1_capture_range,
+at the combinations named as that run names them (the corner whose devices
+are used, the temperature in C and the supply in V):
+`typ temp=-40 vdd=1.08`, `typ temp=-40 vdd=1.2`, `typ temp=25 vdd=1.08`,
+`slow temp=-40 vdd=1.08`, `slow temp=-40 vdd=1.2`, `slow temp=-40 vdd=1.32`,
+`slow temp=25 vdd=1.08` and `slow temp=25 vdd=1.2`.
 
 ## 2. Pins
 

@@ -5,7 +5,10 @@
 tiehilo holds HI at VDD and LO at VSS, so that a constant input is tied to a
 cell output rather than to a rail. The cell occupies 12.10 um2, the area of
 its LEF outline. Every figure of this datasheet is given at two corners: typ
-(tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
+(tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C). The cells are meant to work
+at every supply from 1.08 to 1.32 V and every temperature from -40 to 125 C,
+with typical, slow and fast devices, and their figures are given at the typ
+and slow corners.
 
 ## 2. Pins
 
