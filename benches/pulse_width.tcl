@@ -7,16 +7,18 @@
 #
 # The sign-off runs this once for each corner, with SIGNOFF_CORNER,
 # SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_DIR, SIGNOFF_HEADER and
-# SIGNOFF_NETLIST set.  It reads the corner's Liberty in lib/: the
-# min_pulse_width of CK for the high level (rise_constraint) and the
-# low level (fall_constraint), its constrained-pin slew, and the
-# max_capacitance of Q.  Each level is tried as long as the Liberty's
+# SIGNOFF_NETLIST set.  It reads the cell's description in cells/ for
+# its clock, data and output pins and its ports, and the corner's
+# Liberty in lib/: the min_pulse_width of the clock for the high level
+# (rise_constraint) and the low level (fall_constraint), its
+# constrained-pin slew, and the output's max_capacitance.  Each level is tried as long as the Liberty's
 # figure plus 5% or 2 ps, whichever is more, at 10 fF and at
 # max_capacitance, with one instance writing 1 and one writing 0 at
 # the edge that opens the level.  Each trial has a reference with a
-# 3 ns level, and passes by the characteriser's trial rule: Q crosses
-# 50% once, no later than 1.1 times the reference's clock-to-Q, and
-# ends within 10% of its rail.  It prints
+# 3 ns level, and passes by the characteriser's trial rule
+# (kadet::char::trial_passes): Q crosses 50% once, no later than 1.1
+# times the reference's clock-to-Q, and ends within 10% of its rail.
+# It prints
 #
 #   written    1 when every trial passes and every reference writes
 #   mpw_LEVEL_ps, tried_LEVEL_ps, failed_LEVEL
@@ -28,6 +30,8 @@ set pw_root [file dirname [file dirname [file normalize [info script]]]]
 namespace eval kadet [list variable root $pw_root]
 source [file join $pw_root tcl library.tcl]
 source [file join $pw_root tcl ngspice.tcl]
+source [file join $pw_root tcl char.tcl]
+source [file join $pw_root tcl results.tcl]
 
 namespace eval pw {
     # trial level over the Liberty's: the larger of a share and a time
@@ -36,10 +40,6 @@ namespace eval pw {
 
     # loads on Q, pF; "max" is the Liberty's max_capacitance
     variable loads {10 0.010 max max}
-
-    # characteriser's trial rule
-    variable pushout   1.10
-    variable end_share 0.10
 
     # times, ns: the edge at t0 stores the other value, D moves at td,
     # the edge at tt opens the level; the reference level is 3 ns and Q
@@ -166,32 +166,29 @@ proc pw::group {statements name arg what} {
     return [lindex $found 0]
 }
 
-proc pw::attribute {statements name what} {
+# Value of the one simple (kind attr) or complex (kind complex)
+# attribute NAME among statements.
+proc pw::only {statements kind name what} {
     set found {}
     foreach entry $statements {
-        lassign $entry kind key value
-        if {$kind eq "attr" && $key eq $name} {
+        lassign $entry entry_kind key value
+        if {$entry_kind eq $kind && $key eq $name} {
             lappend found $value
         }
     }
     if {[llength $found] != 1} {
-        error "[llength $found] attributes $name in $what, one wanted"
+        set shown [expr {$kind eq "complex" ? "$name (...)" : $name}]
+        error "[llength $found] attributes $shown in $what, one wanted"
     }
     return [lindex $found 0]
 }
 
+proc pw::attribute {statements name what} {
+    return [only $statements attr $name $what]
+}
+
 proc pw::complex {statements name what} {
-    set found {}
-    foreach entry $statements {
-        lassign $entry kind key args
-        if {$kind eq "complex" && $key eq $name} {
-            lappend found $args
-        }
-    }
-    if {[llength $found] != 1} {
-        error "[llength $found] attributes $name (...) in $what, one wanted"
-    }
-    return [lindex $found 0]
+    return [only $statements complex $name $what]
 }
 
 proc pw::positive {text what} {
@@ -215,10 +212,10 @@ proc pw::single {table what} {
                 [positive [string trim [lindex $values 0]] "the value of $what"]]
 }
 
-# Facts of a cell in a Liberty text, times in ns and loads in pF:
-# high, low, slew (20% to 80% as the thresholds give it, in ns),
-# ramp (0% to 100%) and max_capacitance.
-proc pw::liberty_facts {text cell} {
+# Facts of a cell in a Liberty text, with its clock and output pins,
+# times in ns and loads in pF: high, low, slew (20% to 80% as the
+# thresholds give it, in ns), ramp (0% to 100%) and max_capacitance.
+proc pw::liberty_facts {text cell clock output} {
     set library [parse $text]
     if {[attribute $library time_unit library] ne "1ns"} {
         error "time_unit is not 1ns"
@@ -239,7 +236,7 @@ proc pw::liberty_facts {text cell} {
         error "the rise and fall slew thresholds differ"
     }
     set body [group $library cell $cell library]
-    set ck [group $body pin CK "cell $cell"]
+    set ck [group $body pin $clock "cell $cell"]
     set timings {}
     foreach timing [groups $ck timing] {
         if {![catch {attribute $timing timing_type timing} type] && $type eq "min_pulse_width"} {
@@ -247,19 +244,19 @@ proc pw::liberty_facts {text cell} {
         }
     }
     if {[llength $timings] != 1} {
-        error "pin CK of $cell has [llength $timings] min_pulse_width groups, one wanted"
+        error "pin $clock of $cell has [llength $timings] min_pulse_width groups, one wanted"
     }
     set timing [lindex $timings 0]
-    if {[attribute $timing related_pin "the min_pulse_width of $cell"] ne "CK"} {
-        error "the min_pulse_width of $cell is not related to CK"
+    if {[attribute $timing related_pin "the min_pulse_width of $cell"] ne $clock} {
+        error "the min_pulse_width of $cell is not related to $clock"
     }
     lassign [single [lindex [groups $timing rise_constraint] 0] "rise_constraint of the min_pulse_width of $cell"] slew_h high
     lassign [single [lindex [groups $timing fall_constraint] 0] "fall_constraint of the min_pulse_width of $cell"] slew_l low
     if {$slew_h != $slew_l} {
         error "the min_pulse_width of $cell has two slews, $slew_h and $slew_l ns"
     }
-    set q [group $body pin Q "cell $cell"]
-    set max [positive [attribute $q max_capacitance "pin Q of $cell"] "max_capacitance of $cell"]
+    set q [group $body pin $output "cell $cell"]
+    set max [positive [attribute $q max_capacitance "pin $output of $cell"] "max_capacitance of $cell"]
     return [dict create high $high low $low slew $slew_h \
                 ramp [expr {$slew_h / [lindex $span 0]}] max_capacitance $max]
 }
@@ -302,23 +299,11 @@ proc pw::ns {value} {
     return [format %.6gn $value]
 }
 
-# PWL of a source that starts at start (0 or 1) and changes level at
-# each time of times, ns, with ramp ns edges centred on each time.
-proc pw::pwl {name node start times ramp} {
-    set now $start
-    set points [list 0 [expr {$now ? "{vdd}" : 0}]]
-    foreach time $times {
-        set next [expr {1 - $now}]
-        lappend points [ns [expr {$time - $ramp / 2}]] [expr {$now ? "{vdd}" : 0}] \
-            [ns [expr {$time + $ramp / 2}]] [expr {$next ? "{vdd}" : 0}]
-        set now $next
-    }
-    return "V$name $node 0 PWL([join $points { }])"
-}
-
-# The deck: one transient with every instance, then the crossings and
-# end voltage of each Q as a record "PWQ NAME MID AGAIN END".
-proc pw::deck {cell facts vdd header netlist} {
+# The deck: one transient with every instance, each wired by the
+# description's ports, then the crossings and end voltage of each
+# output as a record "PWQ NAME MID AGAIN END".  The sources are the
+# characteriser's PWL edges, ramp long for CK and dramp for D.
+proc pw::deck {description facts vdd header netlist} {
     variable t0
     variable td
     variable tt
@@ -326,22 +311,30 @@ proc pw::deck {cell facts vdd header netlist} {
     variable dramp
     variable options
     variable max_step
+    set cell [dict get $description cell]
     set ramp [dict get $facts ramp]
     set lines [list "* $cell at the Liberty's min_pulse_width" \
                    ".include $header" ".include $netlist" ".option $options" \
+                   ".param ramp=[ns $ramp] dramp=[ns $dramp]" \
                    "Vvdd vdd 0 {vdd}" \
-                   [pwl d1 d1 0 [list $td] $dramp] [pwl d0 d0 1 [list $td] $dramp]]
+                   [kadet::char::pwl d1 d1 0 [list [ns $td] 1] dramp] \
+                   [kadet::char::pwl d0 d0 1 [list [ns $td] 0] dramp]]
     set widths {}
     foreach trial [trials $facts] {
         dict set widths [dict get $trial level]_[dict get $trial kind] [dict get $trial width]
     }
     dict for {key width} $widths {
         set start [expr {[string match high_* $key] ? 1 : 0}]
-        lappend lines [pwl ck_$key ck_$key $start [list $t0 $tt [expr {$tt + $width}]] $ramp]
+        lappend lines [kadet::char::pwl ck_$key ck_$key $start \
+            [list [ns $t0] [expr {1 - $start}] [ns $tt] $start [ns [expr {$tt + $width}]] [expr {1 - $start}]] ramp]
     }
+    set clock [dict get $description clock]
+    set data [dict get $description data]
+    set output [lindex [dict get $description outputs] 0]
     foreach trial [trials $facts] {
         dict with trial {}
-        lappend lines "X$name d$value ck_${level}_$kind q_$name vdd 0 $cell" \
+        lappend lines [kadet::char::instance $name $description \
+                           [list $clock ck_${level}_$kind $data d$value $output q_$name]] \
             "C$name q_$name 0 [format %.6g $pf]p"
     }
     set from [ns [expr {$tt - $ramp / 2}]]
@@ -400,21 +393,16 @@ proc pw::records {text facts} {
     return $found
 }
 
-# Verdict of one Q: {late ok}, late the clock-to-Q in ns after the
-# opening edge (-1 for no crossing); ref the reference's late, or ""
-# for the reference itself, which needs no push-out bound.
+# Verdict of one output by the characteriser's trial rule: {late ok},
+# late the clock-to-Q in ns after the opening edge (-1 for no
+# crossing); ref the reference's late, or "" for the reference itself,
+# which is held to its own clock-to-Q and so to no push-out bound.
 proc pw::verdict {record value vdd ref} {
     variable tt
-    variable pushout
-    variable end_share
     lassign $record mid again end
     set late [expr {$mid > 0 ? $mid * 1e9 - $tt : -1}]
-    set settled [expr {$value ? $end >= (1 - $end_share) * $vdd : $end <= $end_share * $vdd}]
-    set ok [expr {$late > 0 && $again < 0 && $settled}]
-    if {$ref ne "" && $ok} {
-        set ok [expr {$ref > 0 && $late <= $pushout * $ref}]
-    }
-    return [list $late $ok]
+    set bound [expr {$ref eq "" ? $late : $ref}]
+    return [list $late [kadet::char::trial_passes $late $bound $again $end $vdd $value]]
 }
 
 # Figures and the lines of trials.txt from the records.
@@ -476,16 +464,23 @@ proc pw::main {argv} {
         }
     }
     set vdd [dict get $corner vdd]
+    if {[catch {kadet::char::description $cell} description]} {
+        fail $description
+    }
+    if {[dict get $description kind] ne "detff"} {
+        fail "$cell is no DETFF"
+    }
     set liberty [kadet::path lib [dict get $corner library].lib]
     if {[catch {
-        set facts [liberty_facts [kadet::read_text $liberty Liberty] $cell]
+        set facts [liberty_facts [kadet::read_text $liberty Liberty] $cell \
+                       [dict get $description clock] [lindex [dict get $description outputs] 0]]
     } message]} {
         fail "[kadet::relative $liberty]: $message"
     }
     set folder $env(SIGNOFF_DIR)
     if {[catch {
         kadet::write_text [file join $folder pulse_width.sp] \
-            [deck $cell $facts $vdd $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+            [deck $description $facts $vdd $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
         kadet::ngspice::spiceinit $folder
         set text [kadet::ngspice::run $folder pulse_width.sp]
         set records [records $text $facts]

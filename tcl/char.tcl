@@ -128,12 +128,14 @@ proc kadet::char::description {cell {folder ""}} {
 
 # Combinations at which the whole sign-off run misses the cell's
 # capture_range row, each named as the run names it, "CORNER temp=T
-# vdd=V", with a sign-off corner and T and V inside the span of the
-# specification's corners (-40 to 125 C, 1.08 to 1.32 V), each once.
+# vdd=V", with a sign-off corner and T and V inside the corners' span
+# (kadet::ngspice::span), each once.
 proc kadet::char::check_misses {misses name} {
     if {[catch {llength $misses} count] || $count == 0} {
         kadet::fail "$name: capture_misses is no list of combinations" 1
     }
+    lassign [dict get [kadet::ngspice::span] vdd] least_vdd most_vdd
+    lassign [dict get [kadet::ngspice::span] temp] least_temp most_temp
     foreach miss $misses {
         if {![regexp {^(\w+) temp=(-?[0-9]+) vdd=([0-9]+(\.[0-9]+)?)$} $miss -> corner temp vdd]} {
             kadet::fail "$name: capture_misses holds '$miss', not 'CORNER temp=T vdd=V'" 1
@@ -141,8 +143,8 @@ proc kadet::char::check_misses {misses name} {
         if {$corner ni $kadet::corners} {
             kadet::fail "$name: capture_misses names the corner '$corner', not one of [join $kadet::corners {, }]" 1
         }
-        if {$temp < -40 || $temp > 125 || $vdd < 1.08 || $vdd > 1.32} {
-            kadet::fail "$name: capture_misses holds '$miss', outside -40 to 125 C and 1.08 to 1.32 V" 1
+        if {$temp < $least_temp || $temp > $most_temp || $vdd < $least_vdd || $vdd > $most_vdd} {
+            kadet::fail "$name: capture_misses holds '$miss', outside $least_temp to $most_temp C and $least_vdd to $most_vdd V" 1
         }
         if {[llength [lsearch -all -exact $misses $miss]] > 1} {
             kadet::fail "$name: capture_misses names '$miss' twice" 1

@@ -5,10 +5,14 @@
 namespace eval kadet::datasheet {
     # line length of the paragraphs
     variable width 76
+}
 
-    # supplies and temperatures that the cells are meant for, the span
-    # of the specification's corners
-    variable range "The cells are meant to work at every supply from 1.08 to 1.32 V and every temperature from -40 to 125 C, with typical, slow and fast devices, and their figures are given at the typ and slow corners."
+# Sentence of section 1 on the supplies and temperatures that the cells
+# are meant for, the span of the corners.
+proc kadet::datasheet::range {} {
+    lassign [dict get [kadet::ngspice::span] vdd] least_vdd most_vdd
+    lassign [dict get [kadet::ngspice::span] temp] least_temp most_temp
+    return "The cells are meant to work at every supply from $least_vdd to $most_vdd V and every temperature from $least_temp to $most_temp C, with typical, slow and fast devices, and their figures are given at the typ and slow corners."
 }
 
 #-----------------------------------------------------------------------
@@ -117,7 +121,6 @@ proc kadet::datasheet::point {typ slow} {
 #-----------------------------------------------------------------------
 
 proc kadet::datasheet::page {description typ slow} {
-    variable range
     set cell [dict get $description cell]
     set kind [dict get $description kind]
     foreach found [list $typ $slow] {
@@ -134,7 +137,7 @@ proc kadet::datasheet::page {description typ slow} {
     set number 0
     set lines [list "# $cell [dict get $description title]" ""]
     lappend lines {*}[heading [incr number] Function]
-    set text "[dict get $description sentence] The cell occupies [fixed [kadet::liberty::area $cell] 2] um2, the area of its LEF outline. Every figure of this datasheet is given at two corners: [join $corners { and }]. $range"
+    set text "[dict get $description sentence] The cell occupies [fixed [kadet::liberty::area $cell] 2] um2, the area of its LEF outline. Every figure of this datasheet is given at two corners: [join $corners { and }]. [range]"
     if {[dict exists $description capture_misses]} {
         set misses [lmap miss [dict get $description capture_misses] {string cat `$miss`}]
         if {[llength $misses] > 1} {

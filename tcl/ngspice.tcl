@@ -74,6 +74,19 @@ proc kadet::ngspice::corner {name {limits ""}} {
     return $entry
 }
 
+# Span of the runner's corners, the supplies and temperatures that the
+# cells are meant for, as {vdd {LEAST MOST} temp {LEAST MOST}}, each
+# number as the corners spell it.
+proc kadet::ngspice::span {} {
+    variable corners
+    set found {}
+    foreach key {vdd temp} {
+        set values [lsort -real [lmap {name entry} $corners {dict get $entry $key}]]
+        dict set found $key [list [lindex $values 0] [lindex $values end]]
+    }
+    return $found
+}
+
 #-----------------------------------------------------------------------
 # deck pieces
 #-----------------------------------------------------------------------

@@ -298,8 +298,9 @@ proc kadet::sizing::check {value file} {
 # of the corners' processes.
 proc kadet::sizing::check_range {value file} {
     set processes [lsort -unique [lmap {corner entry} $kadet::ngspice::corners {dict get $entry process}]]
-    set supplies [lsort -real [lmap {corner entry} $kadet::ngspice::corners {dict get $entry vdd}]]
-    set temperatures [lsort -real [lmap {corner entry} $kadet::ngspice::corners {dict get $entry temp}]]
+    set span [kadet::ngspice::span]
+    set supplies [dict get $span vdd]
+    set temperatures [dict get $span temp]
     set names {}
     foreach combination [items $value "sizing range" $file "a list of {process vdd temp}"] {
         if {[catch {llength $combination} count] || $count != 3} {

@@ -57,7 +57,7 @@ library (sample) {
 }
 
 proc facts_of {text} {
-    if {[catch {pw::liberty_facts $text detff_pe_x1} result]} {
+    if {[catch {pw::liberty_facts $text detff_pe_x1 CK Q} result]} {
         return "error: $result"
     }
     return $result
@@ -104,7 +104,7 @@ test pulse_width-1.1 {the Liberty gives both levels, the slew, its full ramp and
 test pulse_width-1.2 {the committed typical Liberty reads for both DETFFs} -body {
     set text [read_file [file join $root lib kadet_typ_1p20V_25C.lib]]
     lmap cell {detff_pe_x1 detff_jk_x1} {
-        set found [pw::liberty_facts $text $cell]
+        set found [pw::liberty_facts $text $cell CK Q]
         expr {[dict get $found high] > 0 && [dict get $found low] > 0 && [dict get $found max_capacitance] > 0.01}
     }
 } -result {1 1}
@@ -158,18 +158,23 @@ test pulse_width-2.2 {each level is tried at 10 fF and max_capacitance, writing 
 } -result {{high_10_ref_1 0.01 3.00000} {high_10_ref_0 0.01 3.00000} {high_10_trial_1 0.01 0.18627} {high_10_trial_0 0.01 0.18627} {high_max_ref_1 0.105 3.00000} {high_max_ref_0 0.105 3.00000} {high_max_trial_1 0.105 0.18627} {high_max_trial_0 0.105 0.18627} {low_10_ref_1 0.01 3.00000} {low_10_ref_0 0.01 3.00000} {low_10_trial_1 0.01 0.20223} {low_10_trial_0 0.01 0.20223} {low_max_ref_1 0.105 3.00000} {low_max_ref_0 0.105 3.00000} {low_max_trial_1 0.105 0.20223} {low_max_trial_0 0.105 0.20223}}
 
 test pulse_width-2.3 {the high trial's CK rises at the test edge and falls after the tried level} -body {
-    set text [pw::deck detff_pe_x1 $facts 1.2 header.spice cells.spice]
+    set text [pw::deck [kadet::char::description detff_pe_x1] $facts 1.2 header.spice cells.spice]
     regexp -line {^Vck_high_trial .*$} $text line
     set line
-} -result {Vck_high_trial ck_high_trial 0 PWL(0 {vdd} 0.4845n {vdd} 0.5155n 0 3.9845n 0 4.0155n {vdd} 4.17077n {vdd} 4.20177n 0)}
+} -result {Vck_high_trial ck_high_trial 0 PWL(0 {vdd} {0.5n-ramp/2} {vdd} {0.5n+ramp/2} 0 {4n-ramp/2} 0 {4n+ramp/2} {vdd} {4.18627n-ramp/2} {vdd} {4.18627n+ramp/2} 0)}
 
 test pulse_width-2.4 {the low trial's CK falls at the test edge; each instance has its own load} -body {
-    set text [pw::deck detff_pe_x1 $facts 1.2 header.spice cells.spice]
+    set text [pw::deck [kadet::char::description detff_pe_x1] $facts 1.2 header.spice cells.spice]
     regexp -line {^Vck_low_trial .*$} $text line
     list $line [regexp -all -line {^Xlow_max_trial_0 d0 ck_low_trial q_low_max_trial_0 vdd 0 detff_pe_x1$} $text] \
         [regexp -all -line {^Clow_max_trial_0 q_low_max_trial_0 0 0.105p$} $text] \
         [regexp -all -line {^C\S+ q_\S+ 0 0.01p$} $text] [regexp -all -line {^X} $text]
-} -result {{Vck_low_trial ck_low_trial 0 PWL(0 0 0.4845n 0 0.5155n {vdd} 3.9845n {vdd} 4.0155n 0 4.18673n 0 4.21773n {vdd})} 1 1 8 16}
+} -result {{Vck_low_trial ck_low_trial 0 PWL(0 0 {0.5n-ramp/2} 0 {0.5n+ramp/2} {vdd} {4n-ramp/2} {vdd} {4n+ramp/2} 0 {4.20223n-ramp/2} 0 {4.20223n+ramp/2} {vdd})} 1 1 8 16}
+
+test pulse_width-2.5 {the CK ramp is the Liberty's slew over the 20% to 80% share, D's 100 ps} -body {
+    set text [pw::deck [kadet::char::description detff_pe_x1] $facts 1.2 header.spice cells.spice]
+    regexp -all -inline -line {^\.param .*$} $text
+} -result {{.param ramp=0.031n dramp=0.1n}}
 
 #-----------------------------------------------------------------------
 # verdicts
@@ -295,9 +300,9 @@ test pulse_width-5.3 {an unknown corner fails} -body {
     bench_run [dict replace $typ_settings SIGNOFF_CORNER nokit] detff_pe_x1
 } -result {1 {pulse_width: unknown corner 'nokit' (corners: typ, slow, fast)}}
 
-test pulse_width-5.4 {a cell that the Liberty lacks fails, and so does a missing cell name} -body {
-    list [bench_run $typ_settings detff_xx_x1] [bench_run $typ_settings]
-} -result {{1 {pulse_width: lib/kadet_typ_1p20V_25C.lib: 0 groups cell (detff_xx_x1) in library, one wanted}} {1 {pulse_width: usage: tclsh benches/pulse_width.tcl CELL}}}
+test pulse_width-5.4 {a cell without a description, a cell that is no DETFF and a missing cell name fail} -body {
+    list [bench_run $typ_settings detff_xx_x1] [bench_run $typ_settings inv_x2] [bench_run $typ_settings]
+} -result {{1 {pulse_width: description of detff_xx_x1 is missing: cells/detff_xx_x1.tcl}} {1 {pulse_width: inv_x2 is no DETFF}} {1 {pulse_width: usage: tclsh benches/pulse_width.tcl CELL}}}
 
 cleanupTests
 remove_scratch
